@@ -1,0 +1,58 @@
+# betweenrails-sizer: `make` runs the main job (every block built from
+# source and signed off), `make test` the tests and the same sign-off.
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+export OMP_NUM_THREADS := 1
+export LC_ALL := C.UTF-8
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+BLOCKS := pair
+
+.PHONY: all test unit schematics layouts signoff $(BLOCKS:%=signoff-%) \
+        pair-size pair-reference pending clean
+
+all: signoff pending
+
+# Generated views, always remade from their sources.
+schematics:
+	@for b in $(BLOCKS); do tclsh bin/brs schematic blocks/$$b || exit 1; done
+
+layouts: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: FORCE
+	@mkdir -p build/gds build/magic/$*
+	$(MAGIC) blocks/$*/layout.tcl </dev/null > build/magic/$*/layout.log 2>&1 \
+	  || { tail -20 build/magic/$*/layout.log; exit 1; }
+	@test -s $@ || { echo "no $@ written; see build/magic/$*/layout.log"; exit 1; }
+FORCE:
+
+# The sign-off command is the project's; only SIGNOFF PASS is signed off.
+signoff: $(BLOCKS:%=signoff-%)
+signoff-%: schematics build/gds/%.gds
+	signoff run signoff/$*.toml
+
+# Block pair: the W sweep that chooses Wf (rewrites sizes.tcl), and the
+# reference points of the seed, which rewrite datasheet.md.
+pair-size:
+	tclsh blocks/pair/choose_w.tcl
+	tclsh bin/brs schematic blocks/pair
+pair-reference:
+	tclsh blocks/pair/reference.tcl
+
+pending:
+	@echo "signoff/pending (open items, each still run and printed):"
+	@cat signoff/pending
+
+unit:
+	tclsh tests/all.tcl
+
+# Unit tests first (they compare committed generated files with fresh ones),
+# then the sign-off of every block, the pending list, and the test count.
+test: unit
+	$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
+	@echo "tests: $$(cat build/tests/summary.txt)"
+
+clean:
+	rm -rf build

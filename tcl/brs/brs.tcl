@@ -1,0 +1,8 @@
+# betweenrails-sizer: the tool's Tcl package.
+namespace eval brs {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+foreach f {limits.tcl block.tcl spice.tcl netlist.tcl window.tcl} {
+    source [file join [file dirname [info script]] $f]
+}
+package provide brs 0.1

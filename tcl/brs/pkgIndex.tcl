@@ -1,0 +1,1 @@
+package ifneeded brs 0.1 [list source [file join $dir brs.tcl]]
