@@ -29,15 +29,17 @@ FORCE:
 
 # The sign-off command is the project's; only SIGNOFF PASS is signed off.
 signoff: $(BLOCKS:%=signoff-%)
-signoff-%: schematics build/gds/%.gds
+$(BLOCKS:%=signoff-%): signoff-%: schematics build/gds/%.gds
 	signoff run signoff/$*.toml
 
 # Block pair: the W sweep that chooses Wf (rewrites sizes.tcl), and the
-# reference points of the seed, which rewrite datasheet.md.
+# datasheet: the seed's reference points, the corner sweeps and the
+# sign-off figures beside the schematic's.
 pair-size:
 	tclsh blocks/pair/choose_w.tcl
 	tclsh bin/brs schematic blocks/pair
-pair-reference:
+pair-reference: signoff-pair
+	signoff sim signoff/pair.toml steer --corner tt --schematic --samples 0
 	tclsh blocks/pair/reference.tcl
 
 pending:

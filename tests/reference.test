@@ -49,8 +49,29 @@ test ref-2.1 {ngspice 45 gives the seed's ngspice 42 figures within 0.1 % (a sec
     set bad
 } -result {}
 
-test ref-2.2 {the committed datasheet is what the writer makes now} -body {
-    expr {[ref::datasheet $ex $results] eq [readfile blocks/pair/datasheet.md]}
+test ref-2.2 {the committed datasheet is what the writer makes now, up to its sign-off figures} -body {
+    set committed [readfile blocks/pair/datasheet.md]
+    set cut [string first "## Sign-off figures" $committed]
+    expr {$cut > 0 && [ref::datasheet $ex $results [ref::corner_edges]] eq [string range $committed 0 $cut-1]}
 } -result 1
+
+test ref-3.1 {sign-off values: a garbled line fails} -body {
+    ref::values tests/cases/values_garbled.csv
+} -returnCodes error -match glob -result {*cannot read*}
+
+test ref-3.2 {sign-off values: a missing file fails} -body {
+    ref::values build/no_such/values.csv
+} -returnCodes error -match glob -result {*run the sign-off first*}
+
+test ref-3.3 {a mean-and-three-sigma pair is judged on its lesser figure, in either order} -body {
+    set a [ref::signoff_section {{steer90_mismatch w 180.8} {steer90_mismatch w 159.9}} {}]
+    set b [ref::signoff_section {{steer90_mismatch w 159.9} {steer90_mismatch w 180.8}} {}]
+    list [expr {$a eq $b}] [regexp {159.9 to 180.8 \(mean \u2213 3\u03c3\) \| \u2265 160 mV \| missed \(stretch\)} $a]
+} -result {1 1}
+
+test ref-3.4 {a figure just inside and just past a binding limit} -body {
+    set t [ref::signoff_section {{gain tt 5.2} {steer90 tt 159.99}} {{gain tt 5.2}}]
+    list [regexp {\| gain \| tt \| 5.2 \| 5.2 \| [^|]+\| met \|} $t] [regexp {\| steer90 \| tt \| \u2014 \| 160 \| [^|]+\| missed \|} $t]
+} -result {1 1}
 
 cleanupTests

@@ -16,7 +16,7 @@ set intent {
 }
 set rowmap {tail_current itail_ua gain gain steer90 v90_mv}
 
-proc sweep {from to step} {
+proc sweep {from to step {corner tt} {temp 27}} {
     global root intent rowmap
     set values {}
     set n [expr {round(($to - $from) / $step)}]
@@ -25,11 +25,11 @@ proc sweep {from to step} {
     # The swept devices take W from the parameter; the others keep their size.
     foreach dev {M1 M2} { dict set blk devices $dev nf [dict get $intent $dev nf] }
     dict set blk devices M5 wf [dict get $intent M5 wf]
-    set header [list [brs::spice::lib_line tt] ".param vdd=1.8 wf=[lindex $values 0]" \
+    set header [list [brs::spice::lib_line $corner] ".temp $temp" ".param vdd=1.8 wf=[lindex $values 0]" \
                     [brs::netlist::subckt $blk cell {M1 wf M2 wf}]]
     set deck [brs::spice::sweep_deck "pair: Wf sweep of M1, M2 (blocks/pair/choose_w.tcl)" \
                   $header [file join $root blocks pair benches steer.sp] wf $values]
-    set run [file join $root build runs choose_w]
+    set run [file join $root build runs choose_w_${corner}_$temp]
     set log [brs::spice::run $run $deck]
     set cands {}
     foreach r [brs::spice::sweep_figures $log wf $values [dict values $rowmap] $run] {

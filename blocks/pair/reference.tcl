@@ -7,6 +7,8 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root tcl]
 package require brs
+package require csv
+source [file join $root blocks pair choose_w.tcl]
 
 namespace eval ref {
     variable fixture tests/fixtures/differential-pair-steering-exercise.txt
@@ -76,7 +78,74 @@ proc ref::grader_design {} {
 
 proc ref::f {x} { return [format %.4g $x] }
 
-proc ref::datasheet {ex results} {
+# Where the stretch rows at the extreme corners would put Wf: the least Wf
+# whose gain holds at ss, 125 C, and the greatest whose steering input holds
+# at ff, -40 C. Returns {wmin_gain wmax_steer}.
+proc ref::corner_edges {} {
+    set lim [file join $::root signoff pair.limits.toml]
+    set g [brs::limits::row $lim gain]
+    set v [brs::limits::row $lim steer90]
+    set ok_g [lmap c [sweep 1.00 2.60 0.02 ss 125] {
+        expr {[brs::limits::miss $g [dict get [lindex $c 1] gain]] eq "" ? [lindex $c 0] : [continue]}}]
+    set ok_v [lmap c [sweep 0.80 2.40 0.02 ff -40] {
+        expr {[brs::limits::miss $v [dict get [lindex $c 1] v90_mv]] eq "" ? [lindex $c 0] : [continue]}}]
+    if {$ok_g eq "" || $ok_v eq ""} { error "reference: a corner sweep found no passing Wf" }
+    set wg [tcl::mathfunc::min {*}$ok_g]
+    set wv [tcl::mathfunc::max {*}$ok_v]
+    if {$wg <= 1.00 || $wv >= 2.40} { error "reference: a corner edge lies at the end of its sweep" }
+    return [list $wg $wv]
+}
+
+# The spec values signoff wrote (spec/values.csv): a list of {row where value}.
+proc ref::values {path} {
+    if {![file readable $path]} { error "reference: no $path; run the sign-off first (make pair-reference does)" }
+    set fh [open $path]; set lines [split [string trim [read $fh]] \n]; close $fh
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { error "reference: $path: unknown header" }
+    set out {}
+    foreach line [lrange $lines 1 end] {
+        set r [csv::split $line]
+        if {[llength $r] != 5 || ![brs::isnum [lindex $r 2]]} { error "reference: $path: cannot read '$line'" }
+        lappend out [lrange $r 0 2]
+    }
+    return $out
+}
+
+proc ref::signoff_section {layout schematic} {
+    set lim [file join $::root signoff pair.limits.toml]
+    set sch {}
+    foreach r $schematic { dict set sch [lindex $r 0]|[lindex $r 1] [lindex $r 2] }
+    set L {}
+    lappend L "## Sign-off figures" ""
+    lappend L "Extracted: \`signoff run signoff/pair.toml\` (make signoff-pair), build/signoff/pair/spec/values.csv."
+    lappend L "Schematic: \`signoff sim signoff/pair.toml steer --corner tt --schematic --samples 0\` (make pair-reference), build/signoff/pair.sim.steer/spec/values.csv." ""
+    lappend L "| Row | Where | Schematic | Extracted | Rule | Status |" "|---|---|---|---|---|---|"
+    # A statistic row prints two figures, mean less and plus three sigma:
+    # shown as one line, judged on the side its rule binds.
+    set seen {}
+    foreach r $layout { dict lappend seen [lindex $r 0]|[lindex $r 1] [lindex $r 2] }
+    dict for {key vs} $seen {
+        lassign [split $key |] name where
+        set row [brs::limits::row $lim $name]
+        set s [expr {[dict exists $sch $key] ? [f [dict get $sch $key]] : "\u2014"}]
+        set rule {}
+        if {[dict exists $row min]} { lappend rule "\u2265 [dict get $row min]" }
+        if {[dict exists $row max]} { lappend rule "\u2264 [dict get $row max]" }
+        if {[llength $vs] == 1} {
+            set v [lindex $vs 0]; set shown [f $v]
+        } elseif {[llength $vs] == 2} {
+            lassign [lsort -real $vs] lo hi
+            set v [expr {[dict exists $row min] ? $lo : $hi}]
+            set shown "[f $lo] to [f $hi] (mean \u2213 3\u03c3)"
+        } else { error "reference: $key has [llength $vs] values" }
+        set st [expr {[brs::limits::miss $row $v] eq "" ? "met" : "missed"}]
+        if {[dict exists $row stretch]} { append st " (stretch)" }
+        lappend L "| $name | $where | $s | $shown | [join $rule { and }] [dict get $row unit] | $st |"
+    }
+    lappend L ""
+    return [join $L \n]
+}
+
+proc ref::datasheet {ex results edges} {
     global root
     set blk [brs::block::load [file join $root blocks pair]]
     set lim [file join $root signoff pair.limits.toml]
@@ -122,6 +191,14 @@ proc ref::datasheet {ex results} {
     set row "| chosen ([dict get $m1 nf] \u00d7 W=[dict get $m1 wf] L=[dict get $m1 l]) |"
     foreach k {itail_ua gain v90_mv} { append row " [f [dict get $got $k]] / \u2014 |" }
     lappend L $row ""
+    lassign $edges wg wv
+    lappend L "## The extreme corners" ""
+    lappend L "Run: \`make pair-reference\` (blocks/pair/choose_w.tcl's sweep of Wf at ss, 125 \u00b0C and at ff, \u221240 \u00b0C, steps of 0.02 \u00b5m)."
+    lappend L "At ss, 125 \u00b0C the gain reaches 5.2 only from Wf = $wg \u00b5m; at ff, \u221240 \u00b0C the 90 % steering input"
+    lappend L "stays at 160 mV or more only up to Wf = $wv \u00b5m. No one width meets both, so the stretch rows"
+    lappend L "gain_corners and steer90_corners cannot both hold on the bench's fixed 20 \u00b5A and 50 k\u03a9: the gain"
+    lappend L "is gm\u00b7R, the steering input falls as gm/ID rises, and gm/ID moves with process and temperature by"
+    lappend L "more than the window between the two rows allows. They are printed, unmet, by every sign-off run." "" ""
     return [join $L \n]
 }
 
@@ -131,9 +208,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set results {}
         dict for {n v} $ex { dict set results ex$n [ref::run example$n [lindex $v 0]] }
         dict set results chosen [ref::run chosen [ref::grader_design]]
+        set text [ref::datasheet $ex $results [ref::corner_edges]]
+        append text [ref::signoff_section \
+            [ref::values [file join $root build signoff pair spec values.csv]] \
+            [ref::values [file join $root build signoff pair.sim.steer spec values.csv]]]
         set fh [open [file join $root blocks pair datasheet.md] w]
         fconfigure $fh -encoding utf-8
-        puts -nonewline $fh [ref::datasheet $ex $results]
+        puts -nonewline $fh $text
         close $fh
         puts "reference: wrote blocks/pair/datasheet.md"
     } msg]} {

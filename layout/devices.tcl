@@ -1,0 +1,129 @@
+# MOS fingers drawn by the kit's own generator (sky130::<model>_draw), one
+# cell for each kind of finger. A row is instances of them placed at the
+# generator's own pitch, so that neighbours share a diffusion contact.
+namespace eval lay {
+    variable geom {}   ;# finger cell -> what was measured in it
+}
+
+# One finger of `model`, W w and L l (um), its gate contacted at the top,
+# the bottom or both. Identical fingers share one cell.
+proc lay::finger {model w l gate} {
+    switch -- $gate {
+        top    { set tc 1; set bc 0 }
+        bottom { set tc 0; set bc 1 }
+        both   { set tc 1; set bc 1 }
+        default { error "finger: gate side '$gate' is not top, bottom or both" }
+    }
+    # No guard ring: rows share one ring, drawn by ring.tcl.
+    set p [dict merge [sky130::${model}_defaults] \
+               [dict create w $w l $l nf 1 m 1 guard 0 topc $tc botc $bc]]
+    set p [sky130::${model}_check $p]
+    # The kit's check clips sizes it cannot draw; LVS would then disagree.
+    foreach k {w l} v [list $w $l] {
+        if {abs([dict get $p $k] - $v) > 1e-6} {
+            error "finger: the kit draws $model $k=[dict get $p $k], not $v"
+        }
+    }
+    set cell [internal { magic::gencell_makecell sky130::$model {*}$p }]
+    measure $cell $gate
+    return $cell
+}
+
+# Bounding box (um) of `types` in the edit cell, or {} if there are none.
+proc lay::bbox_of {types} {
+    magic::box values -100um -100um 100um 100um
+    select clear
+    select area $types
+    set b [select bbox]
+    select clear
+    return $b
+}
+
+proc lay::shift {b dx dy} {
+    lassign $b x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# Reads back from a finger cell what the generator drew, relative to the
+# centre of its diffusion (the gate's centre): the contacts' offset cx
+# (pitch 2 cx), the gate contacts' heights gt and gb, and the extents of
+# diffusion (act), poly and first metal (m1). The generator centres its whole
+# drawing, not the gate, so a finger contacted on one side is off centre
+# by (ox, oy); and its numbers differ by model (a pfet's gate contact sits
+# further out), so nothing is taken from the rule table but the contact.
+proc lay::measure {cell gate} {
+    variable geom
+    set u [units]
+    units microns
+    pushstack $cell
+    set act [bbox_of ndiff,pdiff,ndc,pdc]
+    set m1 [bbox_of m1]
+    set dc [bbox_of ndc,pdc]
+    set pc [bbox_of pc]
+    set poly [bbox_of poly,pc]
+    popstack
+    units {*}$u
+    lassign $act ax0 ay0 ax1 ay1
+    set ox [expr {($ax0 + $ax1) / 2.0}]
+    set oy [expr {($ay0 + $ay1) / 2.0}]
+    set hc [expr {[dict get $sky130::ruleset contact_size] / 2.0}]
+    set cx [expr {([lindex $dc 2] - [lindex $dc 0]) / 2.0 - $hc}]
+    set gt [expr {$gate eq "bottom" ? "" : [lindex $pc 3] - $hc - $oy}]
+    set gb [expr {$gate eq "top" ? "" : [lindex $pc 1] + $hc - $oy}]
+    set nx [expr {-$ox}]
+    set ny [expr {-$oy}]
+    dict set geom $cell [dict create ox $ox oy $oy cx $cx pitch [expr {2 * $cx}] \
+        gt $gt gb $gb act [shift $act $nx $ny] m1 [shift $m1 $nx $ny] \
+        poly [shift $poly $nx $ny]]
+}
+
+proc lay::geom {cell key} {
+    variable geom
+    return [dict get $geom $cell $key]
+}
+
+# An instance of `cell` whose origin (a finger's: its diffusion centre) is
+# at x y; orient as getcell takes it (0, 90 = a quarter clockwise, 180, h...).
+proc lay::place {cell x y {orient 0}} {
+    variable geom
+    lassign {0 0} ox oy
+    if {[dict exists $geom $cell]} { lassign [list [geom $cell ox] [geom $cell oy]] ox oy }
+    return [getcell $cell $orient child [um $ox] [um $oy] parent [um $x] [um $y]]
+}
+
+# Fingers in `order` (keys of the dict `cells`) left to right, centred on
+# x y, neighbours sharing a contact. Returns the gate x of each finger and
+# the x of each of the n+1 contacts.
+proc lay::row {order cells x y} {
+    set n [llength $order]
+    set pitches [lsort -unique [lmap k $order { geom [dict get $cells $k] pitch }]]
+    if {[llength $pitches] != 1} { error "row: fingers of unequal pitch ($pitches)" }
+    set p [lindex $pitches 0]
+    set gates {}
+    for {set i 0} {$i < $n} {incr i} {
+        set gx [expr {$x + ($i - ($n - 1) / 2.0) * $p}]
+        place [dict get $cells [lindex $order $i]] $gx $y
+        lappend gates $gx
+    }
+    set contacts [lmap gx $gates { expr {$gx - $p / 2.0} }]
+    lappend contacts [expr {[lindex $gates end] + $p / 2.0}]
+    return [dict create gates $gates contacts $contacts pitch $p]
+}
+
+# The shift between two contacts on separate diffusions: each contact's
+# diffusion, plus the kit's diffusion spacing.
+proc lay::diffgap {cell} {
+    set a [geom $cell act]
+    return [expr {[lindex $a 2] - [lindex $a 0] - [geom $cell pitch] \
+                      + [dict get $sky130::ruleset diff_spacing]}]
+}
+
+# A dummy finger at x y, its gate and both diffusions joined in first metal
+# (one plate over the generator's own metal), so LVS sees a shorted device
+# and drops it. Returns the plate; the caller ties it to the rail.
+proc lay::dummy {cell x y} {
+    place $cell $x $y
+    lassign [geom $cell m1] x0 y0 x1 y1
+    rect m1 [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+    return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+}

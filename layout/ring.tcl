@@ -1,0 +1,63 @@
+# Guard rings drawn by the kit's ring procedure (sky130::guard_ring, the one
+# its device generator uses), each in its own cell because that procedure
+# also sets the cell's FIXED_BBOX.
+#   ptap: p+ substrate tap ring, for NMOS on the substrate.
+#   ntap: n+ ring whose n-well covers all it encloses, for PMOS.
+namespace eval lay::ring {
+    variable kinds {
+        ptap {plus_diff_type psd plus_contact_type psc sub_type pwell}
+        ntap {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    }
+}
+
+# A ring cell whose contact centre lines make a gw x gh rectangle on the
+# origin. Local interconnect and first metal run all round, so the ring is
+# one low-resistance rail; anything crossing it goes on metal 2 or above.
+proc lay::ring::make {kind gw gh} {
+    variable kinds
+    set gw [lay::snap5 $gw]
+    set gh [lay::snap5 $gh]
+    set name [string map {. p} "lay_${kind}_ring_${gw}x${gh}"]
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} { return $name }
+    set p [dict merge $sky130::ruleset [dict get $kinds $kind] \
+               {full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0}]
+    cellname create $name
+    pushstack $name
+    lay::internal {
+        tech unlock *
+        magic::box values 0 0 0 0
+        sky130::guard_ring $gw $gh $p
+        tech revert
+    }
+    # First metal all round. The kit's own ring vias run into each other at
+    # the corners (mcon.2), so each side's row of cuts stops one cut
+    # spacing short of the next side's.
+    set hw [expr {$gw / 2.0}]
+    set hh [expr {$gh / 2.0}]
+    set hc [half]
+    set hm [lay::half m1]
+    set e [expr {$hc + 0.19}]   ;# mcon to mcon 0.19
+    foreach s {-1 1} {
+        lay::hwire m1 [expr {$s * $hh}] [expr {-$hw - $hm}] [expr {$hw + $hm}]
+        lay::vwire m1 [expr {$s * $hw}] [expr {-$hh - $hm}] [expr {$hh + $hm}]
+        lay::area [expr {-$hw + $e}] [expr {$s * $hh - $hc}] [expr {$hw - $e}] [expr {$s * $hh + $hc}]
+        lay::internal { sky130::mcon_draw horz }
+        lay::area [expr {$s * $hw - $hc}] [expr {-$hh + $e}] [expr {$s * $hw + $hc}] [expr {$hh - $e}]
+        lay::internal { sky130::mcon_draw vert }
+    }
+    popstack
+    return $name
+}
+
+# Half the width of the ring's tap and local interconnect: one contact.
+proc lay::ring::half {} { expr {[dict get $sky130::ruleset contact_size] / 2.0} }
+
+# A ring whose contact centre lines are the rectangle x0 y0 x1 y1, placed in
+# the edit cell. Returns the outer edges of its first metal, the widest
+# layer it draws (implants and wells are wider in the GDS).
+proc lay::ring::draw {kind x0 y0 x1 y1} {
+    set cell [make $kind [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    lay::place $cell [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+    set e [lay::half m1]
+    return [list [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x1 + $e}] [expr {$y1 + $e}]]
+}

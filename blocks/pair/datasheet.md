@@ -38,3 +38,33 @@ Seed figures: "Steer the current", section "Examples", measured by its grader on
 | Example 1 (W=10 L=1) | 19.56 / 19.56 | 8.239 / 8.237 | 120.2 / 120.2 |
 | Example 2 (W=2 L=1) | 19.31 / 19.31 | 4.504 / 4.504 | 201.8 / 201.8 |
 | chosen (2 × W=1.690 L=1) | 19.41 / — | 5.561 / — | 168.4 / — |
+
+## The extreme corners
+
+Run: `make pair-reference` (blocks/pair/choose_w.tcl's sweep of Wf at ss, 125 °C and at ff, −40 °C, steps of 0.02 µm).
+At ss, 125 °C the gain reaches 5.2 only from Wf = 2.22 µm; at ff, −40 °C the 90 % steering input
+stays at 160 mV or more only up to Wf = 1.18 µm. No one width meets both, so the stretch rows
+gain_corners and steer90_corners cannot both hold on the bench's fixed 20 µA and 50 kΩ: the gain
+is gm·R, the steering input falls as gm/ID rises, and gm/ID moves with process and temperature by
+more than the window between the two rows allows. They are printed, unmet, by every sign-off run.
+
+## Sign-off figures
+
+Extracted: `signoff run signoff/pair.toml` (make signoff-pair), build/signoff/pair/spec/values.csv.
+Schematic: `signoff sim signoff/pair.toml steer --corner tt --schematic --samples 0` (make pair-reference), build/signoff/pair.sim.steer/spec/values.csv.
+
+| Row | Where | Schematic | Extracted | Rule | Status |
+|---|---|---|---|---|---|
+| tail_current | tt | 19.41 | 19.41 | ≥ 19 and ≤ 21 uA | met |
+| gain | tt | 5.561 | 5.561 | ≥ 5.2 V/V | met |
+| steer90 | tt | 168.4 | 168.4 | ≥ 160 mV | met |
+| tail_current_corners | tt | 19.41 | 19.41 | ≥ 19 and ≤ 21 uA | met (stretch) |
+| tail_current_corners | ss_hot | — | 19.49 | ≥ 19 and ≤ 21 uA | met (stretch) |
+| tail_current_corners | ff_cold | — | 19.31 | ≥ 19 and ≤ 21 uA | met (stretch) |
+| gain_corners | tt | 5.561 | 5.561 | ≥ 5.2 V/V | met (stretch) |
+| gain_corners | ss_hot | — | 4.611 | ≥ 5.2 V/V | missed (stretch) |
+| gain_corners | ff_cold | — | 6.685 | ≥ 5.2 V/V | met (stretch) |
+| steer90_corners | tt | 168.4 | 168.4 | ≥ 160 mV | met (stretch) |
+| steer90_corners | ss_hot | — | 203.7 | ≥ 160 mV | met (stretch) |
+| steer90_corners | ff_cold | — | 140.7 | ≥ 160 mV | missed (stretch) |
+| steer90_mismatch | tt, 3sigma of 40 samples | — | 157.2 to 180.8 (mean ∓ 3σ) | ≥ 160 mV | missed (stretch) |
