@@ -28,7 +28,9 @@ foreach f [lsort [glob -directory $here *.test]] {
     }
     if {$s > 0} { lappend problems "[file tail $f]: $s skipped; a test that can't run fails" ; incr failed $s }
     incr passed $p
-    foreach {all name} [regexp -all -inline {==== (\S+) [^\n]*FAILED} $out] {
+    # tcltest names a failed test on two lines; count it once.
+    set names [lsort -unique [lmap {all name} [regexp -all -inline {(?n)^==== (\S+) .*FAILED$} $out] {set name}]]
+    foreach name $names {
         if {[dict exists $misses $name]} { lappend missed $name } else { incr failed }
     }
 }

@@ -20,5 +20,5 @@ tcltest names in tests/; runs are make targets.
 | B1 | two pfet VSG in series do not fit in the cold | rr_opamp class-AB control (§6.3) | open (rr_opamp:*) |
 | B2 | plain Miller does not close | gm control and cascoded Miller in rr_opamp (§6.3) | open (rr_opamp:*) |
 | B3 | one table too big for Tcl | one file per L, two slices loaded (§4.1) | open (charz:*) |
-| B4 | CI time grows with instance count | CI time measured on 2 cores (§5.2) | open (rr_opamp:*) |
+| B4 | CI time grows with instance count | CI time measured on 2 cores (§5.2); for pair alone (7 extracted devices), `taskset -c 0,1 make test` on a clean clone took 62 s (run of 2026-12-25, this machine) | open (rr_opamp:*) |
 | B5 | dummies in drv break the gate area | drv drawn without dummies, a test on its extracted FETs (§6.2) | open (drv:*) |
