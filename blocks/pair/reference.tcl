@@ -78,6 +78,14 @@ proc ref::grader_design {} {
 
 proc ref::f {x} { return [format %.4g $x] }
 
+# A limits row's rule in words: "\u2265 min and \u2264 max unit".
+proc ref::rule {row} {
+    set rule {}
+    if {[dict exists $row min]} { lappend rule "\u2265 [dict get $row min]" }
+    if {[dict exists $row max]} { lappend rule "\u2264 [dict get $row max]" }
+    return "[join $rule { and }] [dict get $row unit]"
+}
+
 # Where the stretch rows at the extreme corners would put Wf: the least Wf
 # whose gain holds at ss, 125 C, and the greatest whose steering input holds
 # at ff, -40 C. Returns {wmin_gain wmax_steer}.
@@ -127,9 +135,6 @@ proc ref::signoff_section {layout schematic} {
         lassign [split $key |] name where
         set row [brs::limits::row $lim $name]
         set s [expr {[dict exists $sch $key] ? [f [dict get $sch $key]] : "\u2014"}]
-        set rule {}
-        if {[dict exists $row min]} { lappend rule "\u2265 [dict get $row min]" }
-        if {[dict exists $row max]} { lappend rule "\u2264 [dict get $row max]" }
         if {[llength $vs] == 1} {
             set v [lindex $vs 0]; set shown [f $v]
         } elseif {[llength $vs] == 2} {
@@ -139,7 +144,7 @@ proc ref::signoff_section {layout schematic} {
         } else { error "reference: $key has [llength $vs] values" }
         set st [expr {[brs::limits::miss $row $v] eq "" ? "met" : "missed"}]
         if {[dict exists $row stretch]} { append st " (stretch)" }
-        lappend L "| $name | $where | $s | $shown | [join $rule { and }] [dict get $row unit] | $st |"
+        lappend L "| $name | $where | $s | $shown | [rule $row] | $st |"
     }
     lappend L ""
     return [join $L \n]
@@ -162,10 +167,6 @@ proc ref::datasheet {ex results edges} {
     lappend L "" "Wf of M1 and M2 is the middle of the window where every binding row holds at tt, 27 \u00b0C (run: make pair-size; the window is in sizes.tcl's header)." ""
     lappend L "## Specification" "" "| Check | Rule | How measured |" "|---|---|---|"
     foreach r [brs::limits::specs $lim] {
-        set rule {}
-        if {[dict exists $r min]} { lappend rule "\u2265 [dict get $r min]" }
-        if {[dict exists $r max]} { lappend rule "\u2264 [dict get $r max]" }
-        set rule "[join $rule { and }] [dict get $r unit]"
         set how [dict get $r about]
         if {[dict exists $r samples]} {
             append how " ([dict get $r samples] mismatch samples at tt)"
@@ -173,7 +174,7 @@ proc ref::datasheet {ex results edges} {
             append how " (at [join [dict get $r corners] {, }])"
         } else { append how " (at every corner)" }
         if {[dict exists $r stretch]} { append how "; stretch, gates nothing" }
-        lappend L "| [dict get $r name] | $rule | $how |"
+        lappend L "| [dict get $r name] | [rule $r] | $how |"
     }
     lappend L "" "## Reference points: ngspice 45 beside the seed's ngspice 42" ""
     lappend L "ngspice 45 figures: run `make pair-reference` (blocks/pair/reference.tcl, the bench blocks/pair/benches/steer.sp at tt, 27 \u00b0C; run folders build/runs/reference/*)."
