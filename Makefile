@@ -9,10 +9,20 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS := pair
 
-.PHONY: all test unit schematics layouts signoff $(BLOCKS:%=signoff-%) \
+.PHONY: all test unit charz bench-charz schematics layouts signoff $(BLOCKS:%=signoff-%) \
         pair-size pair-reference pending clean
 
 all: signoff pending
+
+# Tables of nfet_01v8 and pfet_01v8 at five corners and three temperatures
+# (build/charz, never committed); a job is remade when the tool or the kit
+# is newer than its stamp.
+charz:
+	tclsh bin/brs charz
+
+# Figures of the characteriser and the table reader, to doc/benchmarks.md.
+bench-charz: charz
+	tclsh doc/runs/bench_charz.tcl
 
 # Generated views, always remade from their sources.
 schematics:
@@ -46,7 +56,7 @@ pending:
 	@echo "signoff/pending (open items, each still run and printed):"
 	@cat signoff/pending
 
-unit:
+unit: charz
 	tclsh tests/all.tcl
 
 # Unit tests first (they compare committed generated files with fresh ones),

@@ -3,30 +3,75 @@
 A gm/ID sizing tool in Tcl (tclsh and Magic 8.3's Tcl) for microwatt SKY130
 amplifiers, driving ngspice 45, and the blocks it is proved on, each laid
 out in Magic Tcl, extracted and signed off. Built so far: block `pair`, the
-20 µA NMOS pair of "Steer the current" (lesson E5.1.1). The push-pull stage
-`drv`, the rail-to-rail-input class-AB amplifier `rr_opamp`, the
-characterisation tables and the sizing engine are still open: see
-signoff/pending.
+20 µA NMOS pair of "Steer the current" (lesson E5.1.1), and the
+characterisation tables of nfet_01v8 and pfet_01v8. The push-pull stage
+`drv`, the rail-to-rail-input class-AB amplifier `rr_opamp` and the sizing
+engine are still open: see signoff/pending.
 
 ## Two commands
 
     make        # the main job: every block built from source and signed off
     make test   # the tests, then the same sign-off; the last line is "tests: N passed, M failed"
 
-Both start from a clean clone: they regenerate the schematics from
+Both start from a clean clone: they build the characterisation tables
+(`make charz`), regenerate the schematics from
 blocks/B/sizes.tcl, draw the layouts in Magic (build/gds/B.gds, never
 committed) and run the sign-off. `.ci/run` installs what they use and runs
 `make test`.
 
-Other targets: `make pair-size` sweeps the steering bench over the pair's
+Other targets: `make charz` builds the tables alone, `make bench-charz`
+times the characteriser and the table reader into doc/benchmarks.md,
+`make pair-size` sweeps the steering bench over the pair's
 finger width and rewrites blocks/pair/sizes.tcl and its schematics;
 `make pair-reference` re-measures the seed's reference points and rewrites
 blocks/pair/datasheet.md; `make unit` runs the tests alone.
 
+## Characterisation
+
+`bin/brs charz` sweeps sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8
+at the corners tt, ss, ff, sf and fs and at −40, 27 and 125 °C, and writes
+build/charz/DEV/CORNER_TEMP/L_<L>.tsv, one file per L, and the width rows
+under CORNER_TEMP/Wf_<Wf>/. The grid is that of the architecture, section
+"Characterisation". One job is one device at one corner, one ngspice
+process with one thread in its own run folder (build/charz/run/JOB). A
+job's tables appear only when every slice of its run is accepted: each
+(temperature, L, VSB) slice once, in order, on the full grid, from a new
+plot, with the temperature, L, W and VSB read back from the deck equal to
+the slice's label, and a log free of "Error", "not parsed", "ignored" and
+"aborted". Otherwise the job fails with its name.
+
+    bin/brs lookup nfet_01v8 tt 27 1 0.2 0.9 0.65          # one interpolated row
+    bin/brs lookup pfet_01v8 tt 27 1 0 0.9 0.81 --wf 20    # at a 20 µm finger
+
+PMOS voltages are magnitudes (VSG, VSD, VBS). A finger width between the
+width rows is corrected from them, interpolated in 1/Wf; the rows span
+VSB 0 to 0.8 V and VDS 0.1 to 0.9 V, and outside that box the correction
+is held at the box's edge and the printed row says so.
+
+`bin/brs charz` runs its job list with `make -j` on the cores this machine
+gives. The list is plain shell commands, one job a line, so the same list
+runs on a cluster. Each line carries absolute paths, so the hosts need the
+repository and the kit at the same paths (a shared file system). With GNU
+parallel over the hosts named in a file:
+
+    bin/brs charz --list --out /shared/charz > jobs.txt
+    parallel --will-cite --sshloginfile hosts.txt --halt now,fail=1 < jobs.txt
+
+As a Slurm array, one task a line:
+
+    bin/brs charz --list --out /shared/charz > jobs.txt
+    sbatch --array=1-$(wc -l < jobs.txt) --cpus-per-task=1 \
+        --wrap 'eval "$(sed -n "${SLURM_ARRAY_TASK_ID}p" jobs.txt)"'
+
+Tables from different hosts merge by name, since every job writes only its
+own device and corner. tests/parallel.test runs two lines of the list under
+GNU parallel here and finds the same tables as `make -j`; Slurm is not on
+this machine, so the array above has not been run.
+
 ## Tools it needs
 
 On PATH: tclsh 8.6 with tcllib, ngspice 45, magic 8.3, netgen, klayout,
-and `signoff`, the sign-off command of this project (`signoff help`). The
+GNU parallel (for its test), and `signoff`, the sign-off command of this project (`signoff help`). The
 SKY130 kit is read from $PDK_ROOT (default /opt/pdk) and $PDK (sky130A).
 
 `signoff run signoff/B.toml` judges block B: DRC, LVS, extraction, every
@@ -39,9 +84,9 @@ what failed is on signoff/pending, the list of open items that CI prints.
 
 | Path | Holds |
 |---|---|
-| bin/brs, tcl/brs/ | the tool: block reader, schematic writer, ngspice runner, limits reader, window chooser |
+| bin/brs, tcl/brs/ | the tool: characteriser and table reader, block reader, schematic writer, ngspice runner, limits reader, window chooser |
 | layout/ | Magic Tcl procedures shared by the blocks: devices, matched arrays, guard rings, routing |
 | blocks/B/ | one block: topology.tcl, sizes.tcl (generated), B.spice (generated), layout.tcl, benches/, datasheet.md (generated) |
 | signoff/ | B.toml (the project's), B.limits.toml and pending (copies of the locked specification) |
 | tests/ | tcltest files run by tests/all.tcl; tests/cases/ own inputs, tests/fixtures/ taken from elsewhere, tests/faults/ planted patches |
-| docs/ | the review table and notes |
+| docs/, doc/ | the review table and notes; doc/benchmarks.md and the runs behind it in doc/runs/ |
