@@ -10,9 +10,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS := pair
 
 .PHONY: all test unit charz bench-charz schematics layouts signoff $(BLOCKS:%=signoff-%) \
-        pair-size pair-reference pending clean
+        check-prediction pair-size pair-sweep pair-reference pending clean
 
-all: signoff pending
+all: charz
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory check-prediction
+	@$(MAKE) --no-print-directory pending
 
 # Tables of nfet_01v8 and pfet_01v8 at five corners and three temperatures
 # (build/charz, never committed); a job is remade when the tool or the kit
@@ -39,15 +42,24 @@ FORCE:
 
 # The sign-off command is the project's; only SIGNOFF PASS is signed off.
 signoff: $(BLOCKS:%=signoff-%)
-$(BLOCKS:%=signoff-%): signoff-%: schematics build/gds/%.gds
+$(BLOCKS:%=signoff-%): signoff-%: charz schematics build/gds/%.gds
 	signoff run signoff/$*.toml
 
-# Block pair: the W sweep that chooses Wf (rewrites sizes.tcl), and the
-# datasheet: the seed's reference points, the corner sweeps and the
-# sign-off figures beside the schematic's.
-pair-size:
-	tclsh blocks/pair/choose_w.tcl
+# Every device of every block against its op, at its sizing condition and
+# through the tables at its simulated voltages. It reads build/charz but
+# does not depend on it, so a copy of the project never remakes the tables.
+check-prediction:
+	tclsh bin/brs predict $(BLOCKS:%=blocks/%)
+
+# Block pair: the engine sizes it (rewrites sizes.tcl and both views), the
+# Wf sweep is the second simulation of its choice, and the datasheet holds
+# the seed's reference points, the corner sweeps and the sign-off figures
+# beside the schematic's.
+pair-size: charz
+	tclsh blocks/pair/size.tcl
 	tclsh bin/brs schematic blocks/pair
+pair-sweep:
+	tclsh blocks/pair/choose_w.tcl
 pair-reference: signoff-pair
 	signoff sim signoff/pair.toml steer --corner tt --schematic --samples 0
 	tclsh blocks/pair/reference.tcl
@@ -63,6 +75,7 @@ unit: charz
 # then the sign-off of every block, the pending list, and the test count.
 test: unit
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory check-prediction
 	@$(MAKE) --no-print-directory pending
 	@echo "tests: $$(cat build/tests/summary.txt)"
 

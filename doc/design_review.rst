@@ -1,38 +1,164 @@
-Second review of the plan: cases entered
-========================================
+Design review: the record
+=========================
 
-Cases from the second review of the plan that held when tried here. Each
-names the run that tried it. The fix stands in the named part's description
-and on signoff/pending until that part is built.
+This is the one record of the design review of the architecture: the first
+round (O, L and B findings), the second review's two cases (R2.1, R2.2) and
+the third round (R3.1 to R3.5), as "Design review of the architecture" gives
+them. Each row names the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it here. Tests are tcltest names
+in tests/, runs are make targets. A row whose part is not built yet is open
+and names the signoff/pending row that keeps it in CI's print.
 
-Case 1: phase margin read at the first 0 dB crossing
-----------------------------------------------------
+Severity: *critical* where a wrong result would pass quietly (a wrong table,
+a green CI over a miss, an unstable amplifier signed off); *major* where a
+block would miss its specification or a budget, found only late; *minor*
+where a choice would be worse but still correct.
 
-Held. Run: ``ngspice -b doc/runs/second_review_case1_loop.sp`` (ngspice 45,
-an XSPICE transfer function of the case's loop gain). The loop gain first
-crosses 0 dB at 1.40 MHz with -97.1 degrees (82.9 degrees of margin), dips
-to 0.847 at 2.14 MHz, crosses again at 2.85 MHz and 3.79 MHz, and reaches
-1.25 at -180 degrees at 3.56 MHz: a follower with this loop oscillates, yet
-a ``meas`` at the first crossing passes ugf and pm.
+Case R2.1 was tried here with ``ngspice -b doc/runs/second_review_case1_loop.sp``
+(an XSPICE transfer function of the case's loop gain) and held: the loop
+gain first crosses 0 dB at 1.40 MHz with 82.9 degrees of margin, crosses
+again at 2.85 and 3.79 MHz, and reaches 1.25 at -180 degrees at 3.56 MHz.
+Case R2.2 held by reasoning and is now covered by predict-2.2.
 
-Rule for ``rr_opamp`` (not built yet): the pm and pm_range figures are the
-least phase margin over every 0 dB crossing of the loop gain, with the phase
-unwrapped and the sweep carried well past any peak (at least ten times the
-highest crossing); the loop bench is tried on a planted response that crosses
-0 dB three times and must report the worst crossing. Listed on
-signoff/pending as ``rr_opamp:spec:pm``.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30 10
 
-Case 2: the 10 % prediction check cannot see a wrongly sized device
--------------------------------------------------------------------
-
-Held, by reasoning; nothing simulated, since the sizing engine and its tables
-are not built yet. A device whose VGS is set by a mirror's diode carries
-ID/W(VGS) times its own W; a prediction that reads the table at the
-simulated VGS and multiplies by the same W agrees with the simulation
-whatever W the engine chose, so a W off by a factor of 2 passes.
-
-Rule for the sizing engine (not built yet): sizes.tcl stores each device's
-sizing-time ID and gm beside its size, and ``make check-prediction`` holds
-these, as well as the table read at the simulated voltages, to within 10 %
-of the block's simulated operating point. Listed on signoff/pending as
-``sizer:prediction``.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - O1
+     - The compensation budget leaves out C1, the output gates' capacitance on the Miller node
+     - major
+     - p2 with C1 and the RHP zero, cascoded Miller, a table-fed macromodel first (architecture, section 6.3)
+     - rr_opamp's benches, not built
+     - open (rr_opamp:*)
+   * - O2
+     - ``reset`` puts the temperature back to 27 °C, so hot and cold tables would hold 27 °C data
+     - critical
+     - ``option temp`` after every ``reset``; every slice reads ``temper`` back and is compared with its label
+     - charz-2.1 (a deck without ``option temp`` is refused); tableop-1.1 to tableop-1.4 (one -40 °C and one 125 °C entry against a fresh op and against 27 °C)
+     - done
+   * - O3
+     - Fingers in three forms; the tail fails 19 to 21 µA after extraction only
+     - major
+     - sizes.tcl holds Wf and nf, the schematic is nf instances of Wf, the tail is one finger
+     - netlist-1.1, netlist-1.2; the tail after extraction in ``make signoff-pair`` (row tail_current)
+     - done for pair
+   * - O4
+     - VSB stops at 0.8 V and is interpolated linearly; weak-inversion ID of the n-pair overstated by 11 to 18 %
+     - major
+     - VSB 0 to 1.4 V in 0.2 V, log(ID/W) interpolated
+     - tableop-4.1 to tableop-4.20 and tableop-7.1 to tableop-7.20 (40 off-grid points against ops, four listed misses in tests/misses); tableop-8.1 to tableop-8.3 (the n-pair at VSB 0.96 to 1.11 V)
+     - done, misses listed
+   * - O5
+     - The engine reads only the W0 rows; a 2.75 µm-finger pfet is 21 % off
+     - major
+     - width rows at 0.5 to 50 µm, the engine corrects for the device's own finger in 1/Wf; matched devices share Wf
+     - tableop-5.1 to tableop-5.6 (rows against ops); sizer-1.1 (the engine's W against both table files by hand); sizer-5.1, sizer-5.2 (``brs size --sim``); sizer-5.3 and sizer-5.4 are listed misses of the correction between rows
+     - done, misses listed
+   * - L1
+     - Wildcard pending rows hide regressions and the planted faults
+     - critical
+     - exact rows once a block runs; the prediction check honours only exact ``sizer:prediction:B.DEVICE`` rows and fails on a row with nothing under it
+     - ``signoff run`` compares the lock; predict-1.3 to predict-1.6; the rows ``sizer:*`` and ``sizer:prediction`` are off signoff/pending
+     - done for pair and the sizer; other wildcards stay until their parts run
+   * - L2
+     - The input pairs hand over near 0.55 to 0.9 V and no row looks there
+     - major
+     - ugf_range and pm_range rows at VCM 0.2 to 1.6 V in the locked specification
+     - rr_opamp's benches, not built
+     - open (rr_opamp:*)
+   * - L3
+     - The current budget closed only at tt, 27 °C
+     - major
+     - each row budgeted at its own worst point, iq aimed at 13 µA at tt
+     - rr_opamp's budget table, not built
+     - open (rr_opamp:*)
+   * - L4
+     - A slice that fails to parse keeps the last plot and ngspice exits 0
+     - critical
+     - a job is accepted only with every slice once, on the full grid, from a new plot, at its read-back labels, with a clean log
+     - charz-1.3 (an unmodelled L exits non-zero, naming the job); charz-2.2 to charz-2.13; choose-2.6
+     - done
+   * - L5
+     - The ID/W fault planted in the sizer never reaches the prediction check; re-sizing crashes instead
+     - major
+     - the fault sits in table.tcl's column accessor, its build does not re-size, and it must print the miss line
+     - tests/faults/idw_for_gmid.patch, a fault of signoff/pair.toml run by ``make signoff-pair`` (faults, 1 of 1 caught); predict-3.5
+     - done
+   * - B1
+     - Two pfet VSG in series do not fit 1.8 V in the cold
+     - major
+     - the class-AB control never stacks two pfet VSG between the rails
+     - rr_opamp's headroom table, not built
+     - open (rr_opamp:*)
+   * - B2
+     - Plain Miller and the sketched currents do not close even at tt
+     - major
+     - gm control and cascoded Miller, currents from a worst-point table
+     - rr_opamp's benches, not built
+     - open (rr_opamp:*)
+   * - B3
+     - One table of the first grid is too big for Tcl
+     - major
+     - one file per L, only the two bracketing slices loaded
+     - ``make bench-charz`` (load, lookup, disk and memory on the benchmark page)
+     - done
+   * - B4
+     - CI's 2-core time was estimated on a stand-in; mismatch runs grow with the instance count
+     - minor
+     - few extracted instances; CI measured on 2 cores
+     - not measured for rr_opamp, which is not built
+     - open (rr_opamp:*)
+   * - B5
+     - Dummies in drv would break its 1.5 µm² gate area
+     - major
+     - drv has no dummies; a test holds the extracted drv to two FETs
+     - drv's tests, not built
+     - open (drv:*)
+   * - R2.1
+     - Phase margin read at the first 0 dB crossing passes an amplifier that oscillates
+     - critical
+     - pm is the least margin over every crossing of the unwrapped phase, swept to ten times the highest; the bench is tried on a planted three-crossing response
+     - doc/runs/second_review_case1_loop.sp (the case held); the loop bench is not built
+     - open (rr_opamp:spec:pm)
+   * - R2.2
+     - The 10 % check reads the table at the simulated VGS, so a device at half its W passes
+     - critical
+     - sizes.tcl stores each device's sizing-time ID and gm, held against the op as well as the table read
+     - predict-2.2 (M5 halved after sizing fails the sizing-time comparison and passes the table's); predict-2.1; ``make check-prediction``
+     - done
+   * - R3.1
+     - A rail-to-rail input stage has no single op where both pairs carry their sized currents
+     - major
+     - sizes.tcl records each device's sizing condition, one op per condition
+     - predict-2.3 (a device recorded at another input is compared there, in a second op); the pair has one condition
+     - done in the check; rr_opamp's conditions open (rr_opamp:*)
+   * - R3.2
+     - pm over every crossing still passes a follower that rings
+     - critical
+     - the gain_margin row (at least 10 dB at VCM 0.1 to 1.7 V) in the locked specification
+     - rr_opamp's loop bench, not built
+     - open (rr_opamp:*)
+   * - R3.3
+     - Width rows stop at 2 µm while the models are binned in W and the blocks need wide fingers
+     - major
+     - rows at 0.5, 1, 2, 10, 20 and 50 µm; a finger outside them is an error, never an extrapolation
+     - tableop-5.2, tableop-5.4 to tableop-5.6 (the third round's three currents); charz-3.14, sizer-2.3, sizer-2.4 (fingers outside the rows refused)
+     - done
+   * - R3.4
+     - With the tail at 20 µA its margin is the least at every Wf, so a max-min of all three rows follows noise
+     - minor
+     - the tail is a constraint; Wf is the max-min of gain and steer90 alone; the tail is still refined to 20 µA
+     - sizer-3.2 to sizer-3.4; choose-1.1 (the Wf sweep agrees with the engine within one step); pair-size-1.1
+     - done
+   * - R3.5
+     - A halved n-pair tail is caught only if the ugf margin is thin
+     - major
+     - the n-pair tail is the device that carries the n-pair's whole tail current at high common mode
+     - rr_opamp's fault, not built
+     - open (rr_opamp:*)

@@ -1,25 +1,19 @@
-# The script that chooses the pair's Wf by sweeping the steering bench, and
-# the sweep reader under it. One real sweep (about 10 s) on ngspice.
+# The Wf sweep of the pair, the second simulation of the engine's choice,
+# and the sweep reader under it. One real sweep (about 10 s) on ngspice.
 source [file join [file dirname [info script]] common.tcl]
 source blocks/pair/choose_w.tcl
 
-proc committed {} {
-    set t [readfile blocks/pair/sizes.tcl]
-    regexp {Wf ([0-9.]+) to ([0-9.]+) um} $t -> lo hi
-    regexp {M1 \{[^\}]*wf ([0-9.]+)} $t -> wf
-    list $lo $hi $wf
-}
-
-test choose-1.1 {a fresh sweep chooses the committed Wf; just outside each edge is rejected} -body {
+test choose-1.1 {the sweep's max-min agrees with the engine's Wf within one step; just outside the window is rejected} -body {
     set cands [sweep 1.20 2.20 0.01]
-    set w [brs::window::choose $cands [rows]]
-    lassign [committed] lo hi wf
-    set below [format %.3f [expr {$lo - 0.01}]]
-    set above [format %.3f [expr {$hi + 0.01}]]
-    list [expr {[dict get $w lo] == $lo}] [expr {[dict get $w hi] == $hi}] \
-         [expr {[dict get $w choice] == $wf}] \
+    set w [judge $cands]
+    set wf [committed_wf]
+    set below [format %.3f [expr {[dict get $w lo] - 0.01}]]
+    set above [format %.3f [expr {[dict get $w hi] + 0.01}]]
+    puts "choose: window [dict get $w lo] to [dict get $w hi] um, sweep max-min [dict get $w maxmin] um, engine $wf um"
+    list [expr {abs([dict get $w maxmin] - $wf) <= 0.01 + 1e-9}] \
+         [expr {$wf > [dict get $w lo] && $wf < [dict get $w hi]}] \
          [lindex [dict get $w fails $below] 0 0] [lindex [dict get $w fails $above] 0 0]
-} -result {1 1 1 gain steer90}
+} -result {1 1 gain steer90}
 
 set vals {1.0 1.1}
 set good "sweep_wf = 1.0\nitail_ua = 19.4\ngain = 5.3\nv90_mv = 170\nsweep_wf = 1.1\nitail_ua = 19.4\ngain = 5.4\nv90_mv = 168\n"

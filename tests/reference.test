@@ -52,7 +52,8 @@ test ref-2.1 {ngspice 45 gives the seed's ngspice 42 figures within 0.1 % (a sec
 test ref-2.2 {the committed datasheet is what the writer makes now, up to its sign-off figures} -body {
     set committed [readfile blocks/pair/datasheet.md]
     set cut [string first "## Sign-off figures" $committed]
-    expr {$cut > 0 && [ref::datasheet $ex $results [ref::corner_edges]] eq [string range $committed 0 $cut-1]}
+    set fresh "[ref::datasheet $ex $results [ref::corner_edges]][ref::prediction_section]\n"
+    expr {$cut > 0 && $fresh eq [string range $committed 0 $cut-1]}
 } -result 1
 
 test ref-3.1 {sign-off values: a garbled line fails} -body {
@@ -71,7 +72,7 @@ test ref-3.3 {a mean-and-three-sigma pair is judged on its lesser figure, in eit
 
 test ref-3.4 {a figure just inside and just past a binding limit} -body {
     set t [ref::signoff_section {{gain tt 5.2} {steer90 tt 159.99}} {{gain tt 5.2}}]
-    list [regexp {\| gain \| tt \| 5.2 \| 5.2 \| [^|]+\| met \|} $t] [regexp {\| steer90 \| tt \| \u2014 \| 160 \| [^|]+\| missed \|} $t]
+    list [regexp {\| gain \| tt \| 5\.200 \| 5\.200 \| [^|]+\| met \|} $t] [regexp {\| steer90 \| tt \| \u2014 \| 160\.0 \| [^|]+\| missed \|} $t]
 } -result {1 1}
 
 cleanupTests

@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
-# The reference points of "Steer the current" (lesson E5.1.1): runs the
-# seed's Examples 1 and 2 and the chosen pair (its grader form) in the
-# steering bench on ngspice 45, and writes blocks/pair/datasheet.md with
-# each figure beside the seed's ngspice 42 figure, read from the fixture.
-# Usage: tclsh blocks/pair/reference.tcl   (make pair-reference)
+# The pair's datasheet, blocks/pair/datasheet.md (make pair-reference).
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root tcl]
 package require brs
@@ -76,7 +72,7 @@ proc ref::grader_design {} {
     return $d
 }
 
-proc ref::f {x} { return [format %.4g $x] }
+proc ref::f {x} { return [format %#.4g $x] }
 
 # A limits row's rule in words: "\u2265 min and \u2264 max unit".
 proc ref::rule {row} {
@@ -118,6 +114,24 @@ proc ref::values {path} {
     return $out
 }
 
+# The prediction check's rows for this block, as a table.
+proc ref::prediction_section {} {
+    set rows [brs::predict::block [file join $::root blocks pair]]
+    set L {}
+    lappend L "## Predicted against simulated" ""
+    lappend L "Run: \`make check-prediction\` (tclsh bin/brs predict blocks/pair), one op of the schematic in the steering bench at tt, 27 \u00b0C. The sizing-time figures are the engine's, stored in sizes.tcl. The table figures are the tables read at each device's simulated terminal voltages, times its W." ""
+    lappend L "| Device | Comparison | Figure | Predicted | Simulated | Error |" "|---|---|---|---|---|---|"
+    foreach r $rows {
+        lassign $r name kind k p sim e
+        set unit [expr {$k eq "id" ? "\u00b5A" : "\u00b5S"}]
+        lappend L [format "| %s | %s | %s | %s %s | %s %s | %+.2f %% |" $name \
+            [expr {$kind eq "sizing" ? "sizing-time" : "table"}] [expr {$k eq "id" ? "ID" : "gm"}] \
+            [f [expr {$p * 1e6}]] $unit [f [expr {$sim * 1e6}]] $unit [expr {$e * 100}]]
+    }
+    lappend L ""
+    return [join $L \n]
+}
+
 proc ref::signoff_section {layout schematic} {
     set lim [file join $::root signoff pair.limits.toml]
     set sch {}
@@ -134,7 +148,8 @@ proc ref::signoff_section {layout schematic} {
     dict for {key vs} $seen {
         lassign [split $key |] name where
         set row [brs::limits::row $lim $name]
-        set s [expr {[dict exists $sch $key] ? [f [dict get $sch $key]] : "\u2014"}]
+        # Set with if, not expr, which would print 20.00 as 20.0.
+        if {[dict exists $sch $key]} { set s [f [dict get $sch $key]] } else { set s "\u2014" }
         if {[llength $vs] == 1} {
             set v [lindex $vs 0]; set shown [f $v]
         } elseif {[llength $vs] == 2} {
@@ -160,11 +175,11 @@ proc ref::datasheet {ex results edges} {
     lappend L "The input pair of \"Steer the current\" (lesson E5.1.1): M1 and M2 steer the tail of M5,"
     lappend L "which copies the bench's 20 \u00b5A reference in an 8/1 NMOS diode on nb."
     lappend L "Subcircuit: `.subckt pair [join [dict get $blk ports]]` (grader form: `.subckt pair [join [dict get $blk grader_ports]]`, vss on node 0)." ""
-    lappend L "## Devices" "" "| Device | Model | Wf (\u00b5m) | nf | L (\u00b5m) | Role |" "|---|---|---|---|---|---|"
+    lappend L "## Devices" "" "| Device | Model | Wf (\u00b5m) | nf | L (\u00b5m) | Role | ID at sizing (\u00b5A) | gm at sizing (\u00b5S) |" "|---|---|---|---|---|---|---|---|"
     dict for {dev d} [dict get $blk devices] {
-        lappend L "| $dev | [dict get $d model] | [dict get $d wf] | [dict get $d nf] | [dict get $d l] | [dict get $d role] |"
+        lappend L "| $dev | [dict get $d model] | [dict get $d wf] | [dict get $d nf] | [dict get $d l] | [dict get $d role] | [f [expr {[dict get $d id] * 1e6}]] | [f [expr {[dict get $d gm] * 1e6}]] |"
     }
-    lappend L "" "Wf of M1 and M2 is the middle of the window where every binding row holds at tt, 27 \u00b0C (run: make pair-size; the window is in sizes.tcl's header)." ""
+    lappend L "" "The engine sizes every device (make pair-size, blocks/pair/size.tcl). M1 and M2 sit where the lesser relative margin of gain and steer90 is greatest, with the tail current a constraint. M5 is one finger refined on the bench's tail current to 20 \u00b5A, because its VDS is below the diode's. The last two columns are the engine's figures at the sizing condition, the steering bench at zero input, tt, 27 \u00b0C. The Wf sweep of M1 and M2 (make pair-sweep) is the second simulation of the choice." ""
     lappend L "## Specification" "" "| Check | Rule | How measured |" "|---|---|---|"
     foreach r [brs::limits::specs $lim] {
         set how [dict get $r about]
@@ -210,6 +225,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         dict for {n v} $ex { dict set results ex$n [ref::run example$n [lindex $v 0]] }
         dict set results chosen [ref::run chosen [ref::grader_design]]
         set text [ref::datasheet $ex $results [ref::corner_edges]]
+        append text [ref::prediction_section] \n
         append text [ref::signoff_section \
             [ref::values [file join $root build signoff pair spec values.csv]] \
             [ref::values [file join $root build signoff pair.sim.steer spec values.csv]]]

@@ -1,0 +1,324 @@
+# Sizing: gm/ID, L and ID to finger width, fingers, gm, gds and VGS.
+namespace eval brs::sizer {
+    # Finger widths the width rows cover (design review R3.3).
+    variable finger_min 0.5
+    variable finger_max 50
+    # The kit's drawing grid; every finger width is a multiple of it.
+    variable grid 0.005
+}
+
+# The tables must come from the kit in use, at the corner asked for.
+proc brs::sizer::check_kit {dev corner temp} {
+    set lib [brs::spice::kitlib]
+    set d [brs::table::dir $dev $corner $temp]
+    set s [brs::table::load [file join $d L_[lindex [brs::table::lengths $dev $corner $temp] 0].tsv]]
+    set model [dict get $s head model]
+    if {[lindex $model 0] ne $lib || [lindex $model 2] ne $corner} {
+        error "size: the tables under $d were made from '[join $model]', not from $lib section $corner (make charz)"
+    }
+}
+
+# A column along the VGS grid of the W0 tables at one (L, VSB, VDS).
+proc brs::sizer::curve {dev corner temp l vsb vds col} {
+    set d [brs::table::dir $dev $corner $temp]
+    set s [brs::table::load [file join $d L_[lindex [brs::table::lengths $dev $corner $temp] 0].tsv]]
+    set vgs [dict get $s vgs]
+    set ys [lmap v $vgs { dict get [brs::table::at $dev $corner $temp $l $vsb $vds $v] $col }]
+    return [list $vgs $ys]
+}
+
+# The VGS at which column col (at finger width wf, W0 when empty) equals
+# target, searched on the grid cells from index first upward, where the
+# column is monotone. The cell comes from the W0 curve; the root is then
+# found on the width-corrected row by regula falsi, at most 40 steps.
+proc brs::sizer::invert {dev corner temp l vsb vds wf col target vgs ys first what} {
+    set t [expr {$col eq "ID_W" ? log($target) : $target}]
+    set g [lmap y $ys { expr {$col eq "ID_W" ? log($y) : $y} }]
+    set n [llength $vgs]
+    set cell -1
+    for {set i $first} {$i < $n - 1} {incr i} {
+        set a [expr {[lindex $g $i] - $t}]; set b [expr {[lindex $g $i+1] - $t}]
+        if {$a == 0 || $a * $b < 0 || $b == 0} { set cell $i; break }
+    }
+    if {$cell < 0} {
+        lassign [lsort -real [list [lindex $ys $first] [lindex $ys end]]] lo hi
+        error "size: $what [format %.4g $target] is outside the range [format %.4g $lo] to [format %.4g $hi] that VGS [lindex $vgs $first] to [lindex $vgs end] V gives"
+    }
+    # The width correction may move the root into a neighbouring cell.
+    set lo [lindex $vgs $cell]; set hi [lindex $vgs $cell+1]
+    set flo [residual $dev $corner $temp $l $vsb $vds $wf $col $t $lo]
+    set fhi [residual $dev $corner $temp $l $vsb $vds $wf $col $t $hi]
+    foreach step {1 2} {
+        if {$flo * $fhi <= 0} break
+        set dir [expr {abs($flo) < abs($fhi) ? -1 : 1}]
+        set k [expr {$dir < 0 ? $cell - $step : $cell + $step}]
+        if {$k < $first || $k >= $n - 1} break
+        set lo [lindex $vgs $k]; set hi [lindex $vgs $k+1]
+        set flo [residual $dev $corner $temp $l $vsb $vds $wf $col $t $lo]
+    set fhi [residual $dev $corner $temp $l $vsb $vds $wf $col $t $hi]
+    }
+    if {$flo * $fhi > 0} { error "size: $what [format %.4g $target] has no root near VGS [lindex $vgs $cell] V at finger width $wf um" }
+    set v $lo
+    for {set i 0} {$i < 40} {incr i} {
+        if {$fhi == $flo} break
+        set v [expr {$lo - $flo * ($hi - $lo) / ($fhi - $flo)}]
+        set fv [residual $dev $corner $temp $l $vsb $vds $wf $col $t $v]
+        if {abs($fv) < 1e-9 || $hi - $lo < 1e-7} break
+        if {$fv * $flo < 0} { set hi $v; set fhi $fv } else { set lo $v; set flo $fv }
+    }
+    return $v
+}
+
+# The width-corrected column at v less the target (ID_W as a logarithm).
+proc brs::sizer::residual {dev corner temp l vsb vds wf col t v} {
+    set y [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $v $wf] $col]
+    expr {($col eq "ID_W" ? log($y) : $y) - $t}
+}
+
+# The weak-inversion plateau of gm/ID: its peak on the W0 curve. The
+# monotone branch runs from the peak upward in VGS.
+proc brs::sizer::plateau {ys} {
+    set k 0
+    for {set i 1} {$i < [llength $ys]} {incr i} {
+        if {[lindex $ys $i] > [lindex $ys $k]} { set k $i }
+    }
+    return $k
+}
+
+proc brs::sizer::on_grid {w} {
+    variable grid
+    return [expr {round($w / $grid) * $grid}]
+}
+
+proc brs::sizer::check_finger {wf} {
+    variable finger_min; variable finger_max
+    if {$wf < $finger_min - 1e-9 || $wf > $finger_max + 1e-9} {
+        error "size: finger width [format %.4g $wf] um is outside the width rows ($finger_min to $finger_max um); no finger is extrapolated"
+    }
+}
+
+# The bias and figures of a device of known size carrying id.
+proc brs::sizer::bias {dev corner temp l id vsb vds wf nf} {
+    check_finger $wf
+    lassign [curve $dev $corner $temp $l $vsb $vds ID_W] vgs ys
+    set w [expr {$wf * $nf}]
+    set v [invert $dev $corner $temp $l $vsb $vds $wf ID_W [expr {$id / $w}] $vgs $ys 0 "ID/W"]
+    return [figures $dev $corner $temp $l $id $vsb $vds $wf $nf $v]
+}
+
+proc brs::sizer::figures {dev corner temp l id vsb vds wf nf v} {
+    set r [brs::table::lookup $dev $corner $temp $l $vsb $vds $v $wf]
+    set w [expr {$wf * $nf}]
+    set out [dict create device $dev corner $corner temp $temp l $l vsb $vsb vds $vds \
+        wf [format %.3f $wf] nf $nf w [format %.4f $w] vgs $v id $id \
+        id_w [dict get $r ID_W] gmid [dict get $r GM_ID] \
+        gm [expr {[dict get $r GM_ID] * $id}] gds [expr {[dict get $r GDS_ID] * $id}] \
+        ft [dict get $r FT] cgg [expr {[dict get $r CGG_W] * $w}] vth [dict get $r VTH]]
+    if {[dict exists $r held]} { dict set out held [dict get $r held] }
+    return $out
+}
+
+# Sizes one device. With wf given the engine picks nf and reports the bias
+# of that W; otherwise nf (1 unless given) is kept and Wf solved with the
+# width correction of its own finger, at most 8 passes. The result's Wf
+# lies on the kit's grid.
+proc brs::sizer::size {dev corner temp gmid l id {vds 0.9} {vsb 0} {wf {}} {nf {}}} {
+    foreach {name v} [list gm/ID $gmid L $l ID $id VDS $vds VSB $vsb] {
+        if {![brs::isnum $v] || ($name in {gm/ID L ID} && $v <= 0)} { error "size: $name '$v' is not a positive number" }
+    }
+    if {$wf ne "" && $nf ne ""} { error "size: give a finger width or a finger count, not both" }
+    check_kit $dev $corner $temp
+    lassign [curve $dev $corner $temp $l $vsb $vds GM_ID] vgs ys
+    set k [plateau $ys]
+    set top [lindex $ys $k]
+    if {$gmid > $top} {
+        error "size: gm/ID $gmid /V is above the weak-inversion plateau, [format %.3f $top] /V at VGS [lindex $vgs $k] V (L $l, VSB $vsb, VDS $vds)"
+    }
+    if {$wf ne ""} {
+        check_finger $wf
+        set v [invert $dev $corner $temp $l $vsb $vds $wf GM_ID $gmid $vgs $ys $k gm/ID]
+        set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $v $wf] ID_W]
+        set nf [expr {max(1, round($id / $idw / $wf))}]
+        set out [bias $dev $corner $temp $l $id $vsb $vds $wf $nf]
+        dict set out asked $gmid
+        return $out
+    }
+    if {$nf eq ""} { set nf 1 }
+    if {![string is integer -strict $nf] || $nf < 1} { error "size: nf '$nf' is not a positive integer" }
+    set w0 [dict get [brs::table::load [file join [brs::table::dir $dev $corner $temp] L_[lindex [brs::table::lengths $dev $corner $temp] 0].tsv]] head width]
+    set f $w0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set v [invert $dev $corner $temp $l $vsb $vds $f GM_ID $gmid $vgs $ys $k gm/ID]
+        set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $v $f] ID_W]
+        set next [expr {$id / $idw / $nf}]
+        check_finger $next
+        if {abs($next / $f - 1) < 1e-5} { set f $next; break }
+        set f $next
+    }
+    set f [on_grid $f]
+    check_finger $f
+    set out [bias $dev $corner $temp $l $id $vsb $vds $f $nf]
+    dict set out asked $gmid
+    return $out
+}
+
+# A diode of known size carrying id: its VGS (equal to its VDS) and figures.
+proc brs::sizer::diode {dev corner temp l id wf nf {vsb 0}} {
+    check_finger $wf
+    set w [expr {$wf * $nf}]
+    set t [expr {log($id / $w)}]
+    set lo 0.01; set hi 1.8
+    set flo [residual $dev $corner $temp $l $vsb $lo $wf ID_W $t $lo]
+    set fhi [residual $dev $corner $temp $l $vsb $hi $wf ID_W $t $hi]
+    if {$flo * $fhi > 0} { error "size: a diode of $w um carries [format %.3g $id] A at no VGS on the grid" }
+    for {set i 0} {$i < 50 && $hi - $lo > 1e-7} {incr i} {
+        set m [expr {($lo + $hi) / 2}]
+        set fm [residual $dev $corner $temp $l $vsb $m $wf ID_W $t $m]
+        if {$fm * $flo > 0} { set lo $m; set flo $fm } else { set hi $m }
+    }
+    set v [expr {($lo + $hi) / 2}]
+    return [figures $dev $corner $temp $l $id $vsb $v $wf $nf $v]
+}
+
+# Relative margin of a figure to a limits row: positive inside.
+proc brs::sizer::margin {row v} {
+    set m {}
+    if {[dict exists $row min]} { lappend m [expr {$v / double([dict get $row min]) - 1}] }
+    if {[dict exists $row max]} { lappend m [expr {1 - $v / double([dict get $row max])}] }
+    if {$m eq ""} { error "size: row [dict get $row name] has no limit" }
+    return [tcl::mathfunc::min {*}$m]
+}
+
+# Of candidates {x figs}, the x whose least margin over the objective rows
+# is greatest, among those that meet every constraint row. Rows are
+# {figure row}. A tie goes to the smaller x, so the order of the candidates
+# and of the rows does not matter.
+proc brs::sizer::maxmin {cands objective {constraints {}}} {
+    if {$cands eq ""} { error "size: no candidates" }
+    set best {}
+    foreach c [lsort -real -index 0 $cands] {
+        lassign $c x figs
+        set ok 1
+        foreach r $constraints {
+            lassign $r fig row
+            if {![dict exists $figs $fig]} { error "size: no figure '$fig' at $x" }
+            if {[brs::limits::miss $row [dict get $figs $fig]] ne ""} { set ok 0 }
+        }
+        if {!$ok} continue
+        set least {}
+        foreach r $objective {
+            lassign $r fig row
+            if {![dict exists $figs $fig]} { error "size: no figure '$fig' at $x" }
+            lappend least [margin $row [dict get $figs $fig]]
+        }
+        set least [tcl::mathfunc::min {*}$least]
+        if {$best eq "" || $least > [lindex $best 1]} { set best [list $x $least] }
+    }
+    if {$best eq ""} { error "size: no candidate meets the constraints" }
+    return $best
+}
+
+# Rescales Wf (or nf) until the simulated current is within tol of target,
+# at most count simulations. measure is a command prefix called with a
+# dict {wf nf} and returning the simulated current. Returns the size and
+# the history of {wf nf current}.
+proc brs::sizer::refine {measure wf nf target {vary wf} {count 5} {tol 0.002}} {
+    if {$vary ni {wf nf}} { error "refine: vary wf or nf, not '$vary'" }
+    set wf [format %.3f [on_grid $wf]]
+    set history {}
+    for {set i 0} {$i < $count} {incr i} {
+        set cur [{*}$measure [dict create wf $wf nf $nf]]
+        if {![brs::isnum $cur] || $cur <= 0} { error "refine: the simulation returned '$cur' for Wf $wf, nf $nf" }
+        lappend history [list $wf $nf $cur]
+        set r [expr {$target / $cur}]
+        if {abs($r - 1) <= $tol} { return [dict create wf $wf nf $nf current $cur history $history] }
+        if {$vary eq "wf"} {
+            set next [format %.3f [on_grid [expr {$wf * $r}]]]
+            check_finger $next
+            if {$next == $wf} { return [dict create wf $wf nf $nf current $cur history $history] }
+            set wf $next
+        } else {
+            set next [expr {max(1, round($nf * $r))}]
+            if {$next == $nf} { return [dict create wf $wf nf $nf current $cur history $history] }
+            set nf $next
+        }
+    }
+    error "refine: the current is [format %.4g $cur] A after $count simulations, not within [expr {$tol * 100}] % of $target A"
+}
+
+# One device in its own deck: source at 0, gate, drain and bulk driven by
+# magnitudes (the pfet's turned round), nf instances of Wf.
+proc brs::sizer::device_deck {dev corner temp l wf nf vsb vds vgs control} {
+    set model sky130_fd_pr__[brs::table::device $dev]
+    set s [expr {[string match pfet* [brs::table::device $dev]] ? -1 : 1}]
+    set d [list "* brs: one $model, $nf x $wf/$l" {*}[brs::charz::lib_section_lines $corner] ".temp $temp"]
+    for {set i 1} {$i <= $nf} {incr i} { lappend d "XD$i d g 0 b $model W=$wf L=$l" }
+    lappend d "Vd d 0 [expr {$s * $vds}]" "Vg g 0 [expr {$s * $vgs}]" "Vb b 0 [expr {-$s * $vsb}]" \
+        .control {*}$control .endc .end
+    return [join $d \n]
+}
+
+# The sum over the deck's fingers of one device figure.
+proc brs::sizer::device_sum {model nf what} {
+    set terms {}
+    for {set i 1} {$i <= $nf} {incr i} { lappend terms "abs(@m.xd$i.m$model\[$what\])" }
+    return [join $terms +]
+}
+
+# The simulated current of a device at fixed VGS and VDS.
+proc brs::sizer::sim_current {dev corner temp l vsb vds vgs rundir size} {
+    set model sky130_fd_pr__[brs::table::device $dev]
+    set nf [dict get $size nf]
+    set sum [device_sum $model $nf id]
+    set deck [device_deck $dev $corner $temp $l [dict get $size wf] $nf $vsb $vds $vgs \
+        [list op "let sim_id = $sum" "print sim_id"]]
+    set log [brs::spice::run $rundir $deck]
+    return [dict get [brs::spice::pick [brs::spice::figures $log] sim_id $rundir] sim_id]
+}
+
+# The device of a sizing result simulated at its requested ID and VDS: the
+# gate is swept 0.1 V either side of the predicted VGS and the crossing of
+# the requested current taken, then an op there gives gm and gds.
+proc brs::sizer::simulate {sz rundir} {
+    dict with sz {}
+    set model sky130_fd_pr__[brs::table::device $device]
+    set s [expr {[string match pfet* [brs::table::device $device]] ? -1 : 1}]
+    set a [expr {$s * ($vgs - 0.1)}]; set b [expr {$s * ($vgs + 0.1)}]
+    if {$a > $b} { lassign [list $a $b] b a }
+    set saves {}
+    for {set i 1} {$i <= $nf} {incr i} { lappend saves "@m.xd$i.m$model\[id\]" }
+    set ctl [list "save v(g) [join $saves]" "dc Vg $a $b 0.0002" \
+        "let ids = [device_sum $model $nf id]" \
+        "meas dc vgs_sim find v(g) when ids=$id" \
+        "alter Vg dc = \$&vgs_sim" op \
+        "let sim_id = [device_sum $model $nf id]" \
+        "let sim_gm = [device_sum $model $nf gm]" \
+        "let sim_gds = [device_sum $model $nf gds]" \
+        "let sim_vgs = abs(v(g))" \
+        "print sim_id sim_gm sim_gds sim_vgs"]
+    set deck [device_deck $device $corner $temp $l $wf $nf $vsb $vds $vgs $ctl]
+    if {[catch {brs::spice::run $rundir $deck} log]} {
+        if {[string match "*vgs_sim*" $log] || [string match "*out of interval*" $log]} {
+            error "size --sim: the simulated device does not carry $id A within 0.1 V of the predicted VGS [format %.4f $vgs] V ($rundir)"
+        }
+        error $log
+    }
+    set f [brs::spice::pick [brs::spice::figures $log] {sim_id sim_gm sim_gds sim_vgs} $rundir]
+    set out {}
+    foreach {k p} [list id $id gm $gm gds $gds vgs $vgs] {
+        set sim [dict get $f sim_$k]
+        dict set out $k [list $p $sim [expr {($p - $sim) / $sim}]]
+    }
+    return $out
+}
+
+proc brs::sizer::line {sz} {
+    dict with sz {}
+    set t [format "%s %s %s degC: Wf %s um x %d = W %s um, L %s; VGS %.4f V, gm %.4g S (gm/ID %.3f /V), gds %.4g S, fT %.4g Hz, Cgg %.4g F" \
+        $device $corner $temp $wf $nf $w $l $vgs $gm $gmid $gds $ft $cgg]
+    if {[info exists asked] && abs($gmid / $asked - 1) > 0.005} {
+        append t [format "; gm/ID %s /V was asked, and %d fingers of %s um give %.3f" $asked $nf $wf $gmid]
+    }
+    if {[info exists held]} { append t "; width correction held at the rows' edge in $held" }
+    return $t
+}

@@ -2,11 +2,12 @@
 
 A gm/ID sizing tool in Tcl (tclsh and Magic 8.3's Tcl) for microwatt SKY130
 amplifiers, driving ngspice 45, and the blocks it is proved on, each laid
-out in Magic Tcl, extracted and signed off. Built so far: block `pair`, the
-20 µA NMOS pair of "Steer the current" (lesson E5.1.1), and the
-characterisation tables of nfet_01v8 and pfet_01v8. The push-pull stage
-`drv`, the rail-to-rail-input class-AB amplifier `rr_opamp` and the sizing
-engine are still open: see signoff/pending.
+out in Magic Tcl, extracted and signed off. Built so far: the
+characterisation tables of nfet_01v8 and pfet_01v8, the sizing engine with
+its prediction check, and block `pair`, the 20 µA NMOS pair of "Steer the
+current" (lesson E5.1.1), sized by the engine. The push-pull stage `drv`
+and the rail-to-rail-input class-AB amplifier `rr_opamp` are still open:
+see signoff/pending.
 
 ## Two commands
 
@@ -16,15 +17,17 @@ engine are still open: see signoff/pending.
 Both start from a clean clone: they build the characterisation tables
 (`make charz`), regenerate the schematics from
 blocks/B/sizes.tcl, draw the layouts in Magic (build/gds/B.gds, never
-committed) and run the sign-off. `.ci/run` installs what they use and runs
-`make test`.
+committed), run the sign-off and then the prediction check. `.ci/run`
+installs what they use and runs `make test`.
 
 Other targets: `make charz` builds the tables alone, `make bench-charz`
 times the characteriser and the table reader into doc/benchmarks.md,
-`make pair-size` sweeps the steering bench over the pair's
-finger width and rewrites blocks/pair/sizes.tcl and its schematics;
+`make check-prediction` runs the prediction check alone, `make pair-size`
+sizes the pair with the engine and rewrites blocks/pair/sizes.tcl and its
+schematics, `make pair-sweep` sweeps the steering bench over the pair's
+finger width as a second simulation of the engine's choice,
 `make pair-reference` re-measures the seed's reference points and rewrites
-blocks/pair/datasheet.md; `make unit` runs the tests alone.
+blocks/pair/datasheet.md, and `make unit` runs the tests alone.
 
 ## Characterisation
 
@@ -68,6 +71,37 @@ own device and corner. tests/parallel.test runs two lines of the list under
 GNU parallel here and finds the same tables as `make -j`; Slurm is not on
 this machine, so the array above has not been run.
 
+## Sizing
+
+`bin/brs size` turns gm/ID, L and ID into a finger width, a finger count,
+gm, gds, VGS, fT and Cgg, read from the tables at the device's own finger
+width. It prints a Tcl dict and a readable line.
+
+    bin/brs size nfet_01v8 --corner tt --temp 27 --gmid 20 --L 1 --id 1e-6
+    bin/brs size pfet_01v8 --corner ss --temp 125 --gmid 12 --L 0.5 --id 5e-6 --vsb 0.4 --vds 0.5 --nf 3 --sim
+
+VDS is 0.9 V and VSB 0 unless given, and PMOS voltages are magnitudes.
+With `--nf` (1 when neither is given) the engine keeps the finger count
+and solves the finger width. With `--wf` it keeps the width, picks the
+count and reports the gm/ID that the whole device then has. gm/ID is
+inverted on its monotone branch above the weak-inversion plateau. A gm/ID
+above the plateau, any input off the tables' grid and a finger outside
+0.5 to 50 µm are errors, never clamped or extrapolated. `--sim` simulates
+the sized device at the requested ID and VDS and prints predicted against
+simulated ID, gm, gds and VGS.
+
+`bin/brs refine` rescales a device's finger width (or count) until, at a
+given VGS and VDS, it carries the target current in ngspice, in at most 5
+runs. A block's own script (blocks/pair/size.tcl) uses the same loop on
+its bench.
+
+`make check-prediction` holds every device of every block to its op, in
+the block's own bench, within 10 %. The sizing-time ID and gm that
+sizes.tcl stores beside each size are compared at the condition the
+device was sized at, and the tables read at the device's simulated
+terminal voltages are compared times its W. A miss fails unless
+signoff/pending lists exactly `sizer:prediction:B.DEVICE`.
+
 ## Tools it needs
 
 On PATH: tclsh 8.6 with tcllib, ngspice 45, magic 8.3, netgen, klayout,
@@ -84,9 +118,9 @@ what failed is on signoff/pending, the list of open items that CI prints.
 
 | Path | Holds |
 |---|---|
-| bin/brs, tcl/brs/ | the tool: characteriser and table reader, block reader, schematic writer, ngspice runner, limits reader, window chooser |
+| bin/brs, tcl/brs/ | the tool: characteriser and table reader, sizing engine, prediction check, block reader, schematic writer, ngspice runner, limits reader, window chooser |
 | layout/ | Magic Tcl procedures shared by the blocks: devices, matched arrays, guard rings, routing |
-| blocks/B/ | one block: topology.tcl, sizes.tcl (generated), B.spice (generated), layout.tcl, benches/, datasheet.md (generated) |
+| blocks/B/ | one block: topology.tcl, size.tcl (its intent in gm/ID terms), sizes.tcl (generated), B.spice (generated), layout.tcl, benches/, datasheet.md (generated) |
 | signoff/ | B.toml (the project's), B.limits.toml and pending (copies of the locked specification) |
 | tests/ | tcltest files run by tests/all.tcl; tests/cases/ own inputs, tests/fixtures/ taken from elsewhere, tests/faults/ planted patches |
-| docs/, doc/ | the review table and notes; doc/benchmarks.md and the runs behind it in doc/runs/ |
+| doc/ | design_review.rst (the review table), characterisation.md, benchmarks.md, and the runs behind them in doc/runs/ |

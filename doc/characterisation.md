@@ -71,5 +71,19 @@ linearly between VDS 0.01 and 0.05 V although ID is nearly linear in VDS
 there, and the table is 12.7 % low. The last is an nfet at L 0.274 µm
 whose current peaks between the slices at 0.25 and 0.3 µm (the halo's
 reverse short-channel effect), and the table is 9.9 % low. A designer who
-sizes at such a point should check it with `brs size --sim` once the
-sizing engine is built, or use an L on the grid.
+sizes at such a point should check it with `brs size --sim` or use an L
+on the grid.
+
+## Between the width rows
+
+Sizing the pair showed two limits of the width correction, both in
+tests/sizer.test on the tables of 2026-12-25 and both listed misses. The
+kit's models are binned in W, and a bin edge between two rows is invisible
+to the 1/Wf interpolation. An nfet at Wf 3 µm, L 1, VGS 0.6 V and VDS 0.9 V
+gets its gds 7.6 % high from the tables (sizer-5.3). An nfet at Wf 7 µm, VGS 0.715 V and VDS 0.47 V gets its ID
+3.1 % low (sizer-5.4), because the rows hold VDS 0.1 and 0.9 V only and a
+bin edge lies between W0 and the 10 µm rows. The pair's 8.245 µm tail
+shows the same: the tables read at its simulated voltages give 2.35 % less
+current than its op (`make check-prediction`), inside the check's 10 %.
+More width rows at the bin edges and more VDS points in the rows would
+close both; neither is built.

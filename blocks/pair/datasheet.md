@@ -8,13 +8,13 @@ Subcircuit: `.subckt pair inp inn d1 d2 nb vss` (grader form: `.subckt pair inp 
 
 ## Devices
 
-| Device | Model | Wf (µm) | nf | L (µm) | Role |
-|---|---|---|---|---|---|
-| M1 | sky130_fd_pr__nfet_01v8 | 1.690 | 2 | 1 | input |
-| M2 | sky130_fd_pr__nfet_01v8 | 1.690 | 2 | 1 | input |
-| M5 | sky130_fd_pr__nfet_01v8 | 8 | 1 | 1 | tail |
+| Device | Model | Wf (µm) | nf | L (µm) | Role | ID at sizing (µA) | gm at sizing (µS) |
+|---|---|---|---|---|---|---|---|
+| M1 | sky130_fd_pr__nfet_01v8 | 1.650 | 2 | 1 | input | 10.00 | 117.1 |
+| M2 | sky130_fd_pr__nfet_01v8 | 1.650 | 2 | 1 | input | 10.00 | 117.1 |
+| M5 | sky130_fd_pr__nfet_01v8 | 8.245 | 1 | 1 | tail | 19.90 | 256.9 |
 
-Wf of M1 and M2 is the middle of the window where every binding row holds at tt, 27 °C (run: make pair-size; the window is in sizes.tcl's header).
+The engine sizes every device (make pair-size, blocks/pair/size.tcl). M1 and M2 sit where the lesser relative margin of gain and steer90 is greatest, with the tail current a constraint. M5 is one finger refined on the bench's tail current to 20 µA, because its VDS is below the diode's. The last two columns are the engine's figures at the sizing condition, the steering bench at zero input, tt, 27 °C. The Wf sweep of M1 and M2 (make pair-sweep) is the second simulation of the choice.
 
 ## Specification
 
@@ -37,16 +37,35 @@ Seed figures: "Steer the current", section "Examples", measured by its grader on
 |---|---|---|---|
 | Example 1 (W=10 L=1) | 19.56 / 19.56 | 8.239 / 8.237 | 120.2 / 120.2 |
 | Example 2 (W=2 L=1) | 19.31 / 19.31 | 4.504 / 4.504 | 201.8 / 201.8 |
-| chosen (2 × W=1.690 L=1) | 19.41 / — | 5.561 / — | 168.4 / — |
+| chosen (2 × W=1.650 L=1) | 20.00 / — | 5.597 / — | 172.1 / — |
 
 ## The extreme corners
 
 Run: `make pair-reference` (blocks/pair/choose_w.tcl's sweep of Wf at ss, 125 °C and at ff, −40 °C, steps of 0.02 µm).
-At ss, 125 °C the gain reaches 5.2 only from Wf = 2.22 µm; at ff, −40 °C the 90 % steering input
-stays at 160 mV or more only up to Wf = 1.18 µm. No one width meets both, so the stretch rows
+At ss, 125 °C the gain reaches 5.2 only from Wf = 2.14 µm; at ff, −40 °C the 90 % steering input
+stays at 160 mV or more only up to Wf = 1.22 µm. No one width meets both, so the stretch rows
 gain_corners and steer90_corners cannot both hold on the bench's fixed 20 µA and 50 kΩ: the gain
 is gm·R, the steering input falls as gm/ID rises, and gm/ID moves with process and temperature by
 more than the window between the two rows allows. They are printed, unmet, by every sign-off run.
+
+## Predicted against simulated
+
+Run: `make check-prediction` (tclsh bin/brs predict blocks/pair), one op of the schematic in the steering bench at tt, 27 °C. The sizing-time figures are the engine's, stored in sizes.tcl. The table figures are the tables read at each device's simulated terminal voltages, times its W.
+
+| Device | Comparison | Figure | Predicted | Simulated | Error |
+|---|---|---|---|---|---|
+| pair.M1 | sizing-time | ID | 10.00 µA | 10.00 µA | -0.02 % |
+| pair.M1 | table | ID | 9.954 µA | 10.00 µA | -0.48 % |
+| pair.M1 | sizing-time | gm | 117.1 µS | 117.1 µS | +0.06 % |
+| pair.M1 | table | gm | 116.8 µS | 117.1 µS | -0.22 % |
+| pair.M2 | sizing-time | ID | 10.00 µA | 10.00 µA | -0.02 % |
+| pair.M2 | table | ID | 9.954 µA | 10.00 µA | -0.48 % |
+| pair.M2 | sizing-time | gm | 117.1 µS | 117.1 µS | +0.06 % |
+| pair.M2 | table | gm | 116.8 µS | 117.1 µS | -0.22 % |
+| pair.M5 | sizing-time | ID | 19.90 µA | 20.00 µA | -0.49 % |
+| pair.M5 | table | ID | 19.53 µA | 20.00 µA | -2.35 % |
+| pair.M5 | sizing-time | gm | 256.9 µS | 262.0 µS | -1.94 % |
+| pair.M5 | table | gm | 253.9 µS | 262.0 µS | -3.09 % |
 
 ## Sign-off figures
 
@@ -55,16 +74,16 @@ Schematic: `signoff sim signoff/pair.toml steer --corner tt --schematic --sample
 
 | Row | Where | Schematic | Extracted | Rule | Status |
 |---|---|---|---|---|---|
-| tail_current | tt | 19.41 | 19.41 | ≥ 19 and ≤ 21 uA | met |
-| gain | tt | 5.561 | 5.561 | ≥ 5.2 V/V | met |
-| steer90 | tt | 168.4 | 168.4 | ≥ 160 mV | met |
-| tail_current_corners | tt | 19.41 | 19.41 | ≥ 19 and ≤ 21 uA | met (stretch) |
-| tail_current_corners | ss_hot | — | 19.49 | ≥ 19 and ≤ 21 uA | met (stretch) |
-| tail_current_corners | ff_cold | — | 19.31 | ≥ 19 and ≤ 21 uA | met (stretch) |
-| gain_corners | tt | 5.561 | 5.561 | ≥ 5.2 V/V | met (stretch) |
-| gain_corners | ss_hot | — | 4.611 | ≥ 5.2 V/V | missed (stretch) |
-| gain_corners | ff_cold | — | 6.685 | ≥ 5.2 V/V | met (stretch) |
-| steer90_corners | tt | 168.4 | 168.4 | ≥ 160 mV | met (stretch) |
-| steer90_corners | ss_hot | — | 203.7 | ≥ 160 mV | met (stretch) |
-| steer90_corners | ff_cold | — | 140.7 | ≥ 160 mV | missed (stretch) |
-| steer90_mismatch | tt, 3sigma of 40 samples | — | 157.2 to 180.8 (mean ∓ 3σ) | ≥ 160 mV | missed (stretch) |
+| tail_current | tt | 20.00 | 20.02 | ≥ 19 and ≤ 21 uA | met |
+| gain | tt | 5.596 | 5.598 | ≥ 5.2 V/V | met |
+| steer90 | tt | 172.1 | 172.2 | ≥ 160 mV | met |
+| tail_current_corners | tt | 20.00 | 20.02 | ≥ 19 and ≤ 21 uA | met (stretch) |
+| tail_current_corners | ss_hot | — | 20.11 | ≥ 19 and ≤ 21 uA | met (stretch) |
+| tail_current_corners | ff_cold | — | 19.91 | ≥ 19 and ≤ 21 uA | met (stretch) |
+| gain_corners | tt | 5.596 | 5.598 | ≥ 5.2 V/V | met (stretch) |
+| gain_corners | ss_hot | — | 4.634 | ≥ 5.2 V/V | missed (stretch) |
+| gain_corners | ff_cold | — | 6.740 | ≥ 5.2 V/V | met (stretch) |
+| steer90_corners | tt | 172.1 | 172.2 | ≥ 160 mV | met (stretch) |
+| steer90_corners | ss_hot | — | 208.6 | ≥ 160 mV | met (stretch) |
+| steer90_corners | ff_cold | — | 143.5 | ≥ 160 mV | missed (stretch) |
+| steer90_mismatch | tt, 3sigma of 40 samples | — | 160.4 to 183.9 (mean ∓ 3σ) | ≥ 160 mV | met (stretch) |
