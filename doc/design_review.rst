@@ -58,7 +58,7 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - The engine reads only the W0 rows; a 2.75 µm-finger pfet is 21 % off
      - major
      - width rows at 0.5 to 50 µm, the engine corrects for the device's own finger in 1/Wf; matched devices share Wf
-     - tableop-5.1 to tableop-5.6 (rows against ops); sizer-1.1 (the engine's W against both table files by hand); sizer-5.1, sizer-5.2 (``brs size --sim``); sizer-5.3 and sizer-5.4 are listed misses of the correction between rows
+     - tableop-5.1 to tableop-5.6 (rows against ops); sizer-1.1 (the engine's W against ID over the ID/W read straight from both table files); sizer-5.1, sizer-5.2 (``brs size --sim``); sizer-5.3 and sizer-5.4 are listed misses of the correction between rows
      - done, misses listed
    * - L1
      - Wildcard pending rows hide regressions and the planted faults

@@ -12,7 +12,7 @@ test pair-size-1.1 {blocks/pair/sizes.tcl is what blocks/pair/size.tcl writes no
 test pair-size-1.2 {the tables' gain and steer90 at the committed sizes within 2 % of the bench's} -body {
     set blk [brs::block::load blocks/pair]
     set wf [dict get $blk devices M1 wf]
-    set m1 [input_device_at $wf]
+    set m1 [input_device {} $wf]
     set gain [expr {[dict get $m1 gm] * $rload / (1 + [dict get $m1 gds] * $rload)}]
     set v90 [steer90 $wf 2]
     set b [bench $wf [dict get $blk devices M5 wf]]

@@ -13,8 +13,8 @@ proc file_rows {path} {
     return $out
 }
 
-# ID/W where gm/ID falls through g, from the file's rows by hand: linear in
-# gm/ID between the two rows, ID/W taken geometrically.
+# ID/W where gm/ID falls through g, read straight from the file's rows:
+# linear in gm/ID between the two rows, ID/W taken geometrically.
 proc idw_at_gmid {rows g} {
     foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
         lassign $a v0 i0 g0; lassign $b v1 i1 g1
@@ -41,7 +41,7 @@ test sizer-1.1 {W for gm/ID 20, L 1, ID 1 uA at tt, 27 C against ID over the ID/
     set f [expr {(1.0 / $wf - 1.0 / 5) / (1.0 / 2 - 1.0 / 5)}]
     set hand [expr {1e-6 / exp(log($i5) + $f * (log($i2) - log($i5)))}]
     set err [expr {[dict get $r w] / $hand - 1}]
-    puts "sizer: gm/ID 20 L 1 ID 1 uA: engine W [dict get $r w] um (Wf $wf, nf [dict get $r nf]); by hand [format %.4f $hand] um ([format %+.2f [expr {$err * 100}]] %); W0 rows alone give [format %.4f [expr {1e-6 / $i5}]] um"
+    puts "sizer: gm/ID 20 L 1 ID 1 uA: engine W [dict get $r w] um (Wf $wf, nf [dict get $r nf]); from the files [format %.4f $hand] um ([format %+.2f [expr {$err * 100}]] %); W0 rows alone give [format %.4f [expr {1e-6 / $i5}]] um"
     list [dict get $r nf] [expr {abs($err) < 0.01}] [expr {abs([dict get $r gmid] - 20) < 0.1}]
 } -result {1 1 1}
 

@@ -29,14 +29,19 @@ set limits [file join $root signoff pair.limits.toml]
 set objective [list [list gain [brs::limits::row $limits gain]] [list v90_mv [brs::limits::row $limits steer90]]]
 set constraint [list [list itail_ua [brs::limits::row $limits tail_current]]]
 
-# Table figures of M1 at gm/ID g: the source follows the gate at VCM.
-proc input_device {g} {
+# Table figures of M1 at gm/ID g, or at a known finger width wf: the
+# source follows the gate at VCM.
+proc input_device {g {wf {}}} {
     global corner temp vcm vdd rload itail model
     set id [expr {$itail / 2}]
     set vs 0.4
     for {set pass 0} {$pass < 8} {incr pass} {
         set vds [expr {$vdd - $id * $rload - $vs}]
-        set sz [brs::sizer::size $model $corner $temp $g 1 $id $vds $vs {} 2]
+        if {$wf eq ""} {
+            set sz [brs::sizer::size $model $corner $temp $g 1 $id $vds $vs {} 2]
+        } else {
+            set sz [brs::sizer::bias $model $corner $temp 1 $id $vs $vds $wf 2]
+        }
         set next [expr {$vcm - [dict get $sz vgs]}]
         if {abs($next - $vs) < 1e-5} break
         set vs $next
@@ -62,7 +67,7 @@ proc steer90 {wf nf} {
 }
 
 proc table_margins {g} {
-    global rload objective
+    global rload
     set sz [input_device $g]
     set gain [expr {[dict get $sz gm] * $rload / (1 + [dict get $sz gds] * $rload)}]
     set figs [dict create gain $gain v90_mv [steer90 [dict get $sz wf] [dict get $sz nf]]]
@@ -84,9 +89,8 @@ proc bench {wfin wftail} {
     foreach dev {M1 M2} { dict set blk devices $dev wf $wfin; dict set blk devices $dev nf 2 }
     dict set blk devices M5 wf $wftail; dict set blk devices M5 nf 1
     lassign [brs::spice::bench_parts [file join $root blocks pair benches steer.sp]] circuit body
-    set deck [join [list "* pair: steering bench at Wf $wfin, tail $wftail (blocks/pair/size.tcl)" \
-        {*}[brs::charz::lib_section_lines $corner] ".temp $temp" ".param vdd=$vdd" \
-        [brs::netlist::subckt $blk cell] $circuit .control $body .endc .end] \n]
+    set deck [brs::spice::block_deck "pair: steering bench at Wf $wfin, tail $wftail (blocks/pair/size.tcl)" \
+        $corner $temp $vdd [brs::netlist::subckt $blk cell] $circuit [list $body]]
     set log [brs::spice::run [file join $root build runs pair_size] $deck]
     return [brs::spice::pick [brs::spice::figures $log] {itail_ua gain v90_mv} "pair bench at Wf $wfin"]
 }
@@ -156,7 +160,7 @@ proc main {{path {}}} {
 
     # Sizing-time figures: the tables at the chosen sizes and the bench's
     # bias as the engine predicts it.
-    set m1 [input_device_at $wfin]
+    set m1 [input_device {} $wfin]
     set vs [expr {$vcm - [dict get $m1 vgs]}]
     set r5 [brs::table::lookup $model $corner $temp 1 0 $vs [dict get $nb vgs] $wftail]
     set id5 [expr {[dict get $r5 ID_W] * $wftail}]
@@ -176,20 +180,6 @@ proc main {{path {}}} {
         "Each device's id and gm are the engine's at the condition 'at'."]
     puts [format "pair: tail %.3f uA, gain %.4f, steer90 %.2f mV at tt (schematic)" \
         [dict get $final itail_ua] [dict get $final gain] [dict get $final v90_mv]]
-}
-
-# M1 at a known finger width and the bench's bias.
-proc input_device_at {wf} {
-    global corner temp vcm vdd rload itail model
-    set id [expr {$itail / 2}]
-    set vs 0.4
-    for {set pass 0} {$pass < 8} {incr pass} {
-        set sz [brs::sizer::bias $model $corner $temp 1 $id $vs [expr {$vdd - $id * $rload - $vs}] $wf 2]
-        set next [expr {$vcm - [dict get $sz vgs]}]
-        if {abs($next - $vs) < 1e-5} break
-        set vs $next
-    }
-    return $sz
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -59,10 +59,7 @@ proc brs::predict::deck {dir blk cond} {
     set bench [file join $dir benches [dict get $cond bench].sp]
     lassign [brs::spice::bench_parts $bench] circuit body
     lassign [instance $circuit [dict get $blk name]] inst nodes
-    set d [list "* brs predict: [dict get $blk name] at $cond" \
-        {*}[brs::charz::lib_section_lines [dict get $cond corner]] \
-        ".temp [dict get $cond temp]" ".param vdd=[dict get $cond vdd]" \
-        [brs::netlist::subckt $blk cell] $circuit .control]
+    set d {}
     dict for {src v} [dict get $cond sources] { lappend d "alter $src dc = $v" }
     lappend d op
     # Terminal voltages from the nodes, as the tables were made; the
@@ -79,8 +76,8 @@ proc brs::predict::deck {dir blk cond} {
             "let [vector $finger vsb] = ${sign}($term(s) - $term(b))" \
             "print [join [lmap p $params {vector $finger $p}]]"
     }
-    lappend d .endc .end
-    return [join $d \n]
+    return [brs::spice::block_deck "brs predict: [dict get $blk name] at $cond" [dict get $cond corner] \
+        [dict get $cond temp] [dict get $cond vdd] [brs::netlist::subckt $blk cell] $circuit $d]
 }
 
 # Per finger, its figures from an op log; a figure missing, printed twice

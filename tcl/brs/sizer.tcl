@@ -10,19 +10,15 @@ namespace eval brs::sizer {
 # The tables must come from the kit in use, at the corner asked for.
 proc brs::sizer::check_kit {dev corner temp} {
     set lib [brs::spice::kitlib]
-    set d [brs::table::dir $dev $corner $temp]
-    set s [brs::table::load [file join $d L_[lindex [brs::table::lengths $dev $corner $temp] 0].tsv]]
-    set model [dict get $s head model]
+    set model [dict get [brs::table::first $dev $corner $temp] head model]
     if {[lindex $model 0] ne $lib || [lindex $model 2] ne $corner} {
-        error "size: the tables under $d were made from '[join $model]', not from $lib section $corner (make charz)"
+        error "size: the tables under [brs::table::dir $dev $corner $temp] were made from '[join $model]', not from $lib section $corner (make charz)"
     }
 }
 
 # A column along the VGS grid of the W0 tables at one (L, VSB, VDS).
 proc brs::sizer::curve {dev corner temp l vsb vds col} {
-    set d [brs::table::dir $dev $corner $temp]
-    set s [brs::table::load [file join $d L_[lindex [brs::table::lengths $dev $corner $temp] 0].tsv]]
-    set vgs [dict get $s vgs]
+    set vgs [dict get [brs::table::first $dev $corner $temp] vgs]
     set ys [lmap v $vgs { dict get [brs::table::at $dev $corner $temp $l $vsb $vds $v] $col }]
     return [list $vgs $ys]
 }
@@ -145,8 +141,7 @@ proc brs::sizer::size {dev corner temp gmid l id {vds 0.9} {vsb 0} {wf {}} {nf {
     }
     if {$nf eq ""} { set nf 1 }
     if {![string is integer -strict $nf] || $nf < 1} { error "size: nf '$nf' is not a positive integer" }
-    set w0 [dict get [brs::table::load [file join [brs::table::dir $dev $corner $temp] L_[lindex [brs::table::lengths $dev $corner $temp] 0].tsv]] head width]
-    set f $w0
+    set f [dict get [brs::table::first $dev $corner $temp] head width]
     for {set pass 0} {$pass < 8} {incr pass} {
         set v [invert $dev $corner $temp $l $vsb $vds $f GM_ID $gmid $vgs $ys $k gm/ID]
         set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $v $f] ID_W]

@@ -84,6 +84,14 @@ proc brs::spice::bench_parts {path} {
     return [list [join $circuit \n] [join $body \n]]
 }
 
+# A deck of a block in its bench at one corner: the corner's section of the
+# kit's library, the block's subcircuit, the bench's circuit and the given
+# control lines.
+proc brs::spice::block_deck {title corner temp vdd subckt circuit control} {
+    return [join [list "* $title" {*}[brs::charz::lib_section_lines $corner] ".temp $temp" \
+        ".param vdd=$vdd" $subckt $circuit .control {*}$control .endc .end] \n]
+}
+
 # A deck that runs a bench's control body once for each value of a .param,
 # with a marker line "sweep_<param> = value" before each pass.
 proc brs::spice::sweep_deck {title header bench param values} {

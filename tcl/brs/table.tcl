@@ -39,6 +39,11 @@ proc brs::table::lengths {dev corner temp {wf {}}} {
     return [lsort -real $ls]
 }
 
+# The shortest L slice of a table folder, for its header and grid.
+proc brs::table::first {dev corner temp {wf {}}} {
+    return [load [file join [dir $dev $corner $temp $wf] L_[lindex [lengths $dev $corner $temp $wf] 0].tsv]]
+}
+
 # One L slice as a dict: header fields, vsb, vds, vgs lists and the rows as
 # one flat list of ten columns.
 proc brs::table::load {path} {
@@ -183,8 +188,7 @@ proc brs::table::widths {dev corner temp} {
         regexp {^Wf_(.*)$} [file tail $f] -> w
         lappend ws $w
     }
-    set s [load [file join $d L_[lindex [lengths $dev $corner $temp] 0].tsv]]
-    lappend ws [dict get $s head width]
+    lappend ws [dict get [first $dev $corner $temp] head width]
     return [lsort -real $ws]
 }
 
@@ -200,7 +204,7 @@ proc brs::table::lookup {dev corner temp l vsb vds vgs {wf {}}} {
     set base [at $dev $corner $temp $l $vsb $vds $vgs]
     if {$wf eq ""} { return $base }
     set ws [widths $dev $corner $temp]
-    set w0 [dict get [load [file join [dir $dev $corner $temp] L_[lindex [lengths $dev $corner $temp] 0].tsv]] head width]
+    set w0 [dict get [first $dev $corner $temp] head width]
     if {$wf < [lindex $ws 0] || $wf > [lindex $ws end]} {
         error "table: finger width $wf is outside the width rows ([lindex $ws 0] to [lindex $ws end] um)"
     }
@@ -210,7 +214,7 @@ proc brs::table::lookup {dev corner temp l vsb vds vgs {wf {}}} {
     set pair [list [lindex [lreverse $ws] $i0] [lindex [lreverse $ws] $i1]]
 
     set any [lindex $pair [expr {[lindex $pair 0] == $w0 ? 1 : 0}]]
-    set s [load [file join [dir $dev $corner $temp $any] L_[lindex [lengths $dev $corner $temp $any] 0].tsv]]
+    set s [first $dev $corner $temp $any]
     set held {}
     set qv $vsb; set qd $vds
     set rv [dict get $s vsb]; set rd [dict get $s vds]
