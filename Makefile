@@ -7,10 +7,10 @@ export OMP_NUM_THREADS := 1
 export LC_ALL := C.UTF-8
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-BLOCKS := pair
+BLOCKS := pair drv
 
 .PHONY: all test unit charz bench-charz schematics layouts signoff $(BLOCKS:%=signoff-%) \
-        check-prediction pair-size pair-sweep pair-reference pending clean
+        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference crossings pending clean
 
 all: charz
 	$(MAKE) --no-print-directory signoff
@@ -64,11 +64,28 @@ pair-reference: signoff-pair
 	signoff sim signoff/pair.toml steer --corner tt --schematic --samples 0
 	tclsh blocks/pair/reference.tcl
 
+# Block drv: the engine sizes both halves from the tables and refines each
+# on its simulated current; the datasheet holds the seed's three examples
+# re-measured beside the tool's sizes and the sign-off figures.
+drv-size: charz
+	tclsh blocks/drv/size.tcl
+	tclsh bin/brs schematic blocks/drv
+drv-reference: signoff-drv
+	signoff sim signoff/drv.toml drive --corner tt --schematic --samples 0
+	signoff sim signoff/drv.toml gatearea --corner tt --schematic
+	tclsh blocks/drv/reference.tcl
+
+# Once, outside CI: each block's shortest bench at the crossings of
+# process and temperature that the sign-off corners leave out; writes
+# blocks/B/crossings.md, which the datasheets include.
+crossings: charz layouts
+	tclsh doc/runs/crossings.tcl $(BLOCKS)
+
 pending:
 	@echo "signoff/pending (open items, each still run and printed):"
 	@cat signoff/pending
 
-unit: charz
+unit: charz layouts
 	tclsh tests/all.tcl
 
 # Unit tests first (they compare committed generated files with fresh ones),

@@ -118,8 +118,8 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - Dummies in drv would break its 1.5 µm² gate area
      - major
      - drv has no dummies; a test holds the extracted drv to two FETs
-     - drv's tests, not built
-     - open (drv:*)
+     - drv-extracted-1.1, the gatearea tests, and the fault drv_dummies of ``make signoff-drv``
+     - done
    * - R2.1
      - Phase margin read at the first 0 dB crossing passes an amplifier that oscillates
      - critical

@@ -17,8 +17,10 @@ if {[file exists $here/misses]} {
 }
 set only [lindex $argv 0]
 set passed 0; set failed 0; set missed {}; set problems {}
-foreach f [lsort [glob -directory $here *.test]] {
-    if {$only ne "" && ![string match *$only* [file tail $f]]} continue
+set files [lmap f [lsort [glob -directory $here *.test]] {
+    expr {$only eq "" || [string match *$only* [file tail $f]] ? $f : [continue]}}]
+if {$files eq ""} { lappend problems "no test file matches '$only'"; incr failed }
+foreach f $files {
     set rc [catch {exec [info nameofexecutable] $f 2>@1} out]
     puts $out
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
@@ -40,8 +42,11 @@ dict for {name why} $misses {
 }
 foreach m $missed { puts "listed miss: $m -- [dict get $misses $m]" }
 foreach p $problems { puts "problem: $p" }
-file mkdir build/tests
 set line "$passed passed, $failed failed"
-set fh [open build/tests/summary.txt w]; puts $fh $line; close $fh
+# A run of some files must not stand as the whole suite's count.
+if {$only eq ""} {
+    file mkdir build/tests
+    set fh [open build/tests/summary.txt w]; puts $fh $line; close $fh
+}
 puts $line
 exit [expr {$failed > 0}]

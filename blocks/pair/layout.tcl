@@ -58,16 +58,16 @@ proc pair::build {root} {
     variable clear
     variable m3pitch
     variable tab
+    # A failed build must not leave the last one's GDS to be signed off.
+    set gds [file join $root build gds pair.gds]
+    file delete $gds
+
     set blk [brs::block::load [file join $root blocks pair]]
     lassign [devices $blk] in tname
     set devs [dict get $blk devices]
     set t [dict get $devs $tname]
     set vss [dict get $t s]
     set tail [dict get $t d]
-
-    # A failed build must not leave the last one's GDS to be signed off.
-    set gds [file join $root build gds [dict get $blk name].gds]
-    file delete $gds
     load [dict get $blk name]
 
     # Fingers: the first input is contacted below the row, the second above,

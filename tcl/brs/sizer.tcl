@@ -3,8 +3,10 @@ namespace eval brs::sizer {
     # Finger widths the width rows cover (design review R3.3).
     variable finger_min 0.5
     variable finger_max 50
-    # The kit's drawing grid; every finger width is a multiple of it.
-    variable grid 0.005
+    # Every finger width is a multiple of this. The kit's generator centres
+    # a finger on its 5 nm grid, so a width in odd steps of 5 nm is drawn
+    # 5 nm wider (8.245 um is extracted as 8.25).
+    variable grid 0.01
 }
 
 # The tables must come from the kit in use, at the corner asked for.
@@ -114,6 +116,24 @@ proc brs::sizer::figures {dev corner temp l id vsb vds wf nf v} {
     return $out
 }
 
+# The finger width at which nf fingers carry id, each pass reading ID/W at
+# the VGS that the command prefix vgs_at gives for the last width, at most
+# 8 passes; the result lies on the grid.
+proc brs::sizer::finger_width {dev corner temp l vsb vds id nf vgs_at} {
+    set f [dict get [brs::table::first $dev $corner $temp] head width]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set v [{*}$vgs_at $f]
+        set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $v $f] ID_W]
+        set next [expr {$id / $idw / $nf}]
+        check_finger $next
+        if {abs($next / $f - 1) < 1e-5} { set f $next; break }
+        set f $next
+    }
+    set f [on_grid $f]
+    check_finger $f
+    return $f
+}
+
 # Sizes one device. With wf given the engine picks nf and reports the bias
 # of that W; otherwise nf (1 unless given) is kept and Wf solved with the
 # width correction of its own finger, at most 8 passes. The result's Wf
@@ -141,19 +161,27 @@ proc brs::sizer::size {dev corner temp gmid l id {vds 0.9} {vsb 0} {wf {}} {nf {
     }
     if {$nf eq ""} { set nf 1 }
     if {![string is integer -strict $nf] || $nf < 1} { error "size: nf '$nf' is not a positive integer" }
-    set f [dict get [brs::table::first $dev $corner $temp] head width]
-    for {set pass 0} {$pass < 8} {incr pass} {
-        set v [invert $dev $corner $temp $l $vsb $vds $f GM_ID $gmid $vgs $ys $k gm/ID]
-        set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $v $f] ID_W]
-        set next [expr {$id / $idw / $nf}]
-        check_finger $next
-        if {abs($next / $f - 1) < 1e-5} { set f $next; break }
-        set f $next
-    }
-    set f [on_grid $f]
-    check_finger $f
+    set f [finger_width $dev $corner $temp $l $vsb $vds $id $nf [list apply {{a f} {
+        brs::sizer::invert {*}[lrange $a 0 5] $f {*}[lrange $a 6 end]
+    }} [list $dev $corner $temp $l $vsb $vds GM_ID $gmid $vgs $ys $k gm/ID]]]
     set out [bias $dev $corner $temp $l $id $vsb $vds $f $nf]
     dict set out asked $gmid
+    return $out
+}
+
+# Sizes a device that carries id at a fixed VGS and VDS: Wf of nf fingers
+# solved with its own width correction, at most 8 passes, then put on the
+# grid. The figures are the tables' at that Wf, its current included.
+proc brs::sizer::at_bias {dev corner temp l id vgs vds {vsb 0} {nf 1}} {
+    foreach {name v} [list L $l ID $id VGS $vgs VDS $vds VSB $vsb] {
+        if {![brs::isnum $v] || ($name in {L ID VGS VDS} && $v <= 0)} { error "size: $name '$v' is not a positive number" }
+    }
+    if {![string is integer -strict $nf] || $nf < 1} { error "size: nf '$nf' is not a positive integer" }
+    check_kit $dev $corner $temp
+    set f [finger_width $dev $corner $temp $l $vsb $vds $id $nf [list apply {{v f} { return $v }} $vgs]]
+    set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $vgs $f] ID_W]
+    set out [figures $dev $corner $temp $l [expr {$idw * $f * $nf}] $vsb $vds $f $nf $vgs]
+    dict set out asked_id $id
     return $out
 }
 
@@ -215,30 +243,47 @@ proc brs::sizer::maxmin {cands objective {constraints {}}} {
 
 # Rescales Wf (or nf) until the simulated current is within tol of target,
 # at most count simulations. measure is a command prefix called with a
-# dict {wf nf} and returning the simulated current. Returns the size and
-# the history of {wf nf current}.
-proc brs::sizer::refine {measure wf nf target {vary wf} {count 5} {tol 0.002}} {
+# dict {wf nf} and returning the simulated current. Returns the size, the
+# number of simulations and their history of {wf nf current}. A loop that
+# has not met tol after count simulations fails, unless its last current
+# lies in the window accept {lo hi}; then it returns with stopped 1.
+proc brs::sizer::refine {measure wf nf target {vary wf} {count 5} {tol 0.002} {accept {}}} {
     if {$vary ni {wf nf}} { error "refine: vary wf or nf, not '$vary'" }
+    if {$accept ne "" && ([llength $accept] != 2 || ![brs::isnum [lindex $accept 0]] || ![brs::isnum [lindex $accept 1]])} {
+        error "refine: the window '$accept' is not two numbers"
+    }
     set wf [format %.3f [on_grid $wf]]
     set history {}
     for {set i 0} {$i < $count} {incr i} {
         set cur [{*}$measure [dict create wf $wf nf $nf]]
         if {![brs::isnum $cur] || $cur <= 0} { error "refine: the simulation returned '$cur' for Wf $wf, nf $nf" }
         lappend history [list $wf $nf $cur]
+        set done [dict create wf $wf nf $nf current $cur simulations [llength $history] stopped 0 history $history]
         set r [expr {$target / $cur}]
-        if {abs($r - 1) <= $tol} { return [dict create wf $wf nf $nf current $cur history $history] }
+        if {abs($r - 1) <= $tol} { return $done }
+        if {$i == $count - 1} break
         if {$vary eq "wf"} {
             set next [format %.3f [on_grid [expr {$wf * $r}]]]
             check_finger $next
-            if {$next == $wf} { return [dict create wf $wf nf $nf current $cur history $history] }
+            if {$next == $wf} { return $done }
             set wf $next
         } else {
             set next [expr {max(1, round($nf * $r))}]
-            if {$next == $nf} { return [dict create wf $wf nf $nf current $cur history $history] }
+            if {$next == $nf} { return $done }
             set nf $next
         }
     }
-    error "refine: the current is [format %.4g $cur] A after $count simulations, not within [expr {$tol * 100}] % of $target A"
+    set text "[format %.4g $cur] A after $count simulations, not within [expr {$tol * 100}] % of $target A"
+    if {$accept ne ""} {
+        lassign $accept lo hi
+        if {$cur >= $lo && $cur <= $hi} {
+            dict set done stopped 1
+            dict set done note "refine: stopped at $text, inside the window $lo to $hi A"
+            return $done
+        }
+        error "refine: the current is $text, and outside the window $lo to $hi A"
+    }
+    error "refine: the current is $text"
 }
 
 # One device in its own deck: source at 0, gate, drain and bulk driven by

@@ -1,0 +1,6 @@
+* drv with a diode beside its FETs
+.subckt drv dn gn dp gp vdd vss
+XN dn gn vss vss sky130_fd_pr__nfet_01v8 W=1.92 L=0.15
+XP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=6.1 L=0.15
+D1 vss dn sky130_fd_pr__diode_pw2nd_05v5 area=1
+.ends

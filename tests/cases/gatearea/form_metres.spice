@@ -1,0 +1,5 @@
+* Example 2 with W and L as 1.92e-06 and 1.5e-07
+.subckt drv dn gn dp gp vdd vss
+XN dn gn vss vss sky130_fd_pr__nfet_01v8 W=1.92e-06 L=1.5e-07
+XP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=6.1 L=0.15
+.ends

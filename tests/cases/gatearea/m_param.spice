@@ -1,0 +1,6 @@
+* The copies of the NMOS as a .param
+.param copies=2
+.subckt drv dn gn dp gp vdd vss
+XN dn gn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m={copies}
+XP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=2.85 L=0.15
+.ends

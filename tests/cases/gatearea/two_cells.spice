@@ -1,0 +1,9 @@
+* drv defined twice
+.subckt drv dn gn dp gp vdd vss
+XN dn gn vss vss sky130_fd_pr__nfet_01v8 W=1.92 L=0.15
+XP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=6.1 L=0.15
+.ends
+.subckt DRV dn gn dp gp vdd vss
+XN dn gn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=2.85 L=0.15
+.ends

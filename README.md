@@ -4,10 +4,11 @@ A gm/ID sizing tool in Tcl (tclsh and Magic 8.3's Tcl) for microwatt SKY130
 amplifiers, driving ngspice 45, and the blocks it is proved on, each laid
 out in Magic Tcl, extracted and signed off. Built so far: the
 characterisation tables of nfet_01v8 and pfet_01v8, the sizing engine with
-its prediction check, and block `pair`, the 20 µA NMOS pair of "Steer the
-current" (lesson E5.1.1), sized by the engine. The push-pull stage `drv`
-and the rail-to-rail-input class-AB amplifier `rr_opamp` are still open:
-see signoff/pending.
+its prediction check, and two blocks sized by the engine and signed off:
+`pair`, the 20 µA NMOS pair of "Steer the current" (lesson E5.1.1), and
+`drv`, the push-pull stage of the push-pull stage sizing exercise. The
+rail-to-rail-input class-AB amplifier `rr_opamp` is still open: see
+signoff/pending.
 
 ## Two commands
 
@@ -27,7 +28,10 @@ sizes the pair with the engine and rewrites blocks/pair/sizes.tcl and its
 schematics, `make pair-sweep` sweeps the steering bench over the pair's
 finger width as a second simulation of the engine's choice,
 `make pair-reference` re-measures the seed's reference points and rewrites
-blocks/pair/datasheet.md, and `make unit` runs the tests alone.
+blocks/pair/datasheet.md, `make drv-size` and `make drv-reference` do the
+same for drv, `make crossings` runs each block's shortest bench at the
+crossings of process and temperature that the sign-off corners leave out,
+and `make unit` runs the tests alone.
 
 ## Characterisation
 
@@ -90,10 +94,19 @@ above the plateau, any input off the tables' grid and a finger outside
 the sized device at the requested ID and VDS and prints predicted against
 simulated ID, gm, gds and VGS.
 
+With `--vgs` in place of `--gmid` the engine sizes a device that carries
+ID at a fixed VGS and VDS, as an output stage is specified, and reports
+the gm/ID it then has.
+
+    bin/brs size nfet_01v8 --corner tt --temp 27 --vgs 1.2 --vds 1.2 --L 0.15 --id 300e-6
+
 `bin/brs refine` rescales a device's finger width (or count) until, at a
-given VGS and VDS, it carries the target current in ngspice, in at most 5
-runs. A block's own script (blocks/pair/size.tcl) uses the same loop on
-its bench.
+given VGS and VDS, it carries the target current in ngspice within 0.2 %,
+in at most 5 runs. A loop that is still outside 0.2 % after its fifth run
+fails, unless the caller gave a window and the last current lies in it,
+and then it returns and says that it stopped. blocks/pair/size.tcl uses
+the same loop on its bench, and blocks/drv/size.tcl on each device with
+its specification row as the window.
 
 `make check-prediction` holds every device of every block to its op, in
 the block's own bench, within 10 %. The sizing-time ID and gm that
@@ -101,6 +114,22 @@ sizes.tcl stores beside each size are compared at the condition the
 device was sized at, and the tables read at the device's simulated
 terminal voltages are compared times its W. A miss fails unless
 signoff/pending lists exactly `sizer:prediction:B.DEVICE`.
+
+## Blocks
+
+| Block | Circuit | Datasheet |
+|---|---|---|
+| pair | the 20 µA NMOS pair of "Steer the current", M1 and M2 on the tail M5 | blocks/pair/datasheet.md |
+| drv | the push-pull stage, one NMOS pulling down and one PMOS pulling up at L 0.15 µm, each 300 µA at 1.2 V of drive | blocks/drv/datasheet.md |
+
+Each block's size.tcl states its intent and lets the engine write
+sizes.tcl, from which `bin/brs schematic` writes the cell's netlist and
+the seed's grader form. Its layout.tcl draws it in Magic from the same
+sizes.tcl. drv is drawn without dummies, because its gate-area row is read
+from the extracted netlist. `bin/brs gatearea CELL [NETLIST]` sums W·L·m
+over the cell's FETs and is the bench of that row, run by signoff on the
+netlist under test. It fails on a netlist with no FET or with a line it
+cannot read, since a figure of 0 would pass the row's lone maximum.
 
 ## Tools it needs
 

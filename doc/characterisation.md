@@ -82,7 +82,7 @@ kit's models are binned in W, and a bin edge between two rows is invisible
 to the 1/Wf interpolation. An nfet at Wf 3 µm, L 1, VGS 0.6 V and VDS 0.9 V
 gets its gds 7.6 % high from the tables (sizer-5.3). An nfet at Wf 7 µm, VGS 0.715 V and VDS 0.47 V gets its ID
 3.1 % low (sizer-5.4), because the rows hold VDS 0.1 and 0.9 V only and a
-bin edge lies between W0 and the 10 µm rows. The pair's 8.245 µm tail
+bin edge lies between W0 and the 10 µm rows. The pair's 8.24 µm tail
 shows the same: the tables read at its simulated voltages give 2.35 % less
 current than its op (`make check-prediction`), inside the check's 10 %.
 More width rows at the bin edges and more VDS points in the rows would

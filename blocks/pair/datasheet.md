@@ -12,7 +12,7 @@ Subcircuit: `.subckt pair inp inn d1 d2 nb vss` (grader form: `.subckt pair inp 
 |---|---|---|---|---|---|---|---|
 | M1 | sky130_fd_pr__nfet_01v8 | 1.650 | 2 | 1 | input | 10.00 | 117.1 |
 | M2 | sky130_fd_pr__nfet_01v8 | 1.650 | 2 | 1 | input | 10.00 | 117.1 |
-| M5 | sky130_fd_pr__nfet_01v8 | 8.245 | 1 | 1 | tail | 19.90 | 256.9 |
+| M5 | sky130_fd_pr__nfet_01v8 | 8.240 | 1 | 1 | tail | 19.89 | 256.8 |
 
 The engine sizes every device (make pair-size, blocks/pair/size.tcl). M1 and M2 sit where the lesser relative margin of gain and steer90 is greatest, with the tail current a constraint. M5 is one finger refined on the bench's tail current to 20 µA, because its VDS is below the diode's. The last two columns are the engine's figures at the sizing condition, the steering bench at zero input, tt, 27 °C. The Wf sweep of M1 and M2 (make pair-sweep) is the second simulation of the choice.
 
@@ -37,7 +37,7 @@ Seed figures: "Steer the current", section "Examples", measured by its grader on
 |---|---|---|---|
 | Example 1 (W=10 L=1) | 19.56 / 19.56 | 8.239 / 8.237 | 120.2 / 120.2 |
 | Example 2 (W=2 L=1) | 19.31 / 19.31 | 4.504 / 4.504 | 201.8 / 201.8 |
-| chosen (2 × W=1.650 L=1) | 20.00 / — | 5.597 / — | 172.1 / — |
+| chosen (2 × W=1.650 L=1) | 19.99 / — | 5.595 / — | 172.1 / — |
 
 ## The extreme corners
 
@@ -54,18 +54,37 @@ Run: `make check-prediction` (tclsh bin/brs predict blocks/pair), one op of the 
 
 | Device | Comparison | Figure | Predicted | Simulated | Error |
 |---|---|---|---|---|---|
-| pair.M1 | sizing-time | ID | 10.00 µA | 10.00 µA | -0.02 % |
-| pair.M1 | table | ID | 9.954 µA | 10.00 µA | -0.48 % |
-| pair.M1 | sizing-time | gm | 117.1 µS | 117.1 µS | +0.06 % |
-| pair.M1 | table | gm | 116.8 µS | 117.1 µS | -0.22 % |
-| pair.M2 | sizing-time | ID | 10.00 µA | 10.00 µA | -0.02 % |
-| pair.M2 | table | ID | 9.954 µA | 10.00 µA | -0.48 % |
-| pair.M2 | sizing-time | gm | 117.1 µS | 117.1 µS | +0.06 % |
-| pair.M2 | table | gm | 116.8 µS | 117.1 µS | -0.22 % |
-| pair.M5 | sizing-time | ID | 19.90 µA | 20.00 µA | -0.49 % |
-| pair.M5 | table | ID | 19.53 µA | 20.00 µA | -2.35 % |
-| pair.M5 | sizing-time | gm | 256.9 µS | 262.0 µS | -1.94 % |
-| pair.M5 | table | gm | 253.9 µS | 262.0 µS | -3.09 % |
+| pair.M1 | sizing-time | ID | 10.00 µA | 9.995 µA | +0.05 % |
+| pair.M1 | table | ID | 9.948 µA | 9.995 µA | -0.48 % |
+| pair.M1 | sizing-time | gm | 117.1 µS | 117.0 µS | +0.10 % |
+| pair.M1 | table | gm | 116.8 µS | 117.0 µS | -0.22 % |
+| pair.M2 | sizing-time | ID | 10.00 µA | 9.995 µA | +0.05 % |
+| pair.M2 | table | ID | 9.948 µA | 9.995 µA | -0.48 % |
+| pair.M2 | sizing-time | gm | 117.1 µS | 117.0 µS | +0.10 % |
+| pair.M2 | table | gm | 116.8 µS | 117.0 µS | -0.22 % |
+| pair.M5 | sizing-time | ID | 19.89 µA | 19.99 µA | -0.50 % |
+| pair.M5 | table | ID | 19.52 µA | 19.99 µA | -2.35 % |
+| pair.M5 | sizing-time | gm | 256.8 µS | 261.9 µS | -1.94 % |
+| pair.M5 | table | gm | 253.8 µS | 261.9 µS | -3.09 % |
+
+## Crossings
+
+We ran `tclsh doc/runs/crossings.tcl pair drv` (make crossings) on 2026-12-25. It wrote build/crossings/pair.toml, the block's sign-off configuration with one more corner for each crossing, all at 1.8 V, and ran `signoff sim build/crossings/pair.toml steer --corner NAME --samples 0 -j 1 --out build/signoff/pair-crossings.NAME` for each crossing on the netlist extracted from build/gds/pair.gds.
+The rows tail_current, gain and steer90 bind at tt alone and are shown for information.
+The row steer90_mismatch needs 40 mismatch samples, which --samples 0 leaves out.
+
+| Crossing | Process | Temperature (°C) | itail_ua (uA) | gain (V/V) | v90_mv (mV) | tail_current (tt only) | gain (tt only) | steer90 (tt only) | tail_current_corners (stretch) | gain_corners (stretch) | steer90_corners (stretch) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_cold | tt | −40 | 19.83 | 6.613 | 145.3 | met | met | missed | met | met | missed |
+| tt_hot | tt | 125 | 20.14 | 4.720 | 205.7 | met | missed | met | met | missed | met |
+| ss_cold | ss | −40 | 19.77 | 6.487 | 147.3 | met | met | missed | met | met | missed |
+| ff_hot | ff | 125 | 20.19 | 4.807 | 203.1 | met | missed | met | met | missed | met |
+| sf_cold | sf | −40 | 19.94 | 6.648 | 145.4 | met | met | missed | met | met | missed |
+| sf_hot | sf | 125 | 20.23 | 4.738 | 206.1 | met | missed | met | met | missed | met |
+| fs_cold | fs | −40 | 19.72 | 6.574 | 145.3 | met | met | missed | met | met | missed |
+| fs_hot | fs | 125 | 20.04 | 4.700 | 205.4 | met | missed | met | met | missed | met |
+
+The rows gain (tt only) and gain_corners (stretch) are missed at every crossing at 125 °C, the rows steer90 (tt only) and steer90_corners (stretch) are missed at every crossing at −40 °C, and every other row is met at every crossing. The block still works at every crossing, in that the tail carries more than 9.500 and less than 42.00 uA (half its least and twice its greatest specified current) and the pair has a gain above 1 and steers 90 % of the tail inside the bench's ±0.5 V sweep. Over the crossings, itail_ua runs from 19.72 uA at fs_cold to 20.23 uA at sf_hot, gain runs from 4.700 V/V at fs_hot to 6.648 V/V at sf_cold and v90_mv runs from 145.3 mV at fs_cold to 206.1 mV at sf_hot.
 
 ## Sign-off figures
 
@@ -74,16 +93,16 @@ Schematic: `signoff sim signoff/pair.toml steer --corner tt --schematic --sample
 
 | Row | Where | Schematic | Extracted | Rule | Status |
 |---|---|---|---|---|---|
-| tail_current | tt | 20.00 | 20.02 | ≥ 19 and ≤ 21 uA | met |
-| gain | tt | 5.596 | 5.598 | ≥ 5.2 V/V | met |
-| steer90 | tt | 172.1 | 172.2 | ≥ 160 mV | met |
-| tail_current_corners | tt | 20.00 | 20.02 | ≥ 19 and ≤ 21 uA | met (stretch) |
-| tail_current_corners | ss_hot | — | 20.11 | ≥ 19 and ≤ 21 uA | met (stretch) |
-| tail_current_corners | ff_cold | — | 19.91 | ≥ 19 and ≤ 21 uA | met (stretch) |
-| gain_corners | tt | 5.596 | 5.598 | ≥ 5.2 V/V | met (stretch) |
-| gain_corners | ss_hot | — | 4.634 | ≥ 5.2 V/V | missed (stretch) |
-| gain_corners | ff_cold | — | 6.740 | ≥ 5.2 V/V | met (stretch) |
-| steer90_corners | tt | 172.1 | 172.2 | ≥ 160 mV | met (stretch) |
-| steer90_corners | ss_hot | — | 208.6 | ≥ 160 mV | met (stretch) |
-| steer90_corners | ff_cold | — | 143.5 | ≥ 160 mV | missed (stretch) |
-| steer90_mismatch | tt, 3sigma of 40 samples | — | 160.4 to 183.9 (mean ∓ 3σ) | ≥ 160 mV | met (stretch) |
+| tail_current | tt | 19.99 | 19.99 | ≥ 19 and ≤ 21 uA | met |
+| gain | tt | 5.594 | 5.594 | ≥ 5.2 V/V | met |
+| steer90 | tt | 172.1 | 172.1 | ≥ 160 mV | met |
+| tail_current_corners | tt | 19.99 | 19.99 | ≥ 19 and ≤ 21 uA | met (stretch) |
+| tail_current_corners | ss_hot | — | 20.08 | ≥ 19 and ≤ 21 uA | met (stretch) |
+| tail_current_corners | ff_cold | — | 19.89 | ≥ 19 and ≤ 21 uA | met (stretch) |
+| gain_corners | tt | 5.594 | 5.594 | ≥ 5.2 V/V | met (stretch) |
+| gain_corners | ss_hot | — | 4.631 | ≥ 5.2 V/V | missed (stretch) |
+| gain_corners | ff_cold | — | 6.735 | ≥ 5.2 V/V | met (stretch) |
+| steer90_corners | tt | 172.1 | 172.1 | ≥ 160 mV | met (stretch) |
+| steer90_corners | ss_hot | — | 208.5 | ≥ 160 mV | met (stretch) |
+| steer90_corners | ff_cold | — | 143.4 | ≥ 160 mV | missed (stretch) |
+| steer90_mismatch | tt, 3sigma of 40 samples | — | 161.9 to 182.4 (mean ∓ 3σ) | ≥ 160 mV | met (stretch) |

@@ -1,0 +1,3 @@
+### A note written by hand
+
+Run: a case.
