@@ -86,6 +86,10 @@ expect "one temp cold" {crossings::one_temp {tt_cold ss_cold sf_cold fs_cold}} -
 expect "one temp hot" {crossings::one_temp {tt_hot ff_hot sf_hot fs_hot}} 125
 expect "one temp, one missing" {crossings::one_temp {tt_cold ss_cold sf_cold}} {}
 expect "one temp, mixed" {crossings::one_temp {tt_cold ff_hot sf_cold fs_cold}} {}
+# The deck that signoff wrote at ss_cold in a run of the crossings.
+set crossings::runs [tmpdir crossings_runs]
+file mkdir $crossings::runs/pair-crossings.ss_cold/spec/steer/ss_cold
+file copy tests/fixtures/crossings_ss_cold_run.sp $crossings::runs/pair-crossings.ss_cold/spec/steer/ss_cold/run.sp
 expect "deck right" {crossings::check_deck pair steer ss_cold ss -40} ok
 expect "deck wrong temp" {crossings::check_deck pair steer ss_cold ss 125} error
 expect "deck wrong process" {crossings::check_deck pair steer ss_cold ff -40} error

@@ -14,6 +14,7 @@ namespace eval crossings {
     variable vdd 1.8
     variable parallel 2
     variable minutes 10
+    variable runs build/signoff
 }
 
 proc crossings::f {x} { return [brs::datasheet::f $x] }
@@ -23,7 +24,10 @@ proc crossings::names {} {
     return [lmap {name process temp} $corners {set name}]
 }
 
-proc crossings::folder {block corner} { return build/signoff/$block-crossings.$corner }
+proc crossings::folder {block corner} {
+    variable runs
+    return [file join $runs $block-crossings.$corner]
+}
 
 proc crossings::words {items} {
     if {[llength $items] < 2} { return [join $items] }
