@@ -18,8 +18,9 @@ all: charz
 	@$(MAKE) --no-print-directory pending
 
 # Tables of nfet_01v8 and pfet_01v8 at five corners and three temperatures
-# (build/charz, never committed); a job is remade when the tool or the kit
-# is newer than its stamp.
+# (build/charz, never committed); a job is remade when charz.tcl, spice.tcl
+# or the kit's sky130.lib.spice is newer than its stamp. The model files
+# that the library includes are not watched.
 charz:
 	tclsh bin/brs charz
 

@@ -27,7 +27,7 @@ lassign [crossings::judged [crossings::rows pair] steer] judged left
 expect "parse good, status 1" {crossings::parse steer tt_cold 1 $good} ok
 expect "parse good, status 0" {crossings::parse steer tt_cold 0 $good} ok
 expect "status 2" {crossings::parse steer tt_cold 2 $good} error
-expect "timed out" {crossings::parse steer tt_cold "timed out after 10 minutes" $good} error
+expect "a run that ended in an error" {crossings::parse steer tt_cold "error: child killed" $good} error
 expect "no final line" {crossings::parse steer tt_cold 1 [join [lrange [split $good \n] 0 end-1] \n]} error
 expect "schematic netlists" {crossings::parse steer tt_cold 1 [string map {Extracted Schematic} $good]} error
 expect "other corner's figure line" {crossings::parse steer tt_hot 1 $good} error

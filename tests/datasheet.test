@@ -90,9 +90,9 @@ test datasheet-3.1 {an included note loses its generated-file line} -body {
     brs::datasheet::included Crossings tests/cases/note_generated.md
 } -result "## Crossings\n\n### A note\n\nRun: a case.\n\n| a | b |\n|---|---|\n| 1 | 2 |\n\n"
 
-test datasheet-3.2 {no note, no section} -body {
+test datasheet-3.2 {a missing note fails} -body {
     brs::datasheet::included Crossings tests/cases/no_such_note.md
-} -result {}
+} -returnCodes error -match glob -result {*cannot read the note*}
 
 test datasheet-3.3 {a note without its generated-file line fails} -body {
     brs::datasheet::included Crossings tests/cases/note_no_header.md

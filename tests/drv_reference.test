@@ -33,17 +33,11 @@ test drvref-1.5 {a design outside the seed's contract fails, six ports or five i
          [catch {ref::run bad ".subckt drv gn dn dp gp vdd\n.ends"} b] [string match {*not in the seed's contract*} $b]
 } -result {1 1 1 1}
 
-test drvref-1.6 {sizes.tcl without its note on a device fails} -body {
-    set d [tmpdir datasheet_drv]
-    set fh [open $d/sizes.tcl w]; puts $fh [regsub {(?n)^# P: .*$} [readfile blocks/drv/sizes.tcl] {}]; close $fh
-    ref::sizing [brs::block::load blocks/drv] $d/sizes.tcl
-} -returnCodes error -match glob -result {*no note on how P was sized*}
-
-test drvref-1.7 {a note whose tables Wf the tables no longer give fails} -body {
-    set d [tmpdir datasheet_drv]
-    set fh [open $d/sizes.tcl w]; puts $fh [regsub {(?n)^(# N: tables Wf )\S+} [readfile blocks/drv/sizes.tcl] {\11.780}]; close $fh
-    ref::sizing [brs::block::load blocks/drv] $d/sizes.tcl
-} -returnCodes error -match glob -result {*the tables give N Wf 1.770 um, sizes.tcl's note 1.780 um*}
+test drvref-1.6 {sizes.tcl without a device's Wf from the tables fails} -body {
+    set blk [brs::block::load blocks/drv]
+    dict unset blk devices P wf_tables
+    ref::datasheet {} {} $blk
+} -returnCodes error -match glob -result {*no wf_tables for P*}
 
 set ex [ref::examples $ref::fixture]
 set results [ref::results $ex]

@@ -26,9 +26,17 @@ test drv-size-1.3 {just inside and just past -5 %} -body {
 } -result {1 1}
 
 test drv-size-1.4 {a refinement that converges is not marked stopped} -body {
-    set r [brs::sizer::refine {apply {{size} { expr {170e-6 * [dict get $size wf]} }}} 1.6 1 300e-6 wf 5 0.002 $window]
-    list [dict get $r stopped] [expr {[dict get $r simulations] < 5}]
-} -result {0 1}
+    set r [brs::sizer::refine {apply {{size} { expr {250e-6 * [dict get $size wf]} }}} 1.6 1 300e-6 wf 5 0.002 $window]
+    list [dict get $r stopped] [dict get $r wf] [dict get $r simulations]
+} -result {0 1.200 2}
+
+# 170 uA per um: 1.76 um gives 0.27 % too little, 1.77 um 0.3 % too much.
+test drv-size-1.6 {a refinement the grid stops short of 0.2 %: kept inside the window and said so, refused without one} -body {
+    set law {apply {{size} { expr {170e-6 * [dict get $size wf]} }}}
+    set r [brs::sizer::refine $law 1.6 1 300e-6 wf 5 0.002 $window]
+    list [dict get $r stopped] [string match "*the grid's next Wf is*again*" [dict get $r note]] \
+        [catch {brs::sizer::refine $law 1.6 1 300e-6} m] [string match "*not within 0.2 %*grid's next Wf*" $m]
+} -result {1 1 1 1}
 
 test drv-size-1.5 {a window that is not two numbers fails} -body {
     brs::sizer::refine {stubborn 1} 1.77 1 300e-6 wf 5 0.002 {285e-6}
@@ -56,6 +64,11 @@ test drv-size-2.4 {brs size --vgs sizes at the fixed bias; --vgs with --gmid is 
     set rc [catch {exec tclsh bin/brs size pfet_01v8 --corner tt --temp 27 --vgs 1.2 --gmid 3 --L 0.15 --id 300e-6} m]
     list [dict get $r wf] [expr {$r eq [brs::sizer::at_bias pfet_01v8 tt 27 0.15 300e-6 1.2 1.2]}] $rc [string match "*usage*" $m]
 } -result {6.150 1 1 1}
+
+# A VGS that jumps with the width, so that the width never settles.
+test drv-size-2.5 {a finger width that does not settle in 20 passes fails} -body {
+    brs::sizer::finger_width nfet_01v8 tt 27 0.15 0 1.2 300e-6 1 {apply {{f} { expr {$f > 2.5 ? 1.2 : 0.9} }}}
+} -returnCodes error -match glob -result {*does not settle in 20 passes*}
 
 # ID/W of the W0 rows at VSB 0, VDS 1.2, VGS 1.2, read straight from the
 # table file of L 0.15.

@@ -3,7 +3,6 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root tcl]
 package require brs
-source [file join $root blocks drv size.tcl]
 
 namespace eval ref {
     variable fixture tests/fixtures/push-pull-driver-sizing-exercise.txt
@@ -13,18 +12,12 @@ namespace eval ref {
         ip_ua    {PMOS current: ([0-9.]+) \u00b5A}
         area_um2 {Gate area: ([0-9.]+) (\S?)\u00b5m\u00b2}
     }
-    variable keys {in_ua ip_ua area_um2}
     variable sims {{drive {--samples 0}} {gatearea {}}}
 }
 
 proc ref::examples {path {want {1 2 3}}} {
     variable figs
     return [brs::datasheet::examples $path drv $figs $want]
-}
-
-proc ref::area {path} {
-    if {[info commands ::brs::gatearea::read] eq ""} { error "reference: brs::gatearea::read is not there yet" }
-    return [dict get [brs::gatearea::read $path drv] area]
 }
 
 # A design's currents in the drive bench and its gate area, read from the
@@ -36,7 +29,7 @@ proc ref::run {tag design} {
     set got [brs::datasheet::run_seed [file join $root blocks drv] [file join $root blocks drv benches drive.sp] \
                  $tag $design $names $run]
     set fh [open [file join $run design.spice] w]; puts $fh $design; close $fh
-    dict set got area_um2 [area [file join $run design.spice]]
+    dict set got area_um2 [dict get [brs::gatearea::read [file join $run design.spice] drv] area]
     return $got
 }
 
@@ -53,26 +46,6 @@ proc ref::label {design} {
         lappend out "$dev $w $l"
     }
     return [join $out {, }]
-}
-
-# The sizing of each device: the tables' Wf recomputed here through
-# size.tcl's intent, beside the simulations and the refined Wf that
-# sizes.tcl's notes record.
-proc ref::sizing {blk {path {}}} {
-    global root corner temp target intent
-    if {$path eq ""} { set path [file join $root blocks drv sizes.tcl] }
-    set fh [open $path]; set text [read $fh]; close $fh
-    set out {}
-    dict for {dev i} $intent {
-        set re "(?n)^# $dev: tables Wf (\\S+) um; simulated (\\d+) times?, refined to Wf (\\S+) um, (\\S+) uA\\.\$"
-        if {![regexp $re $text -> note_wf sims refined current]} { error "reference: sizes.tcl has no note on how $dev was sized" }
-        set wf [dict get [brs::sizer::at_bias [model_name [dict get $i model]] $corner $temp [dict get $i l] $target \
-                              [dict get $i vgs] [dict get $i vds] 0 [dict get $i nf]] wf]
-        if {$wf != $note_wf} { error "reference: the tables give $dev Wf $wf um, sizes.tcl's note $note_wf um (make drv-size)" }
-        if {$refined != [dict get $blk devices $dev wf]} { error "reference: sizes.tcl's note refines $dev to $refined um, its size is [dict get $blk devices $dev wf] um" }
-        dict set out $dev [list $wf $sims $refined]
-    }
-    return $out
 }
 
 # What the examples show, in numbers from the runs; a sentence that no
@@ -100,10 +73,9 @@ proc ref::lesson {results} {
     return [join $L " "]
 }
 
-proc ref::datasheet {ex results} {
+proc ref::datasheet {ex results {blk {}}} {
     global root
-    variable keys
-    set blk [brs::block::load [file join $root blocks drv]]
+    if {$blk eq ""} { set blk [brs::block::load [file join $root blocks drv]] }
     set area 0
     dict for {dev d} [dict get $blk devices] { set area [expr {$area + [dict get $d wf] * [dict get $d l] * [dict get $d nf]}] }
     set L {}
@@ -115,11 +87,15 @@ proc ref::datasheet {ex results} {
     lappend L "## Devices" "" [brs::datasheet::devices_table $blk]
     lappend L "" "The gate area, the sum of W \u00b7 L \u00b7 m over both devices, is [area_text $area] \u00b5m\u00b2. The last two columns are the tables' figures at each device's refined Wf and the sizing condition, the drive bench at tt, 27 \u00b0C." ""
     lappend L "## Sizing" ""
-    lappend L "Run: `make drv-size` (blocks/drv/size.tcl). The engine reads each device's Wf from the tables at the bench's bias in one finger, then simulates the device alone at that bias and rescales Wf on its current until it lands on the target. The tables' Wf below is recomputed by blocks/drv/reference.tcl through size.tcl's intent and brs::sizer::at_bias. The simulations and the refined Wf are sizes.tcl's." ""
+    lappend L "Run: `make drv-size` (blocks/drv/size.tcl). The engine reads each device's Wf from the tables at the bench's bias in one finger, then simulates the device alone at that bias and rescales Wf on its current until it lands on the target. Both Wf and the number of simulations are those that size.tcl wrote into sizes.tcl." ""
     lappend L "| Device | Wf from the tables (\u00b5m) | Simulations | Refined Wf (\u00b5m) | Change |" "|---|---|---|---|---|"
-    dict for {dev s} [sizing $blk] {
-        lassign $s wf sims refined
-        lappend L [format "| %s | %s | %d | %s | %+.2f %% |" $dev $wf $sims $refined [expr {($refined / $wf - 1) * 100}]]
+    dict for {dev d} [dict get $blk devices] {
+        foreach k {wf_tables simulations} {
+            if {![dict exists $d $k]} { error "reference: sizes.tcl has no $k for $dev (make drv-size)" }
+        }
+        set wt [dict get $d wf_tables]
+        set wf [dict get $d wf]
+        lappend L [format "| %s | %s | %d | %s | %+.2f %% |" $dev $wt [dict get $d simulations] $wf [expr {($wf / $wt - 1) * 100}]]
     }
     lappend L "" [brs::datasheet::spec_section [file join $root signoff drv.limits.toml]]
     lappend L "## Reference points: ngspice 45 beside the seed's ngspice 42" ""

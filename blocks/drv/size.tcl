@@ -63,7 +63,7 @@ proc main {{path {}}} {
         lappend notes [format "%s: tables Wf %s um; simulated %d %s, refined to Wf %s um, %.2f uA." \
             $dev [dict get $table wf] $n [expr {$n == 1 ? "time" : "times"}] [dict get $r wf] [expr {[dict get $r current] * 1e6}]]
         dict set sizes $dev [list model [dict get $i model] wf [dict get $r wf] l [dict get $i l] \
-            nf [dict get $i nf] role [dict get $i role] \
+            nf [dict get $i nf] role [dict get $i role] wf_tables [dict get $table wf] simulations $n \
             id [format %.5g [dict get $final id]] gm [format %.5g [dict get $final gm]] at $at]
         set area [expr {$area + [dict get $r wf] * [dict get $i nf] * [dict get $i l]}]
     }

@@ -4,6 +4,6 @@
 # Gate area 1.1775 um2.
 # Each device's id and gm are the tables' at its refined Wf and the condition 'at'.
 set sizes {
-    N {model sky130_fd_pr__nfet_01v8 wf 1.770 l 0.15 nf 1 role pulldown id 0.00030031 gm 0.00085024 at {bench drive corner tt temp 27 vdd 1.8 sources {}}}
-    P {model sky130_fd_pr__pfet_01v8 wf 6.080 l 0.15 nf 1 role pullup id 0.0002965 gm 0.0010273 at {bench drive corner tt temp 27 vdd 1.8 sources {}}}
+    N {model sky130_fd_pr__nfet_01v8 wf 1.770 l 0.15 nf 1 role pulldown wf_tables 1.770 simulations 1 id 0.00030031 gm 0.00085024 at {bench drive corner tt temp 27 vdd 1.8 sources {}}}
+    P {model sky130_fd_pr__pfet_01v8 wf 6.080 l 0.15 nf 1 role pullup wf_tables 6.150 simulations 2 id 0.0002965 gm 0.0010273 at {bench drive corner tt temp 27 vdd 1.8 sources {}}}
 }

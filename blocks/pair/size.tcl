@@ -29,6 +29,10 @@ set limits [file join $root signoff pair.limits.toml]
 set objective [list [list gain [brs::limits::row $limits gain]] [list v90_mv [brs::limits::row $limits steer90]]]
 set constraint [list [list itail_ua [brs::limits::row $limits tail_current]]]
 
+# The tail row's window ends a refinement that the grid stops short of 0.2 %.
+set tail_row [brs::limits::row $limits tail_current]
+set window [list [expr {[dict get $tail_row min] * 1e-6}] [expr {[dict get $tail_row max] * 1e-6}]]
+
 # Table figures of M1 at gm/ID g, or at a known finger width wf: the
 # source follows the gate at VCM.
 proc input_device {g {wf {}}} {
@@ -43,10 +47,10 @@ proc input_device {g {wf {}}} {
             set sz [brs::sizer::bias $model $corner $temp 1 $id $vs $vds $wf 2]
         }
         set next [expr {$vcm - [dict get $sz vgs]}]
-        if {abs($next - $vs) < 1e-5} break
+        if {abs($next - $vs) < 1e-5} { return $sz }
         set vs $next
     }
-    return $sz
+    error "pair: the input device's source does not settle in 8 passes"
 }
 
 # The table's 90 % steering input of a pair of known size: the gates part
@@ -60,10 +64,10 @@ proc steer90 {wf nf} {
         set v1 [dict get [brs::sizer::bias $model $corner $temp 1 $i1 $vs [expr {$vdd - $i1 * $rload - $vs}] $wf $nf] vgs]
         set v2 [dict get [brs::sizer::bias $model $corner $temp 1 $i2 $vs [expr {$vdd - $i2 * $rload - $vs}] $wf $nf] vgs]
         set next [expr {$vcm - ($v1 + $v2) / 2}]
-        if {abs($next - $vs) < 1e-5} break
+        if {abs($next - $vs) < 1e-5} { return [expr {($v1 - $v2) * 1e3}] }
         set vs $next
     }
-    return [expr {($v1 - $v2) * 1e3}]
+    error "pair: the common source at 90 % steering does not settle in 8 passes"
 }
 
 proc table_margins {g} {
@@ -82,9 +86,13 @@ proc margin_gap {figs} {
           - [brs::sizer::margin [lindex $s 1] [dict get $figs v90_mv]]}
 }
 
-# The steering bench on the block at these finger widths, one ngspice run.
+# The steering bench on the block at these finger widths, one ngspice run
+# for each pair of widths.
+set benches {}
 proc bench {wfin wftail} {
-    global root corner temp vdd
+    global root corner temp vdd benches
+    set key [format "%.6g %.6g" $wfin $wftail]
+    if {[dict exists $benches $key]} { return [dict get $benches $key] }
     set blk [brs::block::load [file join $root blocks pair]]
     foreach dev {M1 M2} { dict set blk devices $dev wf $wfin; dict set blk devices $dev nf 2 }
     dict set blk devices M5 wf $wftail; dict set blk devices M5 nf 1
@@ -92,7 +100,8 @@ proc bench {wfin wftail} {
     set deck [brs::spice::block_deck "pair: steering bench at Wf $wfin, tail $wftail (blocks/pair/size.tcl)" \
         $corner $temp $vdd [brs::netlist::subckt $blk cell] $circuit [list $body]]
     set log [brs::spice::run [file join $root build runs pair_size] $deck]
-    return [brs::spice::pick [brs::spice::figures $log] {itail_ua gain v90_mv} "pair bench at Wf $wfin"]
+    dict set benches $key [brs::spice::pick [brs::spice::figures $log] {itail_ua gain v90_mv} "pair bench at Wf $wfin"]
+    return [dict get $benches $key]
 }
 
 proc tail_current {wfin size} { expr {[dict get [bench $wfin [dict get $size wf]] itail_ua] * 1e-6} }
@@ -129,7 +138,7 @@ proc bisect {fn lo hi count} {
 proc sim_gap {wftail wfin} { margin_gap [bench [format %.4f $wfin] $wftail] }
 
 proc main {{path {}}} {
-    global root corner temp vdd vcm rload itail diode model intent objective constraint at
+    global root corner temp vdd vcm rload itail diode model intent objective constraint at window
 
     # The bench's diode sets M5's gate and its gm/ID.
     set nb [brs::sizer::diode $model $corner $temp [dict get $diode l] $itail [dict get $diode wf] [dict get $diode nf]]
@@ -144,7 +153,7 @@ proc main {{path {}}} {
     # Tail from the tables at the pair's source, then refined on the bench.
     set tail [brs::sizer::size $model $corner $temp [dict get $nb gmid] 1 $itail \
         [expr {$vcm - [dict get $sz vgs]}] 0 {} 1]
-    set r [brs::sizer::refine [list tail_current $wf_table] [dict get $tail wf] 1 $itail]
+    set r [brs::sizer::refine [list tail_current $wf_table] [dict get $tail wf] 1 $itail wf 5 0.002 $window]
     set wftail [dict get $r wf]
     puts "pair: tables give the tail Wf [dict get $tail wf] um; the bench refines it to $wftail um"
 
@@ -159,7 +168,7 @@ proc main {{path {}}} {
     puts "pair: the bench's margins are equal at Wf [format %.4f $x] um; chosen Wf $wfin um, least margin [format %.2f [expr {$least * 100}]] %"
 
     # The tail once more with the chosen pair, whose source it sits under.
-    set r [brs::sizer::refine [list tail_current $wfin] $wftail 1 $itail]
+    set r [brs::sizer::refine [list tail_current $wfin] $wftail 1 $itail wf 5 0.002 $window]
     set wftail [dict get $r wf]
     set final [bench $wfin $wftail]
 

@@ -12,8 +12,6 @@ namespace eval crossings {
         fs_cold fs -40  fs_hot fs 125
     }
     variable vdd 1.8
-    variable parallel 2
-    variable minutes 10
     variable runs build/signoff
 }
 
@@ -95,56 +93,25 @@ proc crossings::command {block corner} {
         --corner $corner --samples 0 -j 1 --out [folder $block $corner]]
 }
 
-# Every crossing's run, at most $parallel at a time: a dict corner -> {status text}.
+# Every crossing's run, one after another: a dict corner -> {status text}.
+# signoff sim's own time-outs bound each run.
 proc crossings::run_all {block} {
-    variable corners
-    variable parallel
-    variable minutes
-    variable state
-    set queue [names]
-    array unset state
-    set state(open) 0
-    while {[llength $queue] || $state(open)} {
-        while {[llength $queue] && $state(open) < $parallel} {
-            set corner [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set ch [open |[list {*}[command $block $corner] 2>@1] r]
-            fconfigure $ch -blocking 0
-            set state(text,$corner) ""
-            set state(timer,$corner) [after [expr {int($minutes * 60000)}] [list crossings::timeout $ch $corner]]
-            fileevent $ch readable [list crossings::readable $ch $corner]
-            incr state(open)
-        }
-        vwait crossings::state(open)
-    }
     set out {}
-    foreach corner [names] { dict set out $corner [list $state(status,$corner) $state(text,$corner)] }
-    return $out
-}
-
-proc crossings::readable {ch corner} {
-    variable state
-    append state(text,$corner) [read $ch]
-    if {![eof $ch]} return
-    after cancel $state(timer,$corner)
-    fconfigure $ch -blocking 1
-    set status 0
-    if {[catch {close $ch} err opts]} {
-        set code [dict get $opts -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error: $err"}]
+    foreach corner [names] {
+        set status 0
+        if {[catch {exec {*}[command $block $corner] 2>@1} text opts]} {
+            set code [dict get $opts -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS"} {
+                # exec appends its own line to what the run printed.
+                set status [lindex $code 2]
+                regsub {\n?child process exited abnormally$} $text {} text
+            } else {
+                set status "error: $text"
+            }
+        }
+        dict set out $corner [list $status $text]
     }
-    set state(status,$corner) $status
-    incr state(open) -1
-}
-
-# A run that takes too long is stopped by its own process id.
-proc crossings::timeout {ch corner} {
-    variable state
-    variable minutes
-    foreach p [pid $ch] { catch {exec kill $p} }
-    catch {close $ch}
-    set state(status,$corner) "timed out after $minutes minutes"
-    incr state(open) -1
+    return $out
 }
 
 # The figures and row lines that one run printed:

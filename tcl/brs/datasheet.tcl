@@ -155,9 +155,9 @@ proc brs::datasheet::prediction_section {dir how} {
 }
 
 # A generated note of another script's, under a heading of its own: its
-# body without the first line. No file, no section.
+# body without the first line.
 proc brs::datasheet::included {heading path} {
-    if {![file exists $path]} { return "" }
+    if {![file readable $path]} { error "datasheet: cannot read the note $path" }
     set fh [open $path]; fconfigure $fh -encoding utf-8; set lines [split [read $fh] \n]; close $fh
     if {![regexp -nocase {^\W*generated\M} [lindex $lines 0]]} {
         error "datasheet: $path does not open with its generated-file line"

@@ -82,14 +82,14 @@ proc brs::gatearea::value {text params where {seen {}}} {
 
 # A length in um. A value below 1e-3 is in metres, any other in units of the scale.
 proc brs::gatearea::um {v scale} {
-    if {$v < 1e-3} { set v [expr {$v * 1e6}] } else { set v [expr {$v * ($scale / 1e-6)}] }
-    return [rounded $v]
+    if {$v < 1e-3} { return [expr {$v * 1e6}] }
+    return [expr {$v * ($scale / 1e-6)}]
 }
 
 # Rounds to 12 digits so that binary fractions do not push a sum equal to the
 # budget past it.
 proc brs::gatearea::rounded {v} {
-    return [expr {double([format %.12g $v])}]
+    return [format %.12g $v]
 }
 
 # Adds name=value words to a dict of name -> {{LINE VALUE} ...}.
@@ -140,7 +140,7 @@ proc brs::gatearea::fet {words params scale cell where} {
     foreach k {w l m} {
         set v [expr {[dict exists $keys $k] ? [value [dict get $keys $k] $params $where] : 1.0}]
         if {!($v > 0)} { error "gatearea: $where: $name has $k=[dict get $keys $k], which is not positive" }
-        lappend out [format %.12g [expr {$k eq "m" ? $v : [um $v $scale]}]]
+        lappend out [rounded [expr {$k eq "m" ? $v : [um $v $scale]}]]
     }
     return $out
 }
@@ -256,5 +256,5 @@ proc brs::gatearea::read {path cell} {
     if {![llength $fets]} {
         error "gatearea: .subckt $cell in $path holds no FET, and a gate area of 0 would pass the lone maximum"
     }
-    return [dict create area [format %.12g [rounded $area]] fets $fets]
+    return [dict create area [rounded $area] fets $fets]
 }

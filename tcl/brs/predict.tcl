@@ -212,11 +212,10 @@ proc brs::predict::block {dir} {
     set blk [brs::block::load $dir]
     set name [dict get $blk name]
     set committed [file join $dir $name.spice]
-    if {[file exists $committed]} {
-        set fh [open $committed]; set text [read $fh]; close $fh
-        if {[string first [brs::netlist::subckt $blk cell] $text] < 0} {
-            error "predict: $committed is not the netlist of its sizes.tcl (make schematics)"
-        }
+    if {![file readable $committed]} { error "predict: cannot read $committed (make schematics)" }
+    set fh [open $committed]; set text [read $fh]; close $fh
+    if {[string first [brs::netlist::subckt $blk cell] $text] < 0} {
+        error "predict: $committed is not the netlist of its sizes.tcl (make schematics)"
     }
     set conds {}
     dict for {dev d} [dict get $blk devices] {

@@ -9,15 +9,6 @@ namespace eval brs::sizer {
     variable grid 0.01
 }
 
-# The tables must come from the kit in use, at the corner asked for.
-proc brs::sizer::check_kit {dev corner temp} {
-    set lib [brs::spice::kitlib]
-    set model [dict get [brs::table::first $dev $corner $temp] head model]
-    if {[lindex $model 0] ne $lib || [lindex $model 2] ne $corner} {
-        error "size: the tables under [brs::table::dir $dev $corner $temp] were made from '[join $model]', not from $lib section $corner (make charz)"
-    }
-}
-
 # A column along the VGS grid of the W0 tables at one (L, VSB, VDS).
 proc brs::sizer::curve {dev corner temp l vsb vds col} {
     set vgs [dict get [brs::table::first $dev $corner $temp] vgs]
@@ -118,17 +109,19 @@ proc brs::sizer::figures {dev corner temp l id vsb vds wf nf v} {
 
 # The finger width at which nf fingers carry id, each pass reading ID/W at
 # the VGS that the command prefix vgs_at gives for the last width, at most
-# 8 passes; the result lies on the grid.
+# 20 passes, which fails if it has not settled; the result lies on the grid.
 proc brs::sizer::finger_width {dev corner temp l vsb vds id nf vgs_at} {
     set f [dict get [brs::table::first $dev $corner $temp] head width]
-    for {set pass 0} {$pass < 8} {incr pass} {
+    set done 0
+    for {set pass 0} {$pass < 20 && !$done} {incr pass} {
         set v [{*}$vgs_at $f]
         set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $v $f] ID_W]
         set next [expr {$id / $idw / $nf}]
         check_finger $next
-        if {abs($next / $f - 1) < 1e-5} { set f $next; break }
+        set done [expr {abs($next / $f - 1) < 1e-5}]
         set f $next
     }
+    if {!$done} { error "size: the finger width does not settle in 20 passes (last [format %.4f $f] um)" }
     set f [on_grid $f]
     check_finger $f
     return $f
@@ -136,14 +129,13 @@ proc brs::sizer::finger_width {dev corner temp l vsb vds id nf vgs_at} {
 
 # Sizes one device. With wf given the engine picks nf and reports the bias
 # of that W; otherwise nf (1 unless given) is kept and Wf solved with the
-# width correction of its own finger, at most 8 passes. The result's Wf
+# width correction of its own finger, at most 20 passes. The result's Wf
 # lies on the kit's grid.
 proc brs::sizer::size {dev corner temp gmid l id {vds 0.9} {vsb 0} {wf {}} {nf {}}} {
     foreach {name v} [list gm/ID $gmid L $l ID $id VDS $vds VSB $vsb] {
         if {![brs::isnum $v] || ($name in {gm/ID L ID} && $v <= 0)} { error "size: $name '$v' is not a positive number" }
     }
     if {$wf ne "" && $nf ne ""} { error "size: give a finger width or a finger count, not both" }
-    check_kit $dev $corner $temp
     lassign [curve $dev $corner $temp $l $vsb $vds GM_ID] vgs ys
     set k [plateau $ys]
     set top [lindex $ys $k]
@@ -170,14 +162,13 @@ proc brs::sizer::size {dev corner temp gmid l id {vds 0.9} {vsb 0} {wf {}} {nf {
 }
 
 # Sizes a device that carries id at a fixed VGS and VDS: Wf of nf fingers
-# solved with its own width correction, at most 8 passes, then put on the
+# solved with its own width correction, at most 20 passes, then put on the
 # grid. The figures are the tables' at that Wf, its current included.
 proc brs::sizer::at_bias {dev corner temp l id vgs vds {vsb 0} {nf 1}} {
     foreach {name v} [list L $l ID $id VGS $vgs VDS $vds VSB $vsb] {
         if {![brs::isnum $v] || ($name in {L ID VGS VDS} && $v <= 0)} { error "size: $name '$v' is not a positive number" }
     }
     if {![string is integer -strict $nf] || $nf < 1} { error "size: nf '$nf' is not a positive integer" }
-    check_kit $dev $corner $temp
     set f [finger_width $dev $corner $temp $l $vsb $vds $id $nf [list apply {{v f} { return $v }} $vgs]]
     set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $vgs $f] ID_W]
     set out [figures $dev $corner $temp $l [expr {$idw * $f * $nf}] $vsb $vds $f $nf $vgs]
@@ -245,8 +236,9 @@ proc brs::sizer::maxmin {cands objective {constraints {}}} {
 # at most count simulations. measure is a command prefix called with a
 # dict {wf nf} and returning the simulated current. Returns the size, the
 # number of simulations and their history of {wf nf current}. A loop that
-# has not met tol after count simulations fails, unless its last current
-# lies in the window accept {lo hi}; then it returns with stopped 1.
+# has not met tol after count simulations, or that the grid or whole
+# fingers stop short of it, fails unless its last current lies in the
+# window accept {lo hi}; then it returns with stopped 1.
 proc brs::sizer::refine {measure wf nf target {vary wf} {count 5} {tol 0.002} {accept {}}} {
     if {$vary ni {wf nf}} { error "refine: vary wf or nf, not '$vary'" }
     if {$accept ne "" && ([llength $accept] != 2 || ![brs::isnum [lindex $accept 0]] || ![brs::isnum [lindex $accept 1]])} {
@@ -254,6 +246,7 @@ proc brs::sizer::refine {measure wf nf target {vary wf} {count 5} {tol 0.002} {a
     }
     set wf [format %.3f [on_grid $wf]]
     set history {}
+    set stall ""
     for {set i 0} {$i < $count} {incr i} {
         set cur [{*}$measure [dict create wf $wf nf $nf]]
         if {![brs::isnum $cur] || $cur <= 0} { error "refine: the simulation returned '$cur' for Wf $wf, nf $nf" }
@@ -265,23 +258,26 @@ proc brs::sizer::refine {measure wf nf target {vary wf} {count 5} {tol 0.002} {a
         if {$vary eq "wf"} {
             set next [format %.3f [on_grid [expr {$wf * $r}]]]
             check_finger $next
-            if {$next == $wf} { return $done }
+            if {$next == $wf} { set stall "the grid's next Wf is $wf again"; break }
             set wf $next
         } else {
             set next [expr {max(1, round($nf * $r))}]
-            if {$next == $nf} { return $done }
+            if {$next == $nf} { set stall "the next whole nf is $nf again"; break }
             set nf $next
         }
     }
-    set text "[format %.4g $cur] A after $count simulations, not within [expr {$tol * 100}] % of $target A"
+    set n [llength $history]
+    set text "[format %.4g $cur] A after $n [expr {$n == 1 ? "simulation" : "simulations"}], not within [expr {$tol * 100}] % of $target A"
+    if {$stall ne ""} { append text " ($stall)" }
     if {$accept ne ""} {
         lassign $accept lo hi
+        set w "the window [format %.4g $lo] to [format %.4g $hi] A"
         if {$cur >= $lo && $cur <= $hi} {
             dict set done stopped 1
-            dict set done note "refine: stopped at $text, inside the window $lo to $hi A"
+            dict set done note "refine: stopped at $text, inside $w"
             return $done
         }
-        error "refine: the current is $text, and outside the window $lo to $hi A"
+        error "refine: the current is $text, and outside $w"
     }
     error "refine: the current is $text"
 }

@@ -2,6 +2,7 @@
 namespace eval brs::table {
     variable root {}
     variable cache {}
+    variable checked {}
     variable values {ID_W GM_ID GDS_ID FT CGG_W VTH}
 }
 
@@ -41,7 +42,30 @@ proc brs::table::lengths {dev corner temp {wf {}}} {
 
 # The shortest L slice of a table folder, for its header and grid.
 proc brs::table::first {dev corner temp {wf {}}} {
-    return [load [file join [dir $dev $corner $temp $wf] L_[lindex [lengths $dev $corner $temp $wf] 0].tsv]]
+    return [slice $dev $corner $temp $wf [lindex [lengths $dev $corner $temp $wf] 0]]
+}
+
+# The L slice of a table folder, its header checked once against the
+# folder and file it was read from and against the kit in use.
+proc brs::table::slice {dev corner temp wf l} {
+    variable checked
+    set path [file join [dir $dev $corner $temp $wf] L_$l.tsv]
+    set s [load $path]
+    if {[dict exists $checked $path]} { return $s }
+    set head [dict get $s head]
+    set lib [brs::spice::kitlib]
+    set want [list device sky130_fd_pr__[device $dev] corner $corner temperature "$temp degC" L $l \
+                  [expr {$wf eq "" ? "W0" : "Wf"}] "[expr {$wf eq "" ? [dict get $head width] : $wf}] um" \
+                  model "$lib section $corner"]
+    foreach {key v} $want {
+        if {![dict exists $head $key]} { error "table: $path has no '# $key' line in its header" }
+        set got [join [dict get $head $key]]
+        if {$key in {L Wf} ? [lindex $got 0] != [lindex $v 0] : $got ne $v} {
+            error "table: $path says '$key $got' in its header, where its place and the kit in use give '$key $v' (make charz)"
+        }
+    }
+    dict set checked $path 1
+    return $s
 }
 
 # One L slice as a dict: header fields, vsb, vds, vgs lists and the rows as
@@ -165,12 +189,11 @@ proc brs::table::at {dev corner temp l vsb vds vgs {wf {}}} {
         error "table: L $l is outside the grid ([lindex $ls 0] to [lindex $ls end])"
     }
     lassign [bracket $lg [expr {log($l)}] L] i0 i1 f
-    set d [dir $dev $corner $temp $wf]
-    set r0 [in_slice [load [file join $d L_[lindex $ls $i0].tsv]] $vsb $vds $vgs]
+    set r0 [in_slice [slice $dev $corner $temp $wf [lindex $ls $i0]] $vsb $vds $vgs]
     if {$f == 0 || $i0 == $i1} {
         set r $r0
     } else {
-        set r1 [in_slice [load [file join $d L_[lindex $ls $i1].tsv]] $vsb $vds $vgs]
+        set r1 [in_slice [slice $dev $corner $temp $wf [lindex $ls $i1]] $vsb $vds $vgs]
         set r {}
         foreach col $values {
             dict set r $col [expr {(1 - $f) * [dict get $r0 $col] + $f * [dict get $r1 $col]}]
@@ -262,5 +285,7 @@ proc brs::table::lookup {dev corner temp l vsb vds vgs {wf {}}} {
 
 proc brs::table::forget {} {
     variable cache
+    variable checked
     set cache {}
+    set checked {}
 }

@@ -102,11 +102,12 @@ the gm/ID it then has.
 
 `bin/brs refine` rescales a device's finger width (or count) until, at a
 given VGS and VDS, it carries the target current in ngspice within 0.2 %,
-in at most 5 runs. A loop that is still outside 0.2 % after its fifth run
-fails, unless the caller gave a window and the last current lies in it,
-and then it returns and says that it stopped. blocks/pair/size.tcl uses
-the same loop on its bench, and blocks/drv/size.tcl on each device with
-its specification row as the window.
+in at most 5 runs. A loop that is still outside 0.2 % after its fifth run,
+or that the 10 nm grid of finger widths stops short of it, fails unless
+the caller gave a window and the last current lies in it, and then it
+returns and says that it stopped. blocks/pair/size.tcl uses the same loop
+on its bench and blocks/drv/size.tcl on each device, each with its
+specification row as the window.
 
 `make check-prediction` holds every device of every block to its op, in
 the block's own bench, within 10 %. The sizing-time ID and gm that

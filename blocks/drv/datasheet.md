@@ -17,7 +17,7 @@ The gate area, the sum of W · L · m over both devices, is 1.1775 µm². The la
 
 ## Sizing
 
-Run: `make drv-size` (blocks/drv/size.tcl). The engine reads each device's Wf from the tables at the bench's bias in one finger, then simulates the device alone at that bias and rescales Wf on its current until it lands on the target. The tables' Wf below is recomputed by blocks/drv/reference.tcl through size.tcl's intent and brs::sizer::at_bias. The simulations and the refined Wf are sizes.tcl's.
+Run: `make drv-size` (blocks/drv/size.tcl). The engine reads each device's Wf from the tables at the bench's bias in one finger, then simulates the device alone at that bias and rescales Wf on its current until it lands on the target. Both Wf and the number of simulations are those that size.tcl wrote into sizes.tcl.
 
 | Device | Wf from the tables (µm) | Simulations | Refined Wf (µm) | Change |
 |---|---|---|---|---|

@@ -1,3 +1,3 @@
-### A note written by hand
+### A note with no generated-file line
 
 Run: a case.
