@@ -7,10 +7,12 @@ export OMP_NUM_THREADS := 1
 export LC_ALL := C.UTF-8
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-BLOCKS := pair drv
+BLOCKS := pair drv rr_opamp
+# Blocks with a layout; rr_opamp is signed off on its schematic until its layout exists.
+LAID := pair drv
 
 .PHONY: all test unit charz bench-charz schematics layouts signoff $(BLOCKS:%=signoff-%) \
-        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference crossings pending clean
+        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size crossings pending clean
 
 all: charz
 	$(MAKE) --no-print-directory signoff
@@ -32,7 +34,7 @@ bench-charz: charz
 schematics:
 	@for b in $(BLOCKS); do tclsh bin/brs schematic blocks/$$b || exit 1; done
 
-layouts: $(BLOCKS:%=build/gds/%.gds)
+layouts: $(LAID:%=build/gds/%.gds)
 
 build/gds/%.gds: FORCE
 	@mkdir -p build/gds build/magic/$*
@@ -43,8 +45,10 @@ FORCE:
 
 # The sign-off command is the project's; only SIGNOFF PASS is signed off.
 signoff: $(BLOCKS:%=signoff-%)
-$(BLOCKS:%=signoff-%): signoff-%: charz schematics build/gds/%.gds
+$(LAID:%=signoff-%): signoff-%: charz schematics build/gds/%.gds
 	signoff run signoff/$*.toml
+signoff-rr_opamp: charz schematics
+	signoff run signoff/rr_opamp.toml
 
 # Every device of every block against its op, at its sizing condition and
 # through the tables at its simulated voltages. It reads build/charz but
@@ -76,11 +80,18 @@ drv-reference: signoff-drv
 	signoff sim signoff/drv.toml gatearea --corner tt --schematic
 	tclsh blocks/drv/reference.tcl
 
+# Block rr_opamp: the engine sizes every device from its intent in
+# size.tcl and the currents in currents.tcl (rewrites sizes.tcl and the
+# schematic).
+rr_opamp-size: charz
+	tclsh blocks/rr_opamp/size.tcl
+	tclsh bin/brs schematic blocks/rr_opamp
+
 # Once, outside CI: each block's shortest bench at the crossings of
 # process and temperature that the sign-off corners leave out; writes
 # blocks/B/crossings.md, which the datasheets include.
 crossings: charz layouts
-	tclsh doc/runs/crossings.tcl $(BLOCKS)
+	tclsh doc/runs/crossings.tcl $(LAID)
 
 pending:
 	@echo "signoff/pending (open items, each still run and printed):"

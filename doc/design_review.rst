@@ -34,8 +34,8 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - The compensation budget leaves out C1, the output gates' capacitance on the Miller node
      - major
      - p2 with C1 and the RHP zero, cascoded Miller, a table-fed macromodel first (architecture, section 6.3)
-     - rr_opamp's benches, not built
-     - open (rr_opamp:*)
+     - rr_opamp's Miller capacitor runs to the source of ncascode_plus, out_n and out_p sit near 0.1 µA/µm at L 0.5, and out_p is driven through the follower, so C1 holds only the class-AB cell at L 0.18 and out_n; blocks/rr_opamp/macromodel.sp and budget.tcl (the budget in the design note); the loop bench over all 15 points in ``make signoff-rr_opamp``; the rr_opamp_budget tests
+     - done on the schematic; the gain margin row is still missed (rr_opamp:spec:gain_margin)
    * - O2
      - ``reset`` puts the temperature back to 27 °C, so hot and cold tables would hold 27 °C data
      - critical
@@ -70,14 +70,14 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - The input pairs hand over near 0.55 to 0.9 V and no row looks there
      - major
      - ugf_range and pm_range rows at VCM 0.2 to 1.6 V in the locked specification
-     - rr_opamp's benches, not built
-     - open (rr_opamp:*)
+     - rr_opamp's loop bench at every row's common modes in ``make signoff-rr_opamp``; the headroom table in the design note (blocks/rr_opamp/headroom.tcl); the switch's gate from a replica diode
+     - done on the schematic (rr_opamp:spec:ugf_range, rr_opamp:spec:pm_range)
    * - L3
      - The current budget closed only at tt, 27 °C
      - major
      - each row budgeted at its own worst point, iq aimed at 13 µA at tt
-     - rr_opamp's budget table, not built
-     - open (rr_opamp:*)
+     - the budget table of the design note (blocks/rr_opamp/budget.tcl) at each row's worst point; the loop's replica diodes at the output devices' L; every row at all 15 points on the schematic in ``make signoff-rr_opamp``
+     - done on the schematic
    * - L4
      - A slice that fails to parse keeps the last plot and ngspice exits 0
      - critical
@@ -94,14 +94,14 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - Two pfet VSG in series do not fit 1.8 V in the cold
      - major
      - the class-AB control never stacks two pfet VSG between the rails
-     - rr_opamp's headroom table, not built
-     - open (rr_opamp:*)
+     - rr_opamp's PMOS loop runs from vdd down VSG(out_p), up the NMOS follower's VGS and down VSG(classab_p), so no branch holds two pfet VSG; the headroom table of the design note checks every branch at ss, sf and fs, -40 °C
+     - done
    * - B2
      - Plain Miller and the sketched currents do not close even at tt
      - major
      - gm control and cascoded Miller, currents from a worst-point table
-     - rr_opamp's benches, not built
-     - open (rr_opamp:*)
+     - rr_opamp's current switch, whose mirror ntail is the n-pair's only tail, and cascoded Miller; the loop bench at every common mode in ``make signoff-rr_opamp``
+     - done on the schematic; the gain margin row is still missed (rr_opamp:spec:gain_margin)
    * - B3
      - One table of the first grid is too big for Tcl
      - major
@@ -124,8 +124,8 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - Phase margin read at the first 0 dB crossing passes an amplifier that oscillates
      - critical
      - pm is the least margin over every crossing of the unwrapped phase, swept to ten times the highest; the bench is tried on a planted three-crossing response
-     - doc/runs/second_review_case1_loop.sp (the case held); the loop bench is not built
-     - open (rr_opamp:spec:pm)
+     - doc/runs/second_review_case1_loop.sp (the case held); loop-1.2 and loop-1.3 (the planted three-crossing response reports its third crossing's margin); loop-3.1 and loop-3.2 (ugf at the lowest crossing with the worse margin first and last); rr_opamp's loop bench reads every crossing through ``bin/brs loop``
+     - done
    * - R2.2
      - The 10 % check reads the table at the simulated VGS, so a device at half its W passes
      - critical
@@ -136,19 +136,19 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - A rail-to-rail input stage has no single op where both pairs carry their sized currents
      - major
      - sizes.tcl records each device's sizing condition, one op per condition
-     - predict-2.3 (a device recorded at another input is compared there, in a second op); the pair has one condition
-     - done in the check; rr_opamp's conditions open (rr_opamp:*)
+     - predict-2.3 (a device recorded at another input is compared there, in a second op); predict-5.1 and predict-5.2 (a pair that is off at another condition is not read there); rr_opamp's sizes.tcl records the p side at VCM 0.1 V, the n side and the gm control at 1.7 V and the rest at 0.9 V, and ``make check-prediction`` runs one op for each
+     - done
    * - R3.2
      - pm over every crossing still passes a follower that rings
      - critical
      - the gain_margin row (at least 10 dB at VCM 0.1 to 1.7 V) in the locked specification
-     - rr_opamp's loop bench, not built
-     - open (rr_opamp:*)
+     - loop-1.5 (the planted response with gmc = 0.9·gm1 fails the gain margin); rr_opamp's loop bench prints gm_db at all 17 common modes; rr_opamp-second-4.4 (the step's own loop gain against the bench's margin)
+     - done; the row is still missed on the schematic (rr_opamp:spec:gain_margin)
    * - R3.3
      - Width rows stop at 2 µm while the models are binned in W and the blocks need wide fingers
      - major
      - rows at 0.5, 1, 2, 10, 20 and 50 µm; a finger outside them is an error, never an extrapolation
-     - tableop-5.2, tableop-5.4 to tableop-5.6 (the third round's three currents); charz-3.14, sizer-2.3, sizer-2.4 (fingers outside the rows refused)
+     - tableop-5.2, tableop-5.4 to tableop-5.6 (the third round's three currents); charz-3.14, sizer-2.3, sizer-2.4 (fingers outside the rows refused); rr_opamp's pairs drawn as 4 fingers of 12.9 µm (p) and 4 of 19 µm (n) at about 5 nA/µm, inside the rows
      - done
    * - R3.4
      - With the tail at 20 µA its margin is the least at every Wf, so a max-min of all three rows follows noise
@@ -160,5 +160,5 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - A halved n-pair tail is caught only if the ugf margin is thin
      - major
      - the n-pair tail is the device that carries the n-pair's whole tail current at high common mode
-     - rr_opamp's fault, not built
-     - open (rr_opamp:*)
+     - the fault rr_opamp_ntail_half (tests/faults/rr_opamp_ntail_half.patch) of signoff/rr_opamp.toml, run on the schematic at all 15 points
+     - done on the schematic

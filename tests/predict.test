@@ -155,3 +155,19 @@ test predict-3.5 {the planted fault (tests/faults/idw_for_gmid.patch) in a copy 
 } -result {1 3 3}
 
 cleanupTests
+
+# An input pair that is off at another device's sizing condition sits
+# outside the tables there; only the condition's own devices are read.
+set offblk [dict create name x devices [dict create \
+    A [dict create model sky130_fd_pr__nfet_01v8 wf 5 l 1 nf 1 d a g a s 0 b 0] \
+    B [dict create model sky130_fd_pr__nfet_01v8 wf 5 l 1 nf 1 d b g c s d b 0]]]
+set offop [dict create \
+    xa [dict create device A id 1e-6 gm 2e-5 vgs 0.5 vds 0.5 vsb 0] \
+    xb [dict create device B id 1e-15 gm 1e-14 vgs -0.3 vds 0.9 vsb 1.2]]
+test predict-5.1 {a condition reads its own devices and skips one outside the tables} -body {
+    dict keys [brs::predict::device_figures $offblk {corner tt temp 27} $offop A]
+} -result {A}
+
+test predict-5.2 {the same device read at that condition fails} -body {
+    brs::predict::device_figures $offblk {corner tt temp 27} $offop {A B}
+} -returnCodes error -match glob -result {*outside the grid*}

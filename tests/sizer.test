@@ -220,3 +220,20 @@ test sizer-5.4 {ID/W of an nfet at Wf 7, VDS 0.47, between the rows' VDS points,
 } -result 1
 
 cleanupTests
+
+# A pfet mirror output at L 2 and 0.1 uA, whose width correction makes the
+# fixed-point passes converge too slowly: the bracket must find the width
+# whose own ID/W carries the current.
+test sizer-6.1 {finger width by bracket where the passes do not settle in 20} -body {
+    set d [brs::sizer::diode pfet_01v8 tt 27 2 0.25e-6 10 1]
+    set sz [brs::sizer::at_bias pfet_01v8 tt 27 2 0.1e-6 [dict get $d vgs] 1.0 0 1]
+    set wf [dict get $sz wf]
+    set idw [dict get [brs::table::lookup pfet_01v8 tt 27 2 0 1.0 [dict get $d vgs] $wf] ID_W]
+    set err [expr {abs($idw * $wf / 0.1e-6 - 1)}]
+    list [expr {$err < 0.005}] [expr {$wf > 2.0 && $wf < 2.6}]
+} -result {1 1}
+
+test sizer-6.2 {the bracket fails where no width inside the rows carries the current} -body {
+    set d [brs::sizer::diode pfet_01v8 tt 27 2 0.25e-6 10 1]
+    brs::sizer::at_bias pfet_01v8 tt 27 2 0.002e-6 [dict get $d vgs] 1.0 0 1
+} -returnCodes error -match glob -result {*outside the width rows*}

@@ -3,28 +3,50 @@
 # so a stray command in them fails instead of acting.
 namespace eval brs::block {}
 
-proc brs::block::read_vars {path names} {
+proc brs::block::read_vars {path names {optional {}}} {
     if {![file readable $path]} { error "block: cannot read $path" }
     set i [interp create -safe]
     try {
         set fh [open $path]; set text [read $fh]; close $fh
         if {[catch {$i eval $text} msg]} { error "block: $path: $msg" }
         set out {}
-        foreach n $names {
-            if {![$i eval [list info exists $n]]} { error "block: $path sets no '$n'" }
+        foreach n [concat $names $optional] {
+            if {![$i eval [list info exists $n]]} {
+                if {$n in $optional} continue
+                error "block: $path sets no '$n'"
+            }
             dict set out $n [$i eval [list set $n]]
         }
         return $out
     } finally { interp delete $i }
 }
 
-# Returns a dict: name ports grader_ports devices (each device: the union of
-# its connections and its sizes).
+# Returns a dict: name ports grader_ports devices capacitors (each device
+# or capacitor: the union of its connections and its sizes). A block
+# without a seed's contract has no grader_ports (empty here).
 proc brs::block::load {dir} {
     set name [file tail [file normalize $dir]]
-    set t [read_vars [file join $dir topology.tcl] {ports grader_ports devices}]
+    set t [read_vars [file join $dir topology.tcl] {ports devices} {grader_ports capacitors}]
     set s [read_vars [file join $dir sizes.tcl] {sizes}]
     set sizes [dict get $s sizes]
+    set caps {}
+    if {[dict exists $t capacitors]} {
+        dict for {cap conn} [dict get $t capacitors] {
+            foreach k {c0 c1} {
+                if {![dict exists $conn $k]} { error "block $name: capacitor $cap has no terminal $k" }
+            }
+            if {![dict exists $sizes $cap]} { error "block $name: capacitor $cap has no size in sizes.tcl" }
+            set sz [dict get $sizes $cap]
+            foreach k {model w l} {
+                if {![dict exists $sz $k]} { error "block $name: capacitor $cap has no $k in sizes.tcl" }
+            }
+            foreach k {w l} {
+                set v [dict get $sz $k]
+                if {![brs::isnum $v] || $v <= 0} { error "block $name: capacitor $cap $k '$v' is not a positive number" }
+            }
+            dict set caps $cap [dict merge $conn $sz]
+        }
+    }
     set devs {}
     dict for {dev conn} [dict get $t devices] {
         foreach k {d g s b} {
@@ -44,10 +66,11 @@ proc brs::block::load {dir} {
         dict set devs $dev [dict merge $conn $sz]
     }
     dict for {dev sz} $sizes {
-        if {![dict exists $devs $dev]} { error "block $name: sizes.tcl sizes $dev, which topology.tcl does not have" }
+        if {![dict exists $devs $dev] && ![dict exists $caps $dev]} { error "block $name: sizes.tcl sizes $dev, which topology.tcl does not have" }
     }
+    set grader [expr {[dict exists $t grader_ports] ? [dict get $t grader_ports] : ""}]
     return [dict create name $name ports [dict get $t ports] \
-                grader_ports [dict get $t grader_ports] devices $devs]
+                grader_ports $grader devices $devs capacitors $caps]
 }
 
 # A block's sizes.tcl, written by its size.tcl: a generated-file line, the

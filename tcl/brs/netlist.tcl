@@ -16,6 +16,7 @@ proc brs::netlist::subckt {blk {form cell} {wparam {}}} {
         set ports [dict get $blk ports]
     } elseif {$form eq "grader"} {
         set ports [dict get $blk grader_ports]
+        if {$ports eq ""} { error "netlist: block $name has no grader form" }
         foreach p [dict get $blk ports] {
             if {$p ni $ports} { lappend map $p 0 }
         }
@@ -34,6 +35,15 @@ proc brs::netlist::subckt {blk {form cell} {wparam {}}} {
         for {set i 1} {$i <= $nf} {incr i} {
             set inst [expr {$nf == 1 ? "X$dev" : "X${dev}_$i"}]
             lappend lines "$inst [join $nodes] [dict get $d model] W=$w L=[num [dict get $d l]]"
+        }
+    }
+    if {[dict exists $blk capacitors]} {
+        dict for {cap c} [dict get $blk capacitors] {
+            set nodes [lmap k {c0 c1} {
+                set n [dict get $c $k]
+                expr {[dict exists $map $n] ? [dict get $map $n] : $n}
+            }]
+            lappend lines "X$cap [join $nodes] [dict get $c model] W=[num [dict get $c w]] L=[num [dict get $c l]]"
         }
     }
     lappend lines ".ends"

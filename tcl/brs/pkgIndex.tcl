@@ -1,1 +1,1 @@
-package ifneeded brs 0.1 [list source [file join $dir brs.tcl]]
+package ifneeded brs 0.1 [join [lmap f {brs.tcl loop.tcl follower.tcl} {list source [file join $dir $f]}] \;]

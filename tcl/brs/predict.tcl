@@ -101,11 +101,14 @@ proc brs::predict::read_op {text blk where} {
 }
 
 # Simulated ID and gm of each device, and the table's, read at each
-# finger's simulated voltages and times its width.
-proc brs::predict::device_figures {blk cond op} {
+# finger's simulated voltages and times its width; only the devices devs
+# that the condition sizes, since another may sit outside the tables there
+# (an input pair that is off).
+proc brs::predict::device_figures {blk cond op {devs {}}} {
     set out {}
     dict for {finger f} $op {
         set dev [dict get $f device]
+        if {$devs ne "" && $dev ni $devs} continue
         set d [dict get $blk devices $dev]
         set wf [dict get $d wf]
         set vgs [dict get $f vgs]; set vds [dict get $f vds]; set vsb [dict get $f vsb]
@@ -235,8 +238,7 @@ proc brs::predict::block {dir} {
         set run [file join $::brs::root build runs predict_${name}_[incr i]]
         set log [brs::spice::run $run [deck $dir $blk $cond]]
         set op [read_op $log $blk $run]
-        set figs [device_figures $blk $cond $op]
-        lappend rows {*}[rows $name $blk [dict filter $figs script {dev f} {expr {$dev in $devs}}]]
+        lappend rows {*}[rows $name $blk [device_figures $blk $cond $op $devs]]
     }
     return $rows
 }

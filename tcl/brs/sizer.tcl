@@ -109,22 +109,54 @@ proc brs::sizer::figures {dev corner temp l id vsb vds wf nf v} {
 
 # The finger width at which nf fingers carry id, each pass reading ID/W at
 # the VGS that the command prefix vgs_at gives for the last width, at most
-# 20 passes, which fails if it has not settled; the result lies on the grid.
+# 20 passes; the result lies on the grid. Where the width correction makes
+# the passes converge too slowly, the width is bracketed from the last pass
+# and bisected in log(Wf), and fails if no bracket lies inside the rows or
+# the bracket holds a jump instead of a fixed point.
 proc brs::sizer::finger_width {dev corner temp l vsb vds id nf vgs_at} {
     set f [dict get [brs::table::first $dev $corner $temp] head width]
     set done 0
     for {set pass 0} {$pass < 20 && !$done} {incr pass} {
-        set v [{*}$vgs_at $f]
-        set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $v $f] ID_W]
-        set next [expr {$id / $idw / $nf}]
+        set next [finger_pass $dev $corner $temp $l $vsb $vds $id $nf $vgs_at $f]
         check_finger $next
         set done [expr {abs($next / $f - 1) < 1e-5}]
         set f $next
     }
-    if {!$done} { error "size: the finger width does not settle in 20 passes (last [format %.4f $f] um)" }
+    if {!$done} {
+        # Bracket the fixed point in steps of 10 % from the last pass.
+        set a $f
+        set ga [expr {[finger_pass $dev $corner $temp $l $vsb $vds $id $nf $vgs_at $a] - $a}]
+        set step [expr {$ga > 0 ? 1.1 : 1 / 1.1}]
+        set found 0
+        for {set i 0} {$i < 40 && !$found} {incr i} {
+            set b [expr {$a * $step}]
+            check_finger $b
+            set gb [expr {[finger_pass $dev $corner $temp $l $vsb $vds $id $nf $vgs_at $b] - $b}]
+            if {$ga * $gb <= 0} { set found 1 } else { set a $b; set ga $gb }
+        }
+        if {!$found} { error "size: the finger width does not settle in 20 passes (last [format %.4f $f] um)" }
+        lassign [lsort -real [list $a $b]] lo hi
+        set glo [expr {$lo == $a ? $ga : $gb}]
+        for {set i 0} {$i < 40 && $hi / $lo - 1 > 1e-6} {incr i} {
+            set m [expr {sqrt($lo * $hi)}]
+            set gm [expr {[finger_pass $dev $corner $temp $l $vsb $vds $id $nf $vgs_at $m] - $m}]
+            if {$gm * $glo > 0} { set lo $m; set glo $gm } else { set hi $m; set ghi $gm }
+        }
+        set f [expr {sqrt($lo * $hi)}]
+        # A jump in the VGS that vgs_at gives brackets no fixed point.
+        set next [finger_pass $dev $corner $temp $l $vsb $vds $id $nf $vgs_at $f]
+        if {abs($next / $f - 1) > 1e-4} { error "size: the finger width does not settle in 20 passes (last [format %.4f $f] um)" }
+    }
     set f [on_grid $f]
     check_finger $f
     return $f
+}
+
+# One pass: the finger width that carries id at the ID/W of finger width f.
+proc brs::sizer::finger_pass {dev corner temp l vsb vds id nf vgs_at f} {
+    set v [{*}$vgs_at $f]
+    set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $v $f] ID_W]
+    return [expr {$id / $idw / $nf}]
 }
 
 # Sizes one device. With wf given the engine picks nf and reports the bias

@@ -1,0 +1,34 @@
+# rr_opamp: the currents and lengths chosen on the loop macromodel (design.md, "Budget"), at tt, 27 C.
+set iref 1e-6
+set ipbias 0.25e-6
+set iaux 0.1e-6
+set iloop 0.2e-6
+set itail_p 0.87e-6
+set itail_n 0.82e-6
+set isource 2.6e-6
+set ileg [expr {$isource - $itail_n / 2}]
+set follower_fingers 6
+set out_fingers 14
+set lab 0.18
+set lout 0.5
+# Cascode and switch gates come from diodes at a high current density, so
+# that each sits about 0.2 V above the gate it copies.
+set lcascode_ref 8
+set wcascode_ref 0.5
+set lswitch 8
+set wswitch 0.5
+set miller_side 23
+set lpin 0.5
+set lpcascode 0.5
+set lncascode 0.5
+set classab_fingers 4
+set follower_finger 9
+set out_p_finger 1.5
+set classab_n_finger 2.87
+set classab_p_finger 6.6
+set lsink 2
+set sink_fingers 2
+set sink_gmid 22
+set lpsource 2
+set source_fingers 4
+set bypass_side 22

@@ -1,0 +1,318 @@
+#!/usr/bin/env tclsh
+# rr_opamp: the headroom of every branch at ss, sf and fs, -40 C, from the tables.
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root tcl]
+package require brs
+
+namespace eval headroom {
+    variable root $::root
+    variable corners {ss sf fs}
+    variable temp -40
+    variable limit 1.7
+    variable sizes {}
+    variable intent {}
+}
+
+# Thermal voltage at temp degC
+proc headroom::ut {temp} {
+    expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}
+}
+
+# The sizes file, each transistor's and capacitor's entry checked, and the
+# intent of size.tcl. size.tcl runs in an interpreter of its own, which does
+# not size anything because it is not the main script there.
+proc headroom::load {{path {}}} {
+    variable root
+    variable sizes
+    variable intent
+    if {$path eq ""} { set path [file join $root blocks rr_opamp sizes.tcl] }
+    set s [dict get [brs::block::read_vars $path {sizes}] sizes]
+    if {[catch {dict size $s}]} { error "headroom: $path: sizes is not a list of devices" }
+    set topology [file join $root blocks rr_opamp topology.tcl]
+    set caps [dict keys [dict get [brs::block::read_vars $topology {capacitors}] capacitors]]
+    set i [interp create]
+    try {
+        $i eval [list source [file join $root blocks rr_opamp size.tcl]]
+        set intent [$i eval {set intent}]
+    } finally { interp delete $i }
+
+    dict for {dev d} $s {
+        if {[catch {dict size $d}]} { error "headroom: $path: $dev is not a list of keys and values" }
+        if {$dev in $caps} {
+            check_capacitor $path $dev $d
+            continue
+        }
+        if {![dict exists $intent $dev]} {
+            error "headroom: $path sizes $dev, which is neither a device of size.tcl nor a capacitor of topology.tcl"
+        }
+        foreach k {model wf l nf id} {
+            if {![dict exists $d $k]} { error "headroom: $path: $dev has no $k" }
+        }
+        foreach k {wf l id} {
+            if {![brs::isnum [dict get $d $k]] || [dict get $d $k] <= 0} {
+                error "headroom: $path: $dev $k '[dict get $d $k]' is not a positive number"
+            }
+        }
+        if {![string is integer -strict [dict get $d nf]] || [dict get $d nf] < 1} {
+            error "headroom: $path: $dev nf '[dict get $d nf]' is not a positive integer"
+        }
+    }
+
+    dict for {dev i} $intent {
+        if {![dict exists $s $dev]} { error "headroom: $path has no device $dev" }
+    }
+    foreach cap $caps {
+        if {![dict exists $s $cap]} { error "headroom: $path has no capacitor $cap" }
+    }
+    set sizes $s
+}
+
+# A capacitor has a model and positive sides w and l, and no fingers.
+proc headroom::check_capacitor {path cap d} {
+    foreach k {model w l} {
+        if {![dict exists $d $k]} { error "headroom: $path: capacitor $cap has no $k" }
+    }
+    foreach k {w l} {
+        if {![brs::isnum [dict get $d $k]] || [dict get $d $k] <= 0} {
+            error "headroom: $path: capacitor $cap $k '[dict get $d $k]' is not a positive number"
+        }
+    }
+    foreach k {wf nf} {
+        if {[dict exists $d $k]} { error "headroom: $path: capacitor $cap has $k, which only a transistor has" }
+    }
+}
+
+proc headroom::size {dev key} {
+    variable sizes
+    if {![dict exists $sizes $dev]} { error "headroom: no device $dev in the sizes" }
+    return [dict get $sizes $dev $key]
+}
+
+# A device's figures at its sized Wf, nf and L, at corner and temp: by
+# default at its sized current, as a diode where its intent says so, else at
+# its intent VDS and VSB; opts may give id, vds and vsb in their place.
+proc headroom::device {corner temp dev {opts {}}} {
+    variable intent
+    if {![dict exists $intent $dev]} { error "headroom: no intent for $dev" }
+    set i [dict get $intent $dev]
+    set o [dict merge [dict create id [size $dev id] vds [dict get $i vds] vsb [dict get $i vsb]] $opts]
+    dict with o {}
+    set args [list [size $dev model] $corner $temp [size $dev l] $id]
+    if {$vds eq "diode"} {
+        return [brs::sizer::diode {*}$args [size $dev wf] [size $dev nf] $vsb]
+    }
+    return [brs::sizer::bias {*}$args $vsb $vds [size $dev wf] [size $dev nf]]
+}
+
+proc headroom::figures {corner dev {vsb {}}} {
+    variable temp
+    device $corner $temp $dev [expr {$vsb eq "" ? {} : [list vsb $vsb]}]
+}
+
+proc headroom::vgs {corner dev {vsb {}}} {
+    dict get [figures $corner $dev $vsb] vgs
+}
+
+# Saturation voltage: the larger of 4 UT and 2/(gm/ID)
+proc headroom::vsat {corner dev} {
+    variable temp
+    set gmid [dict get [figures $corner $dev] gmid]
+    expr {max(4 * [ut $temp], 2.0 / $gmid)}
+}
+
+# v = f(v) for a VGS whose VSB hangs on it, at most 40 passes.
+proc headroom::settle {script start what} {
+    set v $start
+    for {set i 0} {$i < 40} {incr i} {
+        set next [{*}$script $v]
+        if {abs($next - $v) < 1e-6} { return $next }
+        set v $next
+    }
+    error "headroom: $what does not settle in 40 passes"
+}
+
+proc headroom::nin_vgs {corner vcm v} { vgs $corner nin_plus [expr {$vcm - $v}] }
+proc headroom::foldn {corner dev v} { expr {[vgs $corner ncas_ref] - [vgs $corner $dev $v]} }
+proc headroom::pfold {corner v} { expr {[vgs $corner pcas_ref] - [vgs $corner pcascode_plus $v]} }
+
+# The hand-over's common mode: the switch's gate, where the switch and the
+# pair, at one finger width and current density, share the p tail.
+proc headroom::handover {corner} { vgs $corner switch_ref }
+
+# Each row as {name label need avail}, need and avail lists of {term volts};
+# an empty avail is the rails less the spare.
+proc headroom::rows {corner} {
+    foreach d {bias_diode pbias_diode switch_ref pcas_ref ncas_ref vbn_ref_lower vbp_ref_out
+               vbp_ref_follower switch_diode pin_plus switch out_p out_n follower nsink_minus} {
+        set V($d) [vgs $corner $d]
+    }
+    foreach d {pbias_sink switch_source pcas_sink ncas_source vbn_source vbp_sink_a vbp_sink vbp_source_b
+               ptail ntail pin_plus switch nin_plus nsink_plus nsink_minus psource_plus psource_minus
+               pcascode_plus pcascode_minus ncascode_plus ncascode_minus float_n classab_n classab_p
+               follower_sink out_p out_n} {
+        set S($d) [vsat $corner $d]
+    }
+    set V(vbn_ref_upper) [vgs $corner vbn_ref_upper $V(vbn_ref_lower)]
+    set V(vbp_ref_upper) [vgs $corner vbp_ref_upper [expr {$V(vbp_ref_out) - $V(vbp_ref_follower)}]]
+    set nin_high [settle [list nin_vgs $corner 1.7] 0.6 "VGS of nin_plus at VCM 1.7 V"]
+    set vcm [handover $corner]
+    set nin_mid [settle [list nin_vgs $corner $vcm] 0.6 "VGS of nin_plus at VCM [format %.3f $vcm] V"]
+    set foldn1 [settle [list foldn $corner ncascode_minus] 0.2 "foldn1"]
+    set foldn2 [settle [list foldn $corner ncascode_plus] 0.2 "foldn2"]
+    set foldp2 [settle [list pfold $corner] 0.2 "foldp2"]
+    set cab [expr {max($S(classab_n), $S(classab_p))}]
+
+    set r {}
+    lappend r [list reference "the reference into bias_diode" [list [list VGS(bias_diode) $V(bias_diode)]] {}]
+    lappend r [list pbias "pbias_diode over pbias_sink" \
+        [list [list VSG(pbias_diode) $V(pbias_diode)] [list Vsat(pbias_sink) $S(pbias_sink)]] {}]
+    lappend r [list switch_gate "switch_source over switch_ref" \
+        [list [list Vsat(switch_source) $S(switch_source)] [list VGS(switch_ref) $V(switch_ref)]] {}]
+    lappend r [list pcas "pcas_ref over pcas_sink" \
+        [list [list VSG(pcas_ref) $V(pcas_ref)] [list Vsat(pcas_sink) $S(pcas_sink)]] {}]
+    lappend r [list ncas "ncas_source over ncas_ref" \
+        [list [list Vsat(ncas_source) $S(ncas_source)] [list VGS(ncas_ref) $V(ncas_ref)]] {}]
+    lappend r [list vbn "vbn_source over two NMOS diodes" \
+        [list [list Vsat(vbn_source) $S(vbn_source)] [list VGS(vbn_ref_upper) $V(vbn_ref_upper)] \
+              [list VGS(vbn_ref_lower) $V(vbn_ref_lower)]] {}]
+    lappend r [list vbp_out "vbp_ref_out over vbp_sink_a" \
+        [list [list VSG(vbp_ref_out) $V(vbp_ref_out)] [list Vsat(vbp_sink_a) $S(vbp_sink_a)]] {}]
+    lappend r [list vbp_chain "the vbp chain over vbp_sink" \
+        [list [list VSG(vbp_ref_out) $V(vbp_ref_out)] [list -VGS(vbp_ref_follower) [expr {-$V(vbp_ref_follower)}]] \
+              [list VSG(vbp_ref_upper) $V(vbp_ref_upper)] [list Vsat(vbp_sink) $S(vbp_sink)]] {}]
+    lappend r [list vbp_source "vbp_source_b into refb" \
+        [list [list Vsat(vbp_source_b) $S(vbp_source_b)] [list VGS(vbp_ref_follower) $V(vbp_ref_follower)]] \
+        [list [list VSG(vbp_ref_out) $V(vbp_ref_out)]]]
+    lappend r [list p_pair "p-pair at VCM 0.1 V" \
+        [list [list Vsat(ptail) $S(ptail)] [list VSG(pin_plus) $V(pin_plus)]] {}]
+    lappend r [list n_pair "n-pair at VCM 1.7 V" \
+        [list [list VGS(nin_plus) $nin_high] [list Vsat(ntail) $S(ntail)]] {}]
+    lappend r [list input_stage "input stage at the hand-over, VCM [format %.2f $vcm] V" \
+        [list [list VGS(nin_plus) $nin_mid] [list VSG(pin_plus) $V(pin_plus)] \
+              [list Vsat(ptail) $S(ptail)] [list Vsat(ntail) $S(ntail)]] {}]
+    lappend r [list switch_steer "ptail with the switch steering" \
+        [list [list Vsat(ptail) $S(ptail)] [list VSG(switch) $V(switch)] [list VGS(switch_ref) $V(switch_ref)]] {}]
+    lappend r [list switch_diode "ptail and the switch into switch_diode" \
+        [list [list Vsat(ptail) $S(ptail)] [list Vsat(switch) $S(switch)] [list VGS(switch_diode) $V(switch_diode)]] {}]
+    lappend r [list p_fold "p-pair into nsink_plus" \
+        [list [list Vsat(ptail) $S(ptail)] [list Vsat(pin_plus) $S(pin_plus)] [list Vsat(nsink_plus) $S(nsink_plus)]] {}]
+    lappend r [list n_fold "psource_plus into the n-pair" \
+        [list [list Vsat(psource_plus) $S(psource_plus)] [list Vsat(nin_plus) $S(nin_plus)] [list Vsat(ntail) $S(ntail)]] {}]
+    lappend r [list leg1 "leg 1 over lower" \
+        [list [list Vsat(psource_minus) $S(psource_minus)] [list Vsat(pcascode_minus) $S(pcascode_minus)] \
+              [list Vsat(float_n) $S(float_n)] [list VGS(nsink_minus) $V(nsink_minus)]] {}]
+    lappend r [list ncas_place "foldn1 over nsink_minus" \
+        [list [list Vsat(nsink_minus) $S(nsink_minus)]] [list [list foldn1 $foldn1]]]
+    lappend r [list lv_cascode "low-voltage cascode under lower" \
+        [list [list foldn1 $foldn1] [list Vsat(ncascode_minus) $S(ncascode_minus)]] \
+        [list [list VGS(nsink_minus) $V(nsink_minus)]]]
+    lappend r [list out_n_stack "cascode stack under gaten" \
+        [list [list foldn2 $foldn2] [list Vsat(ncascode_plus) $S(ncascode_plus)]] \
+        [list [list VGS(out_n) $V(out_n)]]]
+    lappend r [list pcas_place "psource_plus under pcascode_plus" \
+        [list [list Vsat(psource_plus) $S(psource_plus)]] [list [list VSD(psource_plus) $foldp2]]]
+    lappend r [list out_p_stack "cascode stack and follower within VSG(out_p)" \
+        [list [list VSD(psource_plus) $foldp2] [list Vsat(pcascode_plus) $S(pcascode_plus)] \
+              [list VGS(follower) $V(follower)]] \
+        [list [list VSG(out_p) $V(out_p)]]]
+    lappend r [list classab "class-AB cell between gatea and gaten" \
+        [list [list VSG(out_p) $V(out_p)] [list -VGS(follower) [expr {-$V(follower)}]] \
+              [list Vsat(classab) $cab] [list VGS(out_n) $V(out_n)]] {}]
+    lappend r [list follower "gatep over follower_sink" \
+        [list [list VSG(out_p) $V(out_p)] [list Vsat(follower_sink) $S(follower_sink)]] {}]
+    lappend r [list output "output devices" \
+        [list [list Vsat(out_p) $S(out_p)] [list Vsat(out_n) $S(out_n)]] {}]
+    return $r
+}
+
+proc headroom::total {terms} {
+    set s 0.0
+    foreach t $terms { set s [expr {$s + [lindex $t 1]}] }
+    return $s
+}
+
+# One row at one corner: {sum avail spare need}.
+proc headroom::branch {name corner} {
+    variable limit
+    foreach r [rows $corner] {
+        lassign $r n label need avail
+        if {$n ne $name} continue
+        set a [expr {$avail eq "" ? $limit : [total $avail]}]
+        set s [total $need]
+        return [dict create sum $s avail $a spare [expr {$a - $s}] need $need]
+    }
+    error "headroom: no branch '$name'"
+}
+
+# A sum against the rails less the spare, or against avail where given.
+proc headroom::cell {sum avail} {
+    variable limit
+    set lim [expr {$avail eq "" ? $limit : $avail}]
+    if {$avail eq ""} {
+        set c [format %.3f $sum]
+    } else {
+        set c [format "%.3f of %.3f" $sum $avail]
+    }
+    if {$sum > $lim} { append c " **miss**" }
+    return $c
+}
+
+# The table of every branch, the corners as columns; a sum over its limit
+# is marked as a miss.
+proc headroom::table {} {
+    variable corners
+    variable limit
+    set by {}
+    foreach c $corners { dict set by $c [rows $c] }
+    set head "| Branch | Sum | [join $corners { | }] |"
+    set out [list $head "|---|---|[string repeat ---| [llength $corners]]"]
+    set k 0
+    foreach r [dict get $by [lindex $corners 0]] {
+        lassign $r name label need avail
+        set rule [join [lmap t $need {lindex $t 0}] " + "]
+        regsub -all {\+ -} $rule {- } rule
+        if {$avail ne ""} {
+            append rule " against [join [lmap t $avail {lindex $t 0}] { + }]"
+        } else {
+            append rule " against [format %.1f $limit] V"
+        }
+        set cells {}
+        foreach c $corners {
+            lassign [lindex [dict get $by $c] $k] - - n a
+            lappend cells [cell [total $n] [expr {$a eq "" ? "" : [total $a]}]]
+        }
+        lappend out "| $label | $rule | [join $cells { | }] |"
+        incr k
+    }
+    return [join $out \n]
+}
+
+# The review's probe: W 40, L 1 at 0.5 uA, -40 C, the n device's source at 0.3 V.
+proc headroom::probe {} {
+    variable temp
+    set n {}; set p {}
+    foreach c {tt ss ff sf fs} {
+        lappend n [dict get [brs::sizer::bias nfet_01v8 $c $temp 1 0.5e-6 0.3 0.9 40 1] vgs]
+        lappend p [dict get [brs::sizer::bias pfet_01v8 $c $temp 1 0.5e-6 0 0.9 40 1] vgs]
+    }
+    set n [lsort -real $n]; set p [lsort -real $p]
+    format "probe W 40 L 1 at 0.5 uA, VDS 0.9 V, %d C, tt ss ff sf fs: VGS,n %.3f to %.3f V at VSB 0.3 V, VSG,p %.3f to %.3f V" \
+        $temp [lindex $n 0] [lindex $n end] [lindex $p 0] [lindex $p end]
+}
+
+proc headroom::main {argv} {
+    variable temp
+    if {[llength $argv] > 1} { error "usage: headroom.tcl \[SIZES\]" }
+    load [lindex $argv 0]
+    puts [table]
+    puts ""
+    puts [format "Vsat is the larger of 4 UT (%.1f mV at %d C) and 2/(gm/ID)." [expr {4000 * [ut $temp]}] $temp]
+    puts [probe]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {headroom::main $argv} msg]} {
+        puts stderr "rr_opamp headroom: $msg"
+        exit 1
+    }
+}

@@ -1,0 +1,3 @@
+# A sizes file cut off inside its list.
+set sizes {
+    bias_diode {model sky130_fd_pr__nfet_01v8 wf 20.000 l 2 nf 1 role bias id 1e-06

@@ -122,6 +122,7 @@ signoff/pending lists exactly `sizer:prediction:B.DEVICE`.
 |---|---|---|
 | pair | the 20 µA NMOS pair of "Steer the current", M1 and M2 on the tail M5 | blocks/pair/datasheet.md |
 | drv | the push-pull stage, one NMOS pulling down and one PMOS pulling up at L 0.15 µm, each 300 µA at 1.2 V of drive | blocks/drv/datasheet.md |
+| rr_opamp | the rail-to-rail-input class-AB amplifier on 1.8 V into 20 pF, signed off on its schematic until its layout exists | blocks/rr_opamp/design.md |
 
 Each block's size.tcl states its intent and lets the engine write
 sizes.tcl, from which `bin/brs schematic` writes the cell's netlist and
@@ -131,6 +132,16 @@ from the extracted netlist. `bin/brs gatearea CELL [NETLIST]` sums W·L·m
 over the cell's FETs and is the bench of that row, run by signoff on the
 netlist under test. It fails on a netlist with no FET or with a line it
 cannot read, since a figure of 0 would pass the row's lone maximum.
+
+rr_opamp's loop and follower benches write their sweeps to a data file,
+and signoff's post step reads it with `bin/brs loop` or `bin/brs follower`.
+The loop reader takes ugf at the lowest 0 dB crossing, pm as the least
+margin over every crossing of the unwrapped phase, and the gain margin
+at every -180° crossing up to 1 GHz. The follower reader takes the
+largest |v(out) - v(in)| and fails on a sweep that stops short of 0.1 to
+1.7 V or steps by more than 10 mV. rr_opamp has no layout yet, so
+`make signoff-rr_opamp` ends SIGNOFF OPEN with its rows on
+signoff/pending.
 
 ## Tools it needs
 
