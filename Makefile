@@ -89,9 +89,10 @@ rr_opamp-size: charz
 
 # Once, outside CI: each block's shortest bench at the crossings of
 # process and temperature that the sign-off corners leave out; writes
-# blocks/B/crossings.md, which the datasheets include.
-crossings: charz layouts
-	tclsh doc/runs/crossings.tcl $(LAID)
+# blocks/B/crossings.md, which the datasheets include. rr_opamp runs on
+# its schematic, with each process also at the other capacitor end.
+crossings: charz schematics layouts
+	tclsh doc/runs/crossings.tcl $(LAID) rr_opamp
 
 pending:
 	@echo "signoff/pending (open items, each still run and printed):"

@@ -136,4 +136,170 @@ expect "summary, every row met" {string match "Every row is met at every crossin
 set some $none; dict set some ss_cold {gain}; dict set some ff_hot {gain steer90_corners}
 expect "summary, a collapse at two crossings" {string match "*The block stops working at ss_cold, where the tail collapses and the pair no longer amplifies, and at ff_hot, where the tail collapses.*" [crossings::summary pair $judged [results $some {ss_cold {{the tail collapses} {the pair no longer amplifies}} ff_hot {{the tail collapses}}}]]} 1
 
+# rr_opamp, on its schematic: the runs as signoff sim printed them at ss_cold.
+set qgood "quiescent ss_cold temp=-40.0: iq_ua=10.495
+quiescent_out ss_cold temp=-40.0: iq_ua=10.495, out_mv=-0.047879
+row iq, met on the schematic: 10.49541 uA (at most 15) at ss_cold temp=-40.0
+Not a sign-off. Schematic of rr_opamp; runs in build/x/spec"
+set lgood "loop ss_cold temp=-40.0 vcm=0.9: gain_db=87.667, ugf_mhz=1.2286, pm_deg=74.049, gm_db=13.194
+row gain, met on the schematic: 87.66734 dB (at least 75) at ss_cold temp=-40.0 vcm=0.9
+row ugf, met on the schematic: 1.228567 MHz (at least 1) at ss_cold temp=-40.0 vcm=0.9
+row pm, met on the schematic: 74.04946 deg (at least 55) at ss_cold temp=-40.0 vcm=0.9
+row ugf_range, met on the schematic: 1.228567 MHz (at least 1) at ss_cold temp=-40.0 vcm=0.9
+row pm_range, met on the schematic: 74.04946 deg (at least 55) at ss_cold temp=-40.0 vcm=0.9
+row gain_margin, met on the schematic: 13.19446 dB (at least 10) at ss_cold temp=-40.0 vcm=0.9
+Not a sign-off. Schematic of rr_opamp; runs in build/x/spec"
+set lunread "loop ss_cold temp=-40.0 vcm=1.7: the post of bench loop exited with 1: brs: loop: cannot read loop.dat; see build/x/post.log
+Not a sign-off. Schematic of rr_opamp; runs in build/x/spec"
+set at09 {temp -40 vcm 0.9}
+lassign [crossings::judged [crossings::rows rr_opamp] {quiescent loop} rr_opamp] rjudged rleft
+set plan [crossings::plan rr_opamp $rjudged $rleft]
+expect "rr plan, quiescent rows" {lmap r [dict get $plan op] {dict get $r name}} iq
+expect "rr plan, loop rows" {lmap r [dict get $plan loop] {dict get $r name}} {gain ugf pm gain_margin}
+expect "rr plan, gain at 0.9 only" {dict get $plan at gain} 0.9
+expect "rr plan, gain_margin at three" {dict get $plan at gain_margin} {0.1 0.9 1.7}
+expect "rr plan, gain_margin holds at 17" {llength [dict get $plan some gain_margin]} 17
+expect "rr plan, left" {lmap l [dict get $plan left] {lindex $l 0}} {follower_error offset_sigma gm_variation noise_1k psrr_10k slew area ugf_range pm_range}
+expect "rr area left for the layout" {lindex [dict get $plan left] 6 1} {comes from the layout of rr_opamp, which is not built yet}
+expect "rr repeats" {crossings::repeats rr_opamp} {ss_cold ss ff_hot ff}
+expect "corners of a missing block" {crossings::signoff_corners nokit} error
+expect "at, one value" {crossings::at_values {name a at {{temp = [-40, 125], vcm = 0.9}}} vcm} 0.9
+expect "at, a list" {crossings::at_values {name a at {{vcm = [0.1, 0.9], temp = 27}}} vcm} {0.1 0.9}
+expect "at, no such key" {crossings::at_values {name a at {{temp = 27}}} vcm} {}
+expect "at, garbled" {crossings::at_values {name a at {{temp = [-40, 27}}} vcm} error
+expect "at, not a table" {crossings::at_values {name a at {temp = 27}} vcm} error
+expect "at, not a number" {crossings::at_values {name a at {{vcm = "x"}}} vcm} error
+expect "rr parse quiescent" {dict get [crossings::parse quiescent ss_cold 0 $qgood {temp -40} schematic] figures} {iq_ua 10.495}
+expect "rr parse quiescent_out" {dict get [crossings::parse quiescent_out ss_cold 0 $qgood {temp -40} schematic] figures} {iq_ua 10.495 out_mv -0.047879}
+expect "rr parse loop" {dict get [crossings::parse loop ss_cold 0 $lgood $at09 schematic] figures} {gain_db 87.667 ugf_mhz 1.2286 pm_deg 74.049 gm_db 13.194}
+expect "rr parse, extracted view" {crossings::parse loop ss_cold 0 $lgood $at09} error
+expect "rr parse, schematic view of an extracted run" {crossings::parse steer tt_cold 1 $good {} schematic} error
+expect "rr parse, other temperature" {crossings::parse loop ss_cold 0 $lgood {temp 27 vcm 0.9} schematic} error
+expect "rr parse, other common mode" {crossings::parse loop ss_cold 0 $lgood {temp -40 vcm 0.1} schematic} error
+expect "rr parse, no common mode printed" {crossings::parse loop ss_cold 0 [string map {{ vcm=0.9:} {:}} $lgood] $at09 schematic} error
+expect "rr parse, no common mode asked" {crossings::parse loop ss_cold 0 $lgood {temp -40} schematic} error
+expect "rr parse, garbled figures" {crossings::parse loop ss_cold 0 [string map {{gain_db=87.667, } {gain_db=87.667 }} $lgood] $at09 schematic} error
+expect "rr parse, garbled row line" {crossings::parse loop ss_cold 0 [string map {{row ugf, met on} {row ugf met on}} $lgood] $at09 schematic} error
+expect "rr parse, a post that failed" {dict get [crossings::parse loop ss_cold 1 $lunread {temp -40 vcm 1.7} schematic] unread} {brs: loop: cannot read loop.dat; see build/x/post.log}
+expect "rr parse, another bench's post" {crossings::parse loop ss_cold 1 [string map {{bench loop} {bench follower}} $lunread] {temp -40 vcm 1.7} schematic} error
+set lrun [crossings::parse loop ss_cold 0 $lgood $at09 schematic]
+expect "rr judge verdicts" {lmap {k v} [crossings::judge [dict get $plan loop] $lrun ss_cold schematic] {lindex $v 1}} {met met met met}
+expect "rr judge, extracted words" {crossings::judge [dict get $plan loop] $lrun ss_cold} error
+expect "rr judge, missing figure" {crossings::judge [dict get $plan loop] [crossings::parse loop ss_cold 0 [string map {{, ugf_mhz=1.2286} {}} $lgood] $at09 schematic] ss_cold schematic} error
+expect "rr judge, row at another point" {crossings::judge [dict get $plan loop] [crossings::parse loop ss_cold 0 [string map {{at ss_cold temp=-40.0 vcm=0.9
+row ugf} {at ss_cold temp=-40.0 vcm=0.1
+row ugf}} $lgood] $at09 schematic] ss_cold schematic} error
+expect "rr judge, a row over more points" {crossings::judge [dict get $plan loop] [crossings::parse loop ss_cold 0 [string map {{(at least 1) at ss_cold temp=-40.0 vcm=0.9
+row pm,} {(at least 1) at ss_cold temp=-40.0 vcm=0.9; 3 values from 1.2 to 1.4
+row pm,}} $lgood] $at09 schematic] ss_cold schematic} error
+proc rjudge {fig shown row value word} {
+    global lgood plan at09
+    set t [string map [list "$fig=[dict get {gain_db 87.667 gm_db 13.194} $fig]" "$fig=$shown" \
+        "row $row, met on the schematic: [dict get {gain 87.66734 gain_margin 13.19446} $row]" "row $row, $word on the schematic: $value"] $lgood]
+    lindex [dict get [crossings::judge [dict get $plan loop] [crossings::parse loop ss_cold 0 $t $at09 schematic] ss_cold schematic] $row] 1
+}
+expect "gain 74.99 missed" {rjudge gain_db 74.99 gain 74.99 missed} missed
+expect "gain 75 met" {rjudge gain_db 75 gain 75 met} met
+expect "gain 74.99 said met" {rjudge gain_db 74.99 gain 74.99 met} error
+expect "gain margin 9.99 missed" {rjudge gm_db 9.99 gain_margin 9.99 missed} missed
+expect "gain margin 10 met" {rjudge gm_db 10 gain_margin 10 met} met
+proc qjudge {iq word} {
+    global qgood plan
+    set t [string map [list "iq_ua=10.495" "iq_ua=$iq" "met on the schematic: 10.49541" "$word on the schematic: $iq"] $qgood]
+    lindex [dict get [crossings::judge [dict get $plan op] [crossings::parse quiescent ss_cold 0 $t {temp -40} schematic] ss_cold schematic] iq] 1
+}
+expect "iq 15 met" {qjudge 15 met} met
+expect "iq 15.01 missed" {qjudge 15.01 missed} missed
+
+# One crossing from planted runs and decks.
+set crossings::runs [tmpdir crossings_rr_runs]
+proc plant_deck {tag bench header {vcm ""}} {
+    set d $crossings::runs/rr_opamp-crossings.ss_cold.$tag/spec/$bench/ss_cold_point
+    file mkdir $d
+    set text "$header\n.param vdd=1.8\n"
+    if {$vcm ne ""} { append text ".param vcm=0.9\nVin inp 0 dc {vcm}\n.param vcm=$vcm\n" }
+    set fh [open $d/run.sp w]; puts -nonewline $fh $text; close $fh
+}
+set rrhead "* run at ss, 1.8 V, -40 C, res high, cap high"
+plant_deck quiescent quiescent $rrhead
+plant_deck quiescent quiescent_out $rrhead
+foreach v {0.1 0.9 1.7} { plant_deck loop_$v loop $rrhead $v }
+proc rr_runs {{q ""} {l17 ""}} {
+    global qgood lgood
+    if {$q eq ""} { set q $qgood }
+    set runs [dict create quiescent [list 0 $q]]
+    foreach v {0.1 0.9 1.7} { dict set runs loop $v [list 0 [string map [list vcm=0.9 vcm=$v] $lgood]] }
+    if {$l17 ne ""} { dict set runs loop 1.7 $l17 }
+    return $runs
+}
+proc rr_crossing {args} { global plan; crossings::crossing rr_opamp $plan ss_cold ss -40 high [rr_runs {*}$args] }
+expect "crossing works" {dict get [rr_crossing] fails} {}
+expect "crossing iq" {dict get [rr_crossing] op} {iq {10.49541 met}}
+expect "crossing gain at 0.9 only" {lmap v {0.1 0.9 1.7} {dict exists [dict get [rr_crossing] loop $v values] gain}} {0 1 0}
+proc out_at {mv} { global qgood; dict get [rr_crossing [string map [list out_mv=-0.047879 out_mv=$mv] $qgood]] fails }
+expect "out 10 mV works" {out_at 10} {}
+expect "out -10 mV works" {out_at -10} {}
+expect "out 10.01 mV fails" {out_at 10.01} {{v(out) lies 10.01 mV from v(inp) in the quiescent bench}}
+expect "out -10.01 mV fails" {out_at -10.01} "{v(out) lies \u221210.01 mV from v(inp) in the quiescent bench}"
+expect "out_mv missing" {rr_crossing [string map {{, out_mv=-0.047879} {}} $qgood]} error
+expect "quiescent_out another circuit" {rr_crossing [string map {{quiescent_out ss_cold temp=-40.0: iq_ua=10.495} {quiescent_out ss_cold temp=-40.0: iq_ua=10.6}} $qgood]} error
+expect "quiescent_out missing" {rr_crossing [join [lsearch -all -inline -not -glob [split $qgood \n] quiescent_out*] \n]} error
+expect "loop unread" {dict get [rr_crossing "" [list 1 $lunread]] fails} {{the loop reader could not read the loop at 1.7 V (brs: loop: cannot read loop.dat; see build/x/post.log)}}
+expect "loop unread, rows not measured" {dict get [rr_crossing "" [list 1 $lunread]] loop 1.7 values} {ugf {{} {not measured}} pm {{} {not measured}} gain_margin {{} {not measured}}}
+expect "loop run that crashed" {rr_crossing "" [list 2 $lunread]} error
+plant_deck loop_1.7 loop $rrhead 0.9
+expect "deck at another common mode" {rr_crossing} error
+plant_deck loop_1.7 loop "* run at ss, 1.8 V, -40 C, res low, cap low" 1.7
+expect "deck at another cap end" {rr_crossing} error
+plant_deck loop_1.7 loop $rrhead 1.7
+file delete -force $crossings::runs/rr_opamp-crossings.ss_cold.quiescent/spec/quiescent_out
+expect "deck missing" {rr_crossing} error
+
+# The quiescent bench with out_mv.
+set d [tmpdir crossings_out_deck]
+crossings::out_deck blocks/rr_opamp/benches/quiescent.sp $d/out.sp
+set outdeck [split [string trim [readfile $d/out.sp]] \n]
+expect "out deck, generated" {string match "* Generated by doc/runs/crossings.tcl*" [lindex $outdeck 0]} 1
+expect "out deck, prints after iq_ua" {lrange $outdeck [lsearch $outdeck "print iq_ua"] end} {{print iq_ua} {let out_mv = 1000 * (v(out) - v(inp))} {print out_mv} .endc .end}
+set fh [open $d/bench.sp w]; puts $fh "* a bench\nop\nlet iq_ua = 1\n.end"; close $fh
+expect "out deck, no print" {crossings::out_deck $d/bench.sp $d/x.sp} error
+set fh [open $d/bench.sp w]; puts $fh "* a bench\nop\nprint iq_ua\nprint iq_ua\n.end"; close $fh
+expect "out deck, two prints" {crossings::out_deck $d/bench.sp $d/x.sp} error
+expect "out deck, no bench" {crossings::out_deck $d/nokit.sp $d/x.sp} error
+
+# Least and greatest, in both orders and with ties.
+expect "range, order 1" {crossings::range_words x u {{2 a} {1 b}}} {x runs from 1.000 u at b to 2.000 u at a}
+expect "range, order 2" {crossings::range_words x u {{1 b} {2 a}}} {x runs from 1.000 u at b to 2.000 u at a}
+expect "range, ties" {crossings::range_words x u {{2 a} {1 b} {1 c} {2 d}}} {x runs from 1.000 u at b and c to 2.000 u at a and d}
+expect "range, negative" {crossings::range_words x u {{-0.5 a} {-0.25 b}}} "x runs from \u22120.5000 u at a to \u22120.2500 u at b"
+expect "range, empty" {crossings::range_words x u {}} error
+expect "range, one value" {crossings::range_words x u {{1 a} {1 b}}} {x is 1.000 u throughout}
+
+# The summary of the amplifier's crossings.
+proc rr_results {{missed {}} {dead {}}} {
+    global plan
+    set out {}
+    foreach c [lmap {c p t e} [crossings::crossing_list rr_opamp] {set c}] {
+        set op {}
+        foreach r [dict get $plan op] { dict set op [dict get $r name] {12 met} }
+        set loop {}
+        foreach v {0.1 0.9 1.7} {
+            set values {}
+            foreach r [dict get $plan loop] {
+                set name [dict get $r name]
+                if {$v ni [dict get $plan at $name]} continue
+                dict set values $name [list 20 [expr {[lsearch -exact $missed "$c $v $name"] >= 0 ? "missed" : "met"}]]
+            }
+            dict set loop $v [dict create figures {gain_db 80 ugf_mhz 1.5 pm_deg 60 gm_db 12} values $values]
+        }
+        dict set out $c [dict create figures {iq_ua 12} out_mv -0.05 op $op loop $loop \
+            fails [expr {[dict exists $dead $c] ? [dict get $dead $c] : {}}]]
+    }
+    return $out
+}
+expect "rr summary, every row met" {string match "Every row is met at every crossing. The block still works at every crossing*" [crossings::schematic_summary rr_opamp $plan [rr_results]]} 1
+expect "rr summary, a miss" {string match "The row gain_margin is missed at ss_caplow_cold (1.7 V) and ff_caphigh_cold (1.7 V), and every other row is met at every crossing. The block still works*" [crossings::schematic_summary rr_opamp $plan [rr_results {{ss_caplow_cold 1.7 gain_margin} {ff_caphigh_cold 1.7 gain_margin}}]]]} 1
+expect "rr summary, stops working" {string match "*The block stops working at ff_hot, where the loop reader could not read the loop at 0.1 V (x).*" [crossings::schematic_summary rr_opamp $plan [rr_results {} {ff_hot {{the loop reader could not read the loop at 0.1 V (x)}}}]]]} 1
+expect "rr page" {string match "*| ss_cold | ss | high | \u221240 | 12.00 | \u22120.05000 | met |*| ff_caphigh_hot | 1.7 | 80.00 | 1.500 | 60.00 | 12.00 | \u2014 | met | met | met |*" [crossings::schematic_page rr_opamp rr_opamp $plan [rr_results]]]} 1
+
 cleanupTests

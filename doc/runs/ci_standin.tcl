@@ -11,7 +11,9 @@ set path [file join $root blocks rr_opamp rr_opamp.spice]
 set fh [open $path]; set lines [split [read $fh] \n]; close $fh
 set nets {}
 foreach line $lines {
-    if {[string match X* $line]} { foreach n [lrange $line 1 4] { if {$n ni $nets} { lappend nets $n } } }
+    if {![string match X* $line]} continue
+    set count [expr {[string match *cap_mim* $line] ? 2 : 4}]
+    foreach n [lrange $line 1 $count] { if {$n ni $nets} { lappend nets $n } }
 }
 set k [lsearch -exact $lines .ends]
 if {$k < 0} { error "ci_standin: $path has no .ends" }

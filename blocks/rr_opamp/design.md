@@ -4,7 +4,7 @@
 
 rr_opamp is the rail-to-rail-input amplifier with a class-AB output, on 1.8 V into 20 pF, as `.subckt rr_opamp inp inn out ibias vdd vss`. A p-pair and an n-pair feed a folded summing stage. At low common mode only the p-pair conducts. Once the input passes the switch's gate vswitch, the current switch takes the p-pair's tail into switch_diode, and ntail, the n-pair's only tail, mirrors it, so the input gm changes little over the hand-over. The summing stage's two legs end in the high-impedance node pair gatea and gaten. A Monticelli class-AB cell between them, whose gates vbn and vbp come from translinear replicas of the output devices, sets the quiescent current of out_p and out_n. out_n is driven from gaten directly and out_p from gatea through the NMOS source follower `follower`, whose bulk is tied to its source, so that no branch holds two pfet |VGS| between the rails (Design review of the architecture, finding B1). The Miller capacitor runs from out to foldn2, the source of ncascode_plus, which makes the compensation cascoded (indirect) Miller.
 
-The cascode gates hang on diodes at 0.1 µA and the class-AB gates on diodes at 0.2 µA, which hold them only at DC, and without more they moved with the signal in the loop. A MIM capacitor from each to a rail holds it at AC ground. With the four of them the loop bench at sf, -40 °C, VCM 1.7 V gains 2.6 dB of gain margin and 5.8° of phase margin (the deck of `signoff sim signoff/rr_opamp.toml loop --corner sf --schematic --samples 0 --at vcm=1.7 --at temp=-40`, run again in ngspice with and without the four capacitors in its netlist).
+The cascode gates hang on diodes at 0.1 µA and the class-AB gates on diodes at 0.2 µA, which hold them only at DC, and without more they moved with the signal in the loop. A MIM capacitor from each to a rail holds it at AC ground. With the four of them the loop bench at sf, -40 °C, VCM 1.7 V gains 2.5 dB of gain margin and 6.0° of phase margin (that point's deck from the loop run under Budget, run again in ngspice with and without the four capacitors in its netlist).
 
 | Role | Devices | What they do |
 |---|---|---|
@@ -22,7 +22,7 @@ The cascode gates hang on diodes at 0.1 µA and the class-AB gates on diodes at 
 | compensation | miller | cap_mim_m3_1 from out to foldn2 |
 | bypass | ncas_bypass, pcas_bypass, vbn_bypass, vbp_bypass | cap_mim_m3_1 from ncas, vbn and vbp to vss and from pcas to vdd |
 
-Each device's finger width, fingers, length, current and gm/ID, and each capacitor's sides, are in sizes.tcl, which blocks/rr_opamp/size.tcl writes from its intent and currents.tcl (`make rr_opamp-size`). The figures below were made from the frozen sizing. A new sizing changes them, and the commands below make them again.
+Each device's finger width, fingers, length, current and gm/ID, and each capacitor's sides, are in sizes.tcl, which blocks/rr_opamp/size.tcl writes from its intent and currents.tcl (`make rr_opamp-size`). The figures below were made from the sizing with a p tail of 0.87 µA and an n tail of 0.82 µA. A new sizing changes them, and the commands below make them again.
 
 ## Headroom
 
@@ -41,11 +41,11 @@ Run: `tclsh blocks/rr_opamp/headroom.tcl`.
 | vbp_ref_out over vbp_sink_a | VSG(vbp_ref_out) + Vsat(vbp_sink_a) against 1.7 V | 1.132 | 1.170 | 1.058 |
 | the vbp chain over vbp_sink | VSG(vbp_ref_out) - VGS(vbp_ref_follower) + VSG(vbp_ref_upper) + Vsat(vbp_sink) against 1.7 V | 1.484 | 1.612 | 1.277 |
 | vbp_source_b into refb | Vsat(vbp_source_b) + VGS(vbp_ref_follower) against VSG(vbp_ref_out) | 0.654 of 1.051 | 0.607 of 1.090 | 0.667 of 0.978 |
-| p-pair at VCM 0.1 V | Vsat(ptail) + VSG(pin_plus) against 1.7 V | 1.053 | 1.086 | 0.988 |
+| p-pair at VCM 0.1 V | Vsat(ptail) + VSG(pin_plus) against 1.7 V | 1.053 | 1.087 | 0.988 |
 | n-pair at VCM 1.7 V | VGS(nin_plus) + Vsat(ntail) against 1.7 V | 0.794 | 0.756 | 0.805 |
 | input stage at the hand-over, VCM 0.72 V | VGS(nin_plus) + VSG(pin_plus) + Vsat(ptail) + Vsat(ntail) against 1.7 V | 1.693 | 1.678 | 1.640 |
-| ptail with the switch steering | Vsat(ptail) + VSG(switch) + VGS(switch_ref) against 1.7 V | 1.771 **miss** | 1.737 **miss** | 1.718 **miss** |
-| ptail and the switch into switch_diode | Vsat(ptail) + Vsat(switch) + VGS(switch_diode) against 1.7 V | 0.810 | 0.767 | 0.822 |
+| ptail with the switch steering | Vsat(ptail) + VSG(switch) + VGS(switch_ref) against 1.7 V | 1.771 **miss** | 1.738 **miss** | 1.718 **miss** |
+| ptail and the switch into switch_diode | Vsat(ptail) + Vsat(switch) + VGS(switch_diode) against 1.7 V | 0.809 | 0.766 | 0.821 |
 | p-pair into nsink_plus | Vsat(ptail) + Vsat(pin_plus) + Vsat(nsink_plus) against 1.7 V | 0.267 | 0.267 | 0.267 |
 | psource_plus into the n-pair | Vsat(psource_plus) + Vsat(nin_plus) + Vsat(ntail) against 1.7 V | 0.252 | 0.252 | 0.252 |
 | leg 1 over lower | Vsat(psource_minus) + Vsat(pcascode_minus) + Vsat(float_n) + VGS(nsink_minus) against 1.7 V | 0.893 | 0.850 | 0.905 |
@@ -60,46 +60,49 @@ Run: `tclsh blocks/rr_opamp/headroom.tcl`.
 
 foldn1 and foldn2 are ncas less the n cascode's VGS, and VSD(psource_plus) is VSG(pcas_ref) less VSG(pcascode_plus), each at the VSB it sets. The same run reads the review's probe devices (W 40, L 1 at 0.5 µA, -40 °C) from the tables and gives VGS,n 0.561 to 0.616 V with the source at 0.3 V and VSG,p 0.990 to 1.074 V over the five corners, against the review's 0.57 to 0.61 V and 0.99 to 1.07 V. 4 UT is 80.4 mV at -40 °C. It is the larger of the two for most nfets here, and 2/(gm/ID) is the larger for every pfet.
 
-Four rows miss or are tight, and the frozen sizing keeps them. When the switch steers, the p tail sits at vswitch plus VSG(switch), and ptail keeps 29 to 82 mV above its saturation voltage instead of 100 mV. Lowering vswitch would free it. At ss the n-pair needs a common mode of at least 0.640 V, the input-stage row less the p-pair row, and clearing the steering row would take vswitch from 0.720 to 0.649 V, which leaves the n-pair 9 mV. We therefore keep vswitch where it is and let the steering row give up its spare. The input-stage rule itself holds with 7 mV to spare at ss. The cascode gates come from L 8 diodes meant to sit about 0.2 V above the gates they copy. In the cold they sit closer, so psource_plus keeps 68 to 77 mV across it against a saturation voltage of 91 mV, and nsink_minus at sf has no more than its saturation voltage. Both then run at the edge of triode in the cold. Giving them their saturation voltage would take about 25 mV more between each cascode diode and its cascode, from more current in the diode or a wider cascode.
+Four rows miss or are tight, and this sizing keeps them. When the switch steers, the p tail sits at vswitch plus VSG(switch), and ptail keeps 29 to 82 mV above its saturation voltage instead of 100 mV. Lowering vswitch would free it. At ss the n-pair needs a common mode of at least 0.640 V, the input-stage row less the p-pair row, and clearing the steering row would take vswitch from 0.720 to 0.649 V, which leaves the n-pair 9 mV. We therefore keep vswitch where it is and let the steering row give up its spare. The input-stage rule itself holds with 7 mV to spare at ss. The cascode gates come from L 8 diodes meant to sit about 0.2 V above the gates they copy. In the cold they sit closer, so psource_plus keeps 68 to 77 mV across it against a saturation voltage of 91 mV, and nsink_minus at sf has no more than its saturation voltage. Both then run at the edge of triode in the cold. Giving them their saturation voltage would take about 25 mV more between each cascode diode and its cascode, from more current in the diode or a wider cascode.
 
 ## Budget
 
-blocks/rr_opamp/budget.tcl reads each device from the tables at its sized finger width, fingers, length and current (its gm, gds and Cgg) at each row's own worst point (betweenrails-sizer: architecture, section 6.3, "Budget at each row's own worst point"). It runs the loop macromodel blocks/rr_opamp/macromodel.sp there at VCM 0.1, 0.9 and 1.7 V. The macromodel is broken as the loop bench is and read by the same reader, `tclsh bin/brs loop`. It holds gm1 at the common mode (the p-pair into foldn2, the n-pair half into foldp2 and half through leg 1's mirror), both folding nodes, the cascodes with their gds and their gates at AC ground as the bypass capacitors hold them, gatea and gaten as two nodes joined by the class-AB cell, the follower's pole at gatep, both output devices at the follower's output voltage, the MIM capacitor at the row's cap corner and CL 20 pF. The gain margin is read at the pm row's point. The transistor-level figures are the schematic in the sign-off run of the frozen sizing, `signoff run signoff/rr_opamp.toml`.
+blocks/rr_opamp/budget.tcl reads each device from the tables at its sized finger width, fingers, length and current (its gm, gds and Cgg) at each row's own worst point (betweenrails-sizer: architecture, section 6.3, "Budget at each row's own worst point"). It runs the loop macromodel blocks/rr_opamp/macromodel.sp there at VCM 0.1, 0.9 and 1.7 V. The macromodel is broken as the loop bench is and read by the same reader, `tclsh bin/brs loop`. It holds gm1 at the common mode (the p-pair into foldn2, the n-pair half into foldp2 and half through leg 1's mirror), both folding nodes, the cascodes with their gds and their gates at AC ground as the bypass capacitors hold them, gatea and gaten as two nodes joined by the class-AB cell, the follower's pole at gatep, both output devices at the follower's output voltage, the MIM capacitor at the row's cap corner and CL 20 pF. The gain margin is read at the pm row's point. The transistor-level figures are the schematic in the benches of the sign-off configuration, at every corner, temperature and common mode of the specification.
 
 | Row | Worst point | From the tables | Transistor level |
 |---|---|---|---|
-| iq | fs and sf, -40 °C | 12.04 µA, the sized currents | 10.84 µA at fs, 10.95 µA at sf |
-| ugf | ss, 125 °C, cap high | 0.961 MHz at VCM 0.1 V | 1.003 MHz at VCM 0.1 V |
-| pm | ff, -40 °C, cap low | 81.4° at VCM 0.1 V | 62.3° at VCM 1.7 V |
-| gain_margin | ff, -40 °C, cap low | 14.4 dB at VCM 1.7 V | 10.06 dB at VCM 1.7 V |
-| follower_error | inputs 0.1 and 1.7 V, 125 °C | 0.98 mV from the load at ff, 0.1 V, and an offset of at most 0.36 mV | 0.82 mV at fs |
-| offset_sigma | VCM 0.1 V | 4.51 mV at ff, -40 °C | 7.41 mV at ff, -40 °C, 40 samples |
+| iq | fs and sf, -40 °C | 12.09 µA, the sized currents | 10.88 µA at fs, 11.00 µA at sf |
+| ugf | ss, 125 °C, cap high | 1.022 MHz at VCM 0.1 V | 1.065 MHz at VCM 0.1 V |
+| pm | ff, -40 °C, cap low | 80.8° at VCM 0.1 V | 62.1° at VCM 1.7 V |
+| gain_margin | ff, -40 °C, cap low | 14.4 dB at VCM 1.7 V | 10.01 dB at VCM 1.7 V |
+| follower_error | inputs 0.1 and 1.7 V, 125 °C | 0.92 mV from the load at ff, 0.1 V, and an offset of at most 0.35 mV | 0.77 mV at fs |
+| offset_sigma | VCM 0.1 V | 4.26 mV at ff, -40 °C | 7.04 mV at ff, -40 °C, 40 samples |
 
-The sized iq is the sum of the currents that sizes.tcl gives the devices fed from vdd, with the 1 µA reference. On the schematic the quiescent current is greatest at ff, 125 °C, not at the worst point the architecture names, and it stays within its row there at 14.06 µA. The table's follower error is 8 µA times the closed loop's output resistance, 1/(go·L0), with the sinking or sourcing output device at 8 µA and 0.1 V across it and L0 the macromodel's DC loop gain there. The offset beside it is the follower's systematic offset at the same inputs, largest at fs with the input at 0.1 V. The table's offset_sigma is Pelgrom's law with AVT 5.9 mV·µm for pfet and 3.4 mV·µm for nfet, for the p-pair, the n sinks and the p sources referred to the input through their gm, the largest over the five corners and three temperatures.
+The sized iq is the sum of the currents that sizes.tcl gives the devices fed from vdd, with the 1 µA reference. On the schematic the quiescent current is greatest at ff, 125 °C, not at the worst point the architecture names, and it stays within its row there at 14.11 µA. The table's follower error is 8 µA times the closed loop's output resistance, 1/(go·L0), with the sinking or sourcing output device at 8 µA and 0.1 V across it and L0 the macromodel's DC loop gain there. The offset beside it is the follower's systematic offset at the same inputs, largest at fs with the input at 0.1 V. The table's offset_sigma is Pelgrom's law with AVT 5.9 mV·µm for pfet and 3.4 mV·µm for nfet, for the p-pair, the n sinks and the p sources referred to the input through their gm, the largest over the five corners and three temperatures.
 
 | Figures | Run |
 |---|---|
 | from the tables | `tclsh blocks/rr_opamp/budget.tcl` |
-| the transistor level | `signoff run signoff/rr_opamp.toml`, its specification table and values. The gain_margin row got no figure there (see What is still missed), so its figure is the one that run's loop bench printed at the point. |
+| iq | `signoff sim signoff/rr_opamp.toml quiescent --corner tt,ss,ff,sf,fs --schematic --samples 0` |
+| ugf, pm and gain_margin | `signoff sim signoff/rr_opamp.toml loop --corner tt,ss,ff,sf,fs --schematic --samples 0 --at vcm=0.1,0.2,...,1.7`, every 0.1 V |
+| follower_error | `signoff sim signoff/rr_opamp.toml follower --corner tt,ss,ff,sf,fs --schematic --samples 0` |
 | the offset beside the table's follower error | `signoff sim signoff/rr_opamp.toml offset --corner tt,ss,ff,sf,fs --schematic --samples 0 --at vcm=0.1,1.7 --at temp=125` |
+| offset_sigma | `signoff sim signoff/rr_opamp.toml offset --corner tt,ss,ff,sf,fs --schematic --samples 40 --at vcm=0.1,0.9,1.7` |
 
 ### The macromodel against the transistor level
 
-Each cell is the macromodel's figure less the loop bench's on the schematic, at the same corner, temperature and common mode, and for the ugf its ratio. The tt points come from `tclsh blocks/rr_opamp/budget.tcl --at=tt,-40,nom --at=tt,27,nom --at=tt,125,nom` and `signoff sim signoff/rr_opamp.toml loop --corner tt --schematic --samples 0 --at vcm=0.9`. The others come from `tclsh blocks/rr_opamp/budget.tcl` and `signoff sim signoff/rr_opamp.toml loop --corner ss --schematic --samples 0 --at vcm=0.1,0.9,1.7`, and the same with `--corner ff`, each at -40, 27 and 125 °C.
+Each cell is the macromodel's figure less the loop bench's on the schematic, at the same corner, temperature and common mode, and for the ugf its ratio. The macromodel's tt points come from `tclsh blocks/rr_opamp/budget.tcl --at=tt,-40,nom --at=tt,27,nom --at=tt,125,nom` and the others from `tclsh blocks/rr_opamp/budget.tcl`. The loop bench's come from the loop run in the table above.
 
 | Corner, °C | VCM (V) | ugf | pm (°) | gain margin (dB) |
 |---|---|---|---|---|
-| tt, -40 | 0.9 | +32 % | +16.0 | +2.9 |
-| tt, 27 | 0.9 | +13 % | +14.4 | +3.2 |
-| tt, 125 | 0.9 | -2 % | +12.2 | +4.0 |
-| ss, 125 | 0.1 | -4 % | +10.7 | +0.7 |
+| tt, -40 | 0.9 | +32 % | +16.1 | +2.9 |
+| tt, 27 | 0.9 | +12 % | +14.5 | +3.2 |
+| tt, 125 | 0.9 | -2 % | +12.4 | +4.0 |
+| ss, 125 | 0.1 | -4 % | +11.3 | +0.7 |
 | ss, 125 | 0.9 | +1 % | +11.5 | +3.4 |
-| ss, 125 | 1.7 | -7 % | +12.5 | +3.3 |
-| ff, -40 | 0.1 | +9 % | +13.9 | +1.6 |
-| ff, -40 | 0.9 | +23 % | +17.9 | +4.0 |
-| ff, -40 | 1.7 | +9 % | +20.0 | +4.3 |
+| ss, 125 | 1.7 | -7 % | +12.6 | +3.4 |
+| ff, -40 | 0.1 | +9 % | +14.7 | +1.5 |
+| ff, -40 | 0.9 | +23 % | +18.0 | +4.0 |
+| ff, -40 | 1.7 | +8 % | +20.2 | +4.4 |
 
-The macromodel's ugf lies within 9 % of the transistor level, except at VCM 0.9 V at tt, 27 °C and in the cold, where it reads 13 to 32 % high. Its phase margin and its gain margin read high at every point, so we take the macromodel for a first choice of currents and judge the margin rows on the loop bench alone. The tables hold no junction or gate-drain capacitance, and the macromodel has none.
+The macromodel's ugf lies within 9 % of the transistor level, except at VCM 0.9 V at tt, 27 °C and in the cold, where it reads 12 to 32 % high. Its phase margin and its gain margin read high at every point, so we take the macromodel for a first choice of currents and judge the margin rows on the loop bench alone. The tables hold no junction or gate-drain capacitance, and the macromodel has none.
 
 ## How the loop rows are read
 
@@ -107,24 +110,26 @@ The loop gain of the follower is swept from 10 Hz to at least ten times its high
 
 ## What is still missed
 
-The sign-off run of the frozen sizing, `signoff run signoff/rr_opamp.toml`, misses four of the binding rows on the schematic. Three of its loop bench runs gave no value, at sf, 27 °C, VCM 0.5 V, at ss, -40 °C, VCM 0.7 V and at ss, 27 °C, VCM 0.6 V, where the loop reader stopped at a phase step of 91 to 143° between two points near 70 MHz. The rows that read those points, ugf_range, pm_range and gain_margin, therefore have no figure on that run, and for them the table gives the worst of the runs that printed one.
+Two binding rows of the specification miss on the schematic in the runs under Budget. Every other binding row holds at every point.
 
 | Row | Limit | Worst on the schematic | Point | Points outside |
 |---|---|---|---|---|
-| ugf | at least 1 MHz | 0.975 MHz | fs, 125 °C, VCM 0.1 V | 5 of 45 |
-| ugf_range | at least 1 MHz | 0.987 MHz | fs, 125 °C, VCM 0.2 V | 22 of 207 |
-| gain_margin | at least 10 dB | 9.69 dB | sf, -40 °C, VCM 1.7 V | 4 of 252 |
-| offset_sigma | at most 3 mV | 7.43 mV | ss, -40 °C, VCM 0.1 V | 45 of 45 |
+| gain_margin | at least 10 dB | 9.63 dB | sf, -40 °C, VCM 1.7 V | 4 of 255 |
+| offset_sigma | at most 3 mV | 7.04 mV | ss, -40 °C, VCM 0.1 V | 45 of 45 |
 
-The ugf misses lie at ss and fs with the common mode between 0.1 and 0.6 V, where the p-pair carries the input. The gain margin misses lie at sf, -40 °C, with the common mode between 1.4 and 1.7 V, where the n-pair carries it. The 207 pm_range runs that printed a figure all hold the row. Of the stretch rows, which gate nothing, noise_1k and slew miss.
+The gain margin misses at sf, -40 °C only, with the common mode between 1.4 and 1.7 V, where the n-pair carries the input. The sign-off run of this sizing, `signoff run signoff/rr_opamp.toml`, gives the same least gain margin at the same point. It also misses the stretch rows gm_variation, noise_1k and slew, which gate nothing.
 
-offset_sigma is out of reach with this folded stage at 1.8 V as sized. The n sinks and the p sources carry 2.19 and 2.60 µA against the input device's 0.41 µA, five to six times as much, at gm/ID 22 and 17 (sizes.tcl), in weak inversion so that each fits in its 0.1 V of headroom. Their gm is then about six times the p-pair's, and so is their mismatch referred to the input. Pelgrom's law gives the n sinks alone 3.15 mV at tt, 27 °C, VCM 0.1 V and 3.51 mV at ff, -40 °C, each above the row's limit (`tclsh blocks/rr_opamp/budget.tcl`). We tried three sizings of the summing stage before the frozen one.
+offset_sigma is out of reach with this folded stage at 1.8 V as sized. The n sinks and the p sources carry 2.19 and 2.60 µA against the input device's 0.435 µA, five and six times as much, at gm/ID 22 and 17 (sizes.tcl), in weak inversion so that each fits in its 0.1 V of headroom. Their gm is then about six times the p-pair's, and so is their mismatch referred to the input. Pelgrom's law gives the n sinks alone 2.96 mV at tt, 27 °C, VCM 0.1 V and 3.31 mV at ff, -40 °C, about the whole limit on their own (`tclsh blocks/rr_opamp/budget.tcl`). We tried three sizings of the summing stage before this one.
 
 | Sizing | offset_sigma at tt, 27 °C, VCM 0.1 and 0.9 V | Run |
 |---|---|---|
 | nsink L 1 at 4.2 µm, psource L 2 | 7.4 to 12.1 mV over the 45 points | an earlier `signoff run signoff/rr_opamp.toml` |
 | nsink L 2 at 2 × 11.5 µm | 6.69 and 5.40 mV | `signoff sim signoff/rr_opamp.toml offset --corner tt --schematic --samples 40 --at vcm=0.1`, and the same at vcm=0.9 |
 | psource L 4 | 6.52 and 4.97 mV | the same |
-| frozen, nsink L 2 at 2 × 11.17 µm, psource L 2 at 4 fingers | 6.75 and 4.40 mV | `signoff run signoff/rr_opamp.toml` on the frozen sizing |
+| this one, nsink L 2 at 2 × 11.17 µm, psource L 2 at 4 fingers | 6.40 and 4.38 mV | the offset_sigma run under Budget |
 
-psource L 4 cost 0.6 dB of gain margin, which the loop could not spare, so we gave it up. None of the four comes near the limit, and the row stays open until the summing stage changes.
+psource L 4 cost 0.6 dB of gain margin, which the gain_margin row cannot spare, so we gave it up. None of the four comes near the limit, and the row stays open until the summing stage changes.
+
+## Crossings
+
+The crossings of process and temperature that the sign-off corners leave out, and each process at the other end of the capacitor range, are in blocks/rr_opamp/crossings.md (`make crossings`, run once outside CI). The amplifier works at all eight and meets every judged row there.
