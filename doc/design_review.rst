@@ -112,8 +112,8 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - CI's 2-core time was estimated on a stand-in; mismatch runs grow with the instance count
      - minor
      - few extracted instances; CI measured on 2 cores
-     - not measured for rr_opamp, which is not built
-     - open (rr_opamp:*)
+     - ``taskset -c 0,1 make test`` on a clean clone, and rr_opamp's sign-off again on a stand-in of its planned extracted instance count (doc/runs/ci_standin.tcl), both in the benchmark page's section "CI time on two cores"
+     - done on the schematic; measured again once the layout exists
    * - B5
      - Dummies in drv would break its 1.5 µm² gate area
      - major
