@@ -1,4 +1,4 @@
-# rr_opamp: the currents and lengths chosen on the loop macromodel (design.md, "Budget"), at tt, 27 C.
+# rr_opamp: the currents, lengths and finger counts of the design, at tt, 27 C.
 set iref 1e-6
 set ipbias 0.25e-6
 set iaux 0.1e-6
@@ -11,8 +11,8 @@ set follower_fingers 6
 set out_fingers 14
 set lab 0.18
 set lout 0.5
-# Cascode and switch gates come from diodes at a high current density, so
-# that each sits about 0.2 V above the gate it copies.
+# Cascode and switch gates come from long narrow diodes at 0.1 uA, which
+# sit 70 to 100 mV above the gates they copy (the design note, "Headroom").
 set lcascode_ref 8
 set wcascode_ref 0.5
 set lswitch 8
