@@ -384,7 +384,7 @@ test loop-5.6 {a sweep that stops with |L| above 1, between the peak's crossings
     loop cut $peak [grid 1 1.45e6]
 } -returnCodes error -match glob -result {*dB at 1450000 Hz, where the sweep stops, so a 0 dB crossing lies beyond it}
 
-# At 3.2 MHz, where |L| is some 15 dB down; loop-9.1 holds the deep notch.
+# At 3.2 MHz, where |L| is some 17 dB down; loop-9.1 holds the deep notch.
 test loop-5.7 {a phase step of 89 degrees between neighbours is unwrapped; one of 91 fails} -body {
     lmap deg {89 91} {
         set f [lindex $bench 650]
