@@ -1,4 +1,4 @@
-# rr_opamp's headroom table and loop budget: a planted macromodel, one branch by hand, broken sizes files.
+# rr_opamp's headroom table and loop budget: a planted macromodel, one branch summed from its table figures, broken sizes files.
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::root blocks rr_opamp budget.tcl]
 
@@ -69,6 +69,16 @@ test rr_opamp_budget-2.5 {the largest error over the points, with unequal values
 
 # Broken inputs
 
+# The frozen sizes with one entry's key set to a value, or taken out where
+# the value is empty, written to the test's folder.
+proc broken {name dev key value} {
+    set s [dict get [brs::block::read_vars blocks/rr_opamp/sizes.tcl sizes] sizes]
+    if {$value eq ""} { dict set s $dev [dict remove [dict get $s $dev] $key] } else { dict set s $dev $key $value }
+    set path [file join $::run $name.tcl]
+    set fh [open $path w]; puts $fh [list set sizes $s]; close $fh
+    return $path
+}
+
 test rr_opamp_budget-3.1 {a missing sizes file fails} -body {
     headroom::load [file join $run no_sizes.tcl]
 } -returnCodes error -match glob -result {block: cannot read *no_sizes.tcl}
@@ -78,35 +88,35 @@ test rr_opamp_budget-3.2 {a sizes file cut off inside its list fails} -body {
 } -returnCodes error -match glob -result {block: *sizes_unbalanced.tcl: missing close-brace}
 
 test rr_opamp_budget-3.3 {a finger width that is no number fails} -body {
-    headroom::load $cases/sizes_bad_wf.tcl
-} -returnCodes error -match glob -result {headroom: *: bias_diode wf '2O.000' is not a positive number}
+    headroom::load [broken bad_wf bias_diode wf 2O.000]
+} -returnCodes error -match glob -result {block rr_opamp: bias_diode wf '2O.000' is not a positive number}
 
 test rr_opamp_budget-3.4 {a sizes file without the block's other devices fails} -body {
     headroom::load $cases/sizes_one_device.tcl
-} -returnCodes error -match glob -result {headroom: *sizes_one_device.tcl has no device pbias_sink}
+} -returnCodes error -match glob -result {block rr_opamp: * has no size in sizes_one_device.tcl}
 
 test rr_opamp_budget-3.7 {the frozen sizes load with their four bypass capacitors beside miller} -body {
     lmap c {miller ncas_bypass pcas_bypass vbn_bypass vbp_bypass} { headroom::size $c model }
 } -result [lrepeat 5 sky130_fd_pr__cap_mim_m3_1]
 
 test rr_opamp_budget-3.8 {a capacitor given a transistor's fingers fails} -body {
-    headroom::load $cases/sizes_cap_fingers.tcl
-} -returnCodes error -match glob -result {headroom: *: capacitor ncas_bypass has wf, which only a transistor has}
+    headroom::load [broken cap_fingers ncas_bypass wf 22]
+} -returnCodes error -match glob -result {block rr_opamp: capacitor ncas_bypass has wf, which only a transistor has}
 
 test rr_opamp_budget-3.9 {a capacitor without its l fails} -body {
-    headroom::load $cases/sizes_cap_no_side.tcl
-} -returnCodes error -match glob -result {headroom: *: capacitor vbp_bypass has no l}
+    headroom::load [broken cap_no_side vbp_bypass l {}]
+} -returnCodes error -match glob -result {block rr_opamp: capacitor vbp_bypass has no l in cap_no_side.tcl}
 
 test rr_opamp_budget-3.10 {a capacitor side that is no number fails} -body {
-    headroom::load $cases/sizes_cap_garbled.tcl
-} -returnCodes error -match glob -result {headroom: *: capacitor pcas_bypass l '2O' is not a positive number}
+    headroom::load [broken cap_garbled pcas_bypass l 2O]
+} -returnCodes error -match glob -result {block rr_opamp: capacitor pcas_bypass l '2O' is not a positive number}
 
 test rr_opamp_budget-3.11 {the frozen sizes less one bypass capacitor fail, and with an entry no one knows} -body {
     set s [dict get [brs::block::read_vars blocks/rr_opamp/sizes.tcl sizes] sizes]
     set fh [open [file join $run no_bypass.tcl] w]; puts $fh [list set sizes [dict remove $s vbn_bypass]]; close $fh
     set fh [open [file join $run stray.tcl] w]; puts $fh [list set sizes [dict replace $s stray {model x w 1 l 1}]]; close $fh
     list [catch {headroom::load [file join $run no_bypass.tcl]} a] $a [catch {headroom::load [file join $run stray.tcl]} b] $b
-} -match glob -result {1 {headroom: *no_bypass.tcl has no capacitor vbn_bypass} 1 {headroom: *stray.tcl sizes stray, which is neither *}}
+} -match glob -result {1 {block rr_opamp: capacitor vbn_bypass has no size in no_bypass.tcl} 1 {block rr_opamp: stray.tcl sizes stray, which topology.tcl does not have}}
 
 test rr_opamp_budget-3.5 {both scripts exit 1 on a broken sizes file} -body {
     lmap s {headroom budget} {

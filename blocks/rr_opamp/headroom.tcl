@@ -18,68 +18,27 @@ proc headroom::ut {temp} {
     expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}
 }
 
-# The sizes file, each transistor's and capacitor's entry checked, and the
-# intent of size.tcl. size.tcl runs in an interpreter of its own, which does
-# not size anything because it is not the main script there.
+# The block as brs::block::load reads it, from the given sizes file, each
+# device with a positive sizing-time current, and the intent of size.tcl.
+# size.tcl runs in an interpreter of its own, which does not size anything
+# because it is not the main script there.
 proc headroom::load {{path {}}} {
     variable root
     variable sizes
     variable intent
-    if {$path eq ""} { set path [file join $root blocks rr_opamp sizes.tcl] }
-    set s [dict get [brs::block::read_vars $path {sizes}] sizes]
-    if {[catch {dict size $s}]} { error "headroom: $path: sizes is not a list of devices" }
-    set topology [file join $root blocks rr_opamp topology.tcl]
-    set caps [dict keys [dict get [brs::block::read_vars $topology {capacitors}] capacitors]]
+    set blk [brs::block::load [file join $root blocks rr_opamp] $path]
     set i [interp create]
     try {
         $i eval [list source [file join $root blocks rr_opamp size.tcl]]
         set intent [$i eval {set intent}]
     } finally { interp delete $i }
-
-    dict for {dev d} $s {
-        if {[catch {dict size $d}]} { error "headroom: $path: $dev is not a list of keys and values" }
-        if {$dev in $caps} {
-            check_capacitor $path $dev $d
-            continue
+    dict for {dev d} [dict get $blk devices] {
+        if {![dict exists $d id] || ![brs::isnum [dict get $d id]] || [dict get $d id] <= 0} {
+            error "headroom: $dev has no positive sizing-time id"
         }
-        if {![dict exists $intent $dev]} {
-            error "headroom: $path sizes $dev, which is neither a device of size.tcl nor a capacitor of topology.tcl"
-        }
-        foreach k {model wf l nf id} {
-            if {![dict exists $d $k]} { error "headroom: $path: $dev has no $k" }
-        }
-        foreach k {wf l id} {
-            if {![brs::isnum [dict get $d $k]] || [dict get $d $k] <= 0} {
-                error "headroom: $path: $dev $k '[dict get $d $k]' is not a positive number"
-            }
-        }
-        if {![string is integer -strict [dict get $d nf]] || [dict get $d nf] < 1} {
-            error "headroom: $path: $dev nf '[dict get $d nf]' is not a positive integer"
-        }
+        if {![dict exists $intent $dev]} { error "headroom: $dev is a device of topology.tcl but not of size.tcl" }
     }
-
-    dict for {dev i} $intent {
-        if {![dict exists $s $dev]} { error "headroom: $path has no device $dev" }
-    }
-    foreach cap $caps {
-        if {![dict exists $s $cap]} { error "headroom: $path has no capacitor $cap" }
-    }
-    set sizes $s
-}
-
-# A capacitor has a model and positive sides w and l, and no fingers.
-proc headroom::check_capacitor {path cap d} {
-    foreach k {model w l} {
-        if {![dict exists $d $k]} { error "headroom: $path: capacitor $cap has no $k" }
-    }
-    foreach k {w l} {
-        if {![brs::isnum [dict get $d $k]] || [dict get $d $k] <= 0} {
-            error "headroom: $path: capacitor $cap $k '[dict get $d $k]' is not a positive number"
-        }
-    }
-    foreach k {wf nf} {
-        if {[dict exists $d $k]} { error "headroom: $path: capacitor $cap has $k, which only a transistor has" }
-    }
+    set sizes [dict merge [dict get $blk devices] [dict get $blk capacitors]]
 }
 
 proc headroom::size {dev key} {

@@ -131,8 +131,8 @@ foreach key [dict keys $figures] {
     lappend lines "| $what | $target | [format %.3g $lo] | [format %.3g $mid] | [format %.3g $hi] | $unit | $met |"
 }
 lappend lines "" "A job's deck writes the corner's section of the kit's combined library, its includes made absolute, in place of the line `.lib FILE CORNER`. The two give the same drain current in the op above ($id(lib) A), and the last two rows show what the section's lines save on every job."
-# The CI time is measured by hand on a clean clone; its section is kept
-# beside this script and carried over whole.
+# The CI time comes from clean-clone runs that this script does not make;
+# its section is kept beside it and carried over whole.
 set ci [file join $root doc runs ci_time.md]
 if {![file readable $ci]} { error "bench: cannot read $ci, the CI time section" }
 set fh [open $ci]; set citext [string trimright [read $fh]]; close $fh

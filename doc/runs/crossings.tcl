@@ -46,6 +46,18 @@ proc crossings::words {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
+# The sentence on whether the block still works: at every crossing, in
+# that alive holds, or not at those where something fails.
+proc crossings::working {names results alive} {
+    set dead {}
+    foreach c $names {
+        set fails [dict get $results $c fails]
+        if {$fails ne ""} { lappend dead "at $c, where [words $fails]," }
+    }
+    if {$dead eq ""} { return "The block still works at every crossing, in that $alive." }
+    return "The block stops working [string trimright [words $dead] ,]."
+}
+
 proc crossings::temp {t} { return [string map {- \u2212} $t] }
 
 # Rows of the block's specification and its configuration, in order.
@@ -395,16 +407,7 @@ proc crossings::summary {block judged results} {
         if {[llength [concat {*}[dict values $groups]]] < [llength $judged]} { append s ", and every other row is met at every crossing" }
         lappend S "$s."
     }
-    set dead {}
-    foreach c [names] {
-        set fails [dict get $results $c fails]
-        if {$fails ne ""} { lappend dead "at $c, where [words $fails]," }
-    }
-    if {$dead eq ""} {
-        lappend S "The block still works at every crossing, in that [alive_words $block $judged]."
-    } else {
-        lappend S "The block stops working [string trimright [words $dead] ,]."
-    }
+    lappend S [working [names] $results "[alive_words $block $judged]"]
     lappend S [spread $judged $results]
     return [join $S " "]
 }
@@ -779,16 +782,7 @@ proc crossings::schematic_summary {block plan results} {
         if {$some < [llength [dict get $plan op]] + [llength [dict get $plan loop]]} { append s ", and every other row is met at every crossing" }
         lappend S "$s."
     }
-    set dead {}
-    foreach c $names {
-        set fails [dict get $results $c fails]
-        if {$fails ne ""} { lappend dead "at $c, where [words $fails]," }
-    }
-    if {$dead eq ""} {
-        lappend S "The block still works at every crossing, in that v(out) lies within $follow_mv mV of v(inp) in the quiescent bench and the loop reader reads the loop at [words $vcms] V."
-    } else {
-        lappend S "The block stops working [string trimright [words $dead] ,]."
-    }
+    lappend S [working $names $results "v(out) lies within $follow_mv mV of v(inp) in the quiescent bench and the loop reader reads the loop at [words $vcms] V"]
     lappend S [schematic_spread $block $plan $results]
     return [join $S " "]
 }

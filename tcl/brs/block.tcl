@@ -23,26 +23,33 @@ proc brs::block::read_vars {path names {optional {}}} {
 
 # Returns a dict: name ports grader_ports devices capacitors (each device
 # or capacitor: the union of its connections and its sizes). A block
-# without a seed's contract has no grader_ports (empty here).
-proc brs::block::load {dir} {
+# without a seed's contract has no grader_ports (empty here). The sizes
+# come from the block's sizes.tcl unless another file is given.
+proc brs::block::load {dir {sizes_path {}}} {
     set name [file tail [file normalize $dir]]
     set t [read_vars [file join $dir topology.tcl] {ports devices} {grader_ports capacitors}]
-    set s [read_vars [file join $dir sizes.tcl] {sizes}]
+    if {$sizes_path eq ""} { set sizes_path [file join $dir sizes.tcl] }
+    set sname [file tail $sizes_path]
+    set s [read_vars $sizes_path {sizes}]
     set sizes [dict get $s sizes]
+    if {[catch {dict size $sizes}]} { error "block $name: $sname: sizes is not a list of devices" }
     set caps {}
     if {[dict exists $t capacitors]} {
         dict for {cap conn} [dict get $t capacitors] {
             foreach k {c0 c1} {
                 if {![dict exists $conn $k]} { error "block $name: capacitor $cap has no terminal $k" }
             }
-            if {![dict exists $sizes $cap]} { error "block $name: capacitor $cap has no size in sizes.tcl" }
+            if {![dict exists $sizes $cap]} { error "block $name: capacitor $cap has no size in $sname" }
             set sz [dict get $sizes $cap]
             foreach k {model w l} {
-                if {![dict exists $sz $k]} { error "block $name: capacitor $cap has no $k in sizes.tcl" }
+                if {![dict exists $sz $k]} { error "block $name: capacitor $cap has no $k in $sname" }
             }
             foreach k {w l} {
                 set v [dict get $sz $k]
                 if {![brs::isnum $v] || $v <= 0} { error "block $name: capacitor $cap $k '$v' is not a positive number" }
+            }
+            foreach k {wf nf} {
+                if {[dict exists $sz $k]} { error "block $name: capacitor $cap has $k, which only a transistor has" }
             }
             dict set caps $cap [dict merge $conn $sz]
         }
@@ -52,10 +59,10 @@ proc brs::block::load {dir} {
         foreach k {d g s b} {
             if {![dict exists $conn $k]} { error "block $name: $dev has no terminal $k" }
         }
-        if {![dict exists $sizes $dev]} { error "block $name: $dev has no size in sizes.tcl" }
+        if {![dict exists $sizes $dev]} { error "block $name: $dev has no size in $sname" }
         set sz [dict get $sizes $dev]
         foreach k {model wf nf l} {
-            if {![dict exists $sz $k]} { error "block $name: $dev has no $k in sizes.tcl" }
+            if {![dict exists $sz $k]} { error "block $name: $dev has no $k in $sname" }
         }
         foreach k {wf l} {
             set v [dict get $sz $k]
@@ -66,7 +73,7 @@ proc brs::block::load {dir} {
         dict set devs $dev [dict merge $conn $sz]
     }
     dict for {dev sz} $sizes {
-        if {![dict exists $devs $dev] && ![dict exists $caps $dev]} { error "block $name: sizes.tcl sizes $dev, which topology.tcl does not have" }
+        if {![dict exists $devs $dev] && ![dict exists $caps $dev]} { error "block $name: $sname sizes $dev, which topology.tcl does not have" }
     }
     set grader [expr {[dict exists $t grader_ports] ? [dict get $t grader_ports] : ""}]
     return [dict create name $name ports [dict get $t ports] \

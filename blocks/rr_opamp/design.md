@@ -117,7 +117,7 @@ Two binding rows of the specification miss on the schematic in the runs under Bu
 | gain_margin | at least 10 dB | 9.63 dB | sf, -40 °C, VCM 1.7 V | 4 of 255 |
 | offset_sigma | at most 3 mV | 7.04 mV | ss, -40 °C, VCM 0.1 V | 45 of 45 |
 
-The gain margin misses at sf, -40 °C only, with the common mode between 1.4 and 1.7 V, where the n-pair carries the input. The sign-off run of this sizing, `signoff run signoff/rr_opamp.toml`, gives the same least gain margin at the same point. It also misses the stretch rows gm_variation, noise_1k and slew, which gate nothing.
+The gain margin misses at sf, -40 °C only, with the common mode between 1.4 and 1.7 V, where the n-pair carries the input and the ugf is highest. On the loop bench at nominal capacitance we tried a larger follower, a second Miller capacitor from out to foldp2 and class-AB devices at L 0.25 to 0.5 µm. Each either lowered the gain margin or raised it only at the cost of the ugf at fs, 125 °C, the gain there or the phase margin, so none was kept. The sign-off run of this sizing, `signoff run signoff/rr_opamp.toml`, gives the same least gain margin at the same point. It also misses the stretch rows gm_variation, noise_1k and slew, which gate nothing.
 
 offset_sigma is out of reach with this folded stage at 1.8 V as sized. The n sinks and the p sources carry 2.19 and 2.60 µA against the input device's 0.435 µA, five and six times as much, at gm/ID 22 and 17 (sizes.tcl), in weak inversion so that each fits in its 0.1 V of headroom. Their gm is then about six times the p-pair's, and so is their mismatch referred to the input. Pelgrom's law gives the n sinks alone 2.96 mV at tt, 27 °C, VCM 0.1 V and 3.31 mV at ff, -40 °C, about the whole limit on their own (`tclsh blocks/rr_opamp/budget.tcl`). We tried three sizings of the summing stage before this one.
 
