@@ -87,12 +87,11 @@ rr_opamp-size: charz
 	tclsh blocks/rr_opamp/size.tcl
 	tclsh bin/brs schematic blocks/rr_opamp
 
-# Once, outside CI: each block's shortest bench at the crossings of
-# process and temperature that the sign-off corners leave out; writes
-# blocks/B/crossings.md, which the datasheets include. rr_opamp runs on
-# its schematic, with each process also at the other capacitor end.
-crossings: charz schematics layouts
-	tclsh doc/runs/crossings.tcl $(LAID) rr_opamp
+# Once, outside CI: each block's shortest benches through the variant
+# B-crossings of its sign-off configuration (signoff/corners.crossings.toml);
+# writes blocks/B/crossings.md, which the datasheets include.
+crossings: schematics layouts
+	tclsh doc/runs/crossings.tcl $(BLOCKS)
 
 pending:
 	@echo "signoff/pending (open items, each still run and printed):"

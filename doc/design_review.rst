@@ -3,8 +3,9 @@ Design review: the record
 
 This is the one record of the design review of the architecture: the first
 round (O, L and B findings), the second review's two cases (R2.1, R2.2) and
-the third round (R3.1 to R3.5), as "Design review of the architecture" gives
-them. Each row names the failing case, its severity, the fix or the reason
+the third round (R3.1 to R3.5) and finding R4.5 of the fourth round, as
+"Design review of the architecture" gives them. R4.1 to R4.4 are not in the
+table yet. Each row names the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it here. Tests are tcltest names
 in tests/, runs are make targets. A row whose part is not built yet is open
 and names the signoff/pending row that keeps it in CI's print.
@@ -162,3 +163,9 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - the n-pair tail is the device that carries the n-pair's whole tail current at high common mode
      - the fault rr_opamp_ntail_half (tests/faults/rr_opamp_ntail_half.patch) of signoff/rr_opamp.toml, run on the schematic at all 15 points
      - done on the schematic
+   * - R4.5
+     - The crossings variant does less than the plan claimed, and a crossing miss listed under the block's name would excuse the row at CI's corners too
+     - critical
+     - the crossings are the variant B-crossings of each block's own configuration, which includes signoff/corners.crossings.toml through ``[vars] corners``; it has a build folder of its own, runs at 1.8 V as the specification fixes, and signoff alone judges its rows; offset_sigma names the five locked corners and is not run there
+     - ``make crossings`` on 2026-12-25, which wrote each block's crossings page from what ``signoff sim`` printed; crossings-1.1 to crossings-4.5 (the page writer); ``signoff lock`` gives LOCK PASS with the variant's include
+     - done; no crossing miss needs a row, since pair's and drv's missed rows bind at tt alone or are stretch rows, and rr_opamp met every row it ran there

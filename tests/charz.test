@@ -91,6 +91,21 @@ test charz-1.6 {the job list is ten shell commands, one per device and corner} -
         [lmap l $lines {lindex $l end-3}] [lmap l $lines {lindex $l end-2}]
 } -result {10 10 {nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8} {tt ss ff sf fs tt ss ff sf fs}}
 
+test charz-1.7 {a VDS grid without the width rows' 0.1 and 0.9 V runs when no width rows are asked} -body {
+    set out [tmpdir charz-vds-nowf]
+    exec tclsh bin/brs charz-job nfet_01v8 tt --out $out --temps 27 --L 1 --vsb 0 --vgs-step 0.6 --vds {0.005 0.03 0.5} --wf {} 2>@1
+    set t [readfile [file join $out nfet_01v8 tt_27 L_1.tsv]]
+    list [lsort -unique -real [lmap line [split $t \n] {
+        expr {[regexp {^[0-9]} $line] ? [lindex $line 2] : [continue]}}]] \
+        [glob -nocomplain -directory [file join $out nfet_01v8 tt_27] Wf_*]
+} -result {{0.005 0.03 0.5} {}}
+
+test charz-1.8 {the same grid with width rows asked still fails on their missing VDS} -body {
+    set out [tmpdir charz-vds-wf]
+    list [catch {exec tclsh bin/brs charz-job nfet_01v8 tt --out $out --temps 27 --L 1 --vsb 0 --vgs-step 0.6 --vds {0.005 0.03 0.5} --wf 1 2>@1} msg] \
+        [string match "*width-row VDS 0.1 is not on the VDS grid*" $msg]
+} -result {1 1}
+
 # Acceptance: each trap of design review O2 and L4, and each way a run can be short.
 
 test charz-2.1 {a deck that sets no temperature after reset is refused: its -40 degC slices ran at 27 (O2)} -body {

@@ -33,4 +33,14 @@ test limits-2.3 {a row that is not there fails} -body {
     brs::limits::row signoff/pair.limits.toml no_such_row
 } -returnCodes error -match glob -result {*0 rows named*}
 
+test limits-3.1 {the crossing corners are read as tables, with their keys} -body {
+    set c [brs::limits::tables signoff/corners.crossings.toml corner]
+    list [llength $c] [lmap k [lrange $c 0 0] {dict get $k name}] [dict get [lindex $c end] res] [dict get [lindex $c 2] temp]
+} -result {14 tt_cold low -40}
+
+test limits-3.2 {a table kind the file lacks gives no tables, and specs still gives only the rows} -body {
+    list [brs::limits::tables signoff/pair.limits.toml nosuch] [llength [brs::limits::specs signoff/pair.limits.toml]] \
+        [llength [brs::limits::tables signoff/pair.limits.toml corner]]
+} -result {{} 7 3}
+
 cleanupTests

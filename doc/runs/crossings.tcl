@@ -1,44 +1,30 @@
-# The blocks at the crossings of process and temperature, to blocks/BLOCK/crossings.md (make crossings).
+# The blocks at the crossings their sign-off corners leave out, to blocks/BLOCK/crossings.md (make crossings).
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root tcl]
 package require brs
 
 namespace eval crossings {
-    variable bench {pair steer drv drive}
-    variable corners {
-        tt_cold tt -40  tt_hot tt 125
-        ss_cold ss -40  ff_hot ff 125
-        sf_cold sf -40  sf_hot sf 125
-        fs_cold fs -40  fs_hot fs 125
-    }
-    variable vdd 1.8
-    variable runs build/signoff
-    variable pages blocks
-
-    # Blocks signed off on their schematic until their layout exists, each
-    # crossing as name, process, temperature and the res and cap end.
-    variable schematic {
-        rr_opamp {
-            ss_cold ss -40 high  ff_hot ff 125 low
-            ss_caplow ss 27 low  ff_caphigh ff 27 high
-            ss_caplow_cold ss -40 low  ss_caplow_hot ss 125 low
-            ff_caphigh_cold ff -40 high  ff_caphigh_hot ff 125 high
-        }
-    }
+    variable corners signoff/corners.crossings.toml
     variable vcms {0.1 0.9 1.7}
-    variable follow_mv 10
-}
 
-proc crossings::f {x} { return [brs::datasheet::f $x] }
+    # Each block's view, crossings, and benches with the figures shown
+    variable blocks {
+        pair {view extracted corners {tt_cold tt_hot ss_cold ff_hot sf_cold sf_hot fs_cold fs_hot}
+            benches {steer {itail_ua uA gain V/V v90_mv mV}}}
+        drv {view extracted corners {tt_cold tt_hot ss_cold ff_hot sf_cold sf_hot fs_cold fs_hot}
+            benches {drive {in_ua uA ip_ua uA}}}
+        rr_opamp {view schematic corners {tt_rc_low tt_rc_high ss_rc_low ff_rc_high sf_rc_high fs_rc_low}
+            benches {quiescent {iq_ua uA out_mv mV} loop {gain_db dB ugf_mhz MHz pm_deg deg gm_db dB}}}
+    }
 
-proc crossings::names {} {
-    variable corners
-    return [lmap {name process temp} $corners {set name}]
-}
-
-proc crossings::folder {block corner} {
-    variable runs
-    return [file join $runs $block-crossings.$corner]
+    # What working means at each point of a bench. steer prints v90_mv only
+    # where 90 % of the tail is steered inside its sweep.
+    variable alive {
+        steer {{$gain > 1} "the pair has a gain above 1 and steers 90 % of its tail inside the bench's sweep"}
+        drive {{$in_ua > 30 && $ip_ua > 30} "each half carries more than 30 uA"}
+        quiescent {{abs($out_mv) <= 10} "v(out) lies within 10 mV of v(inp) in the quiescent bench"}
+        loop {1 "the loop reader reads the loop at 0.1, 0.9 and 1.7 V"}
+    }
 }
 
 proc crossings::words {items} {
@@ -46,898 +32,209 @@ proc crossings::words {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
-# The sentence on whether the block still works: at every crossing, in
-# that alive holds, or not at those where something fails.
-proc crossings::working {names results alive} {
-    set dead {}
-    foreach c $names {
-        set fails [dict get $results $c fails]
-        if {$fails ne ""} { lappend dead "at $c, where [words $fails]," }
-    }
-    if {$dead eq ""} { return "The block still works at every crossing, in that $alive." }
-    return "The block stops working [string trimright [words $dead] ,]."
+proc crossings::minus {x} { return [string map {- \u2212} $x] }
+
+proc crossings::command {block bench} {
+    variable blocks
+    set b [dict get $blocks $block]
+    set cmd [list signoff sim signoff/$block.toml $bench --corner [join [dict get $b corners] ,]]
+    if {[dict get $b view] eq "schematic"} { lappend cmd --schematic }
+    return [list {*}$cmd --samples 0 -D corners=crossings]
 }
 
-proc crossings::temp {t} { return [string map {- \u2212} $t] }
-
-# Rows of the block's specification and its configuration, in order.
-proc crossings::rows {block} {
-    set out {}
-    foreach path [list signoff/$block.limits.toml signoff/$block.toml] {
-        lappend out {*}[brs::limits::specs $path]
-    }
-    if {$out eq ""} { error "crossings: $block: the specification has no rows" }
-    return $out
-}
-
-# Rows that the bench's figures are judged against at a crossing, and those left out.
-proc crossings::judged {rows bench {cells {}}} {
-    set judged {}; set out {}
-    foreach r $rows {
-        if {![regexp {^([^.]+)\.(.+)$} [dict get $r figure] -> b fig]} {
-            error "crossings: row [dict get $r name] has the figure '[dict get $r figure]', not BENCH.NAME"
-        }
-        if {$b in $cells} {
-            lappend out [list [dict get $r name] "comes from the layout of $b, which is not built yet"]
-        } elseif {$b ni $bench} {
-            lappend out [list [dict get $r name] "comes from the bench $b, which is not run here"]
-        } elseif {[dict exists $r samples]} {
-            lappend out [list [dict get $r name] "needs [dict get $r samples] mismatch samples, which --samples 0 leaves out"]
-        } else {
-            lappend judged $r
-        }
-    }
-    if {$judged eq ""} { error "crossings: no row of the specification uses a figure of the bench $bench" }
-    return [list $judged $out]
-}
-
-proc crossings::header {r} {
-    set marks {}
-    if {[dict exists $r corners]} { lappend marks "[join [dict get $r corners] {, }] only" }
-    if {[dict exists $r stretch] && [dict get $r stretch]} { lappend marks stretch }
-    if {$marks eq ""} { return [dict get $r name] }
-    return "[dict get $r name] ([join $marks {, }])"
-}
-
-# The block's configuration with one corner more for each crossing. A block
-# on its schematic also gets the bench quiescent_out.
-proc crossings::config {block} {
-    variable corners
-    variable vdd
-    variable schematic
-    set path build/crossings/$block.toml
-    set L [list "# Generated by doc/runs/crossings.tcl (make crossings); do not edit." \
-        "include = \"signoff/$block.toml\"" "name = \"$block-crossings\""]
-    if {[dict exists $schematic $block]} {
-        foreach {name process temp end} [dict get $schematic $block] {
-            lappend L "" {[[corner]]} "name = \"$name\"" "process = \"$process\"" "vdd = $vdd" "temp = $temp" \
-                "res = \"$end\"" "cap = \"$end\""
-        }
-        lappend L "" {[[bench]]} {name = "quiescent_out"} "deck = \"[out_deck blocks/$block/benches/quiescent.sp build/crossings/$block.quiescent_out.sp]\""
-    } else {
-        foreach {name process temp} $corners {
-            lappend L "" {[[corner]]} "name = \"$name\"" "process = \"$process\"" "vdd = $vdd" "temp = $temp"
-        }
-    }
-    file mkdir build/crossings
-    set fh [open $path w]; puts $fh [join $L \n]; close $fh
-    if {[catch {exec signoff validate $path 2>@1} out]} { error "crossings: signoff validate $path: $out" }
-    return $path
-}
-
-proc crossings::command {block corner} {
-    variable bench
-    return [list signoff sim build/crossings/$block.toml [dict get $bench $block] \
-        --corner $corner --samples 0 -j 1 --out [folder $block $corner]]
-}
-
-# One run: {status text}. signoff sim's own time-outs bound it.
-proc crossings::run_one {command} {
-    set status 0
-    if {[catch {exec {*}$command 2>@1} text opts]} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            # exec appends its own line to what the run printed.
-            set status [lindex $code 2]
-            regsub {\n?child process exited abnormally$} $text {} text
-        } else {
-            set status "error: $text"
-        }
-    }
-    return [list $status $text]
-}
-
-# Every crossing's run, one after another: a dict corner -> {status text}.
-proc crossings::run_all {block} {
-    set out {}
-    foreach corner [names] {
-        dict set out $corner [run_one [command $block $corner]]
-    }
-    return $out
-}
-
-# The figures and row lines that one run printed:
-# {figures {name value ...} rows {name {word rest line} ...} where TEXT unread WHY}.
-# point holds the values of --at, which the figures' line must print after
-# the corner (as TEXT); view is extracted or schematic. A run where the
-# bench's post failed has no figures and says why in unread. Anything else
-# that is not a finished run is an error.
-proc crossings::parse {bench corner status text {point {}} {view extracted}} {
-    if {$status ni {0 1}} { error "$corner: signoff sim ended with '$status': [lindex [split [string trim $text] \n] end]" }
+# What one signoff sim printed: {points {{corner C where {k v} figures {k v} unread WHY} ...} rows LINES notes LINES}.
+# status is its exit code; 1 means a row was missed, anything past 1 that it did not finish.
+proc crossings::parse {bench text status} {
     set lines [split [string trim $text] \n]
-    switch -- $view {
-        extracted { set tail {^Not a sign-off\. Extracted netlists; runs in \S+$}; set on "the extracted netlist" }
-        schematic { set tail {^Not a sign-off\. Schematic of \S+; runs in \S+$}; set on "the schematic" }
-        default { error "crossings: no view '$view'" }
+    if {$status ni {0 1}} { error "$bench: signoff sim ended with '$status': [lindex $lines end]" }
+    if {![regexp {^Not a sign-off\. } [lindex $lines end]]} { error "$bench: the output does not end with signoff sim's last line" }
+    set points {}; set rows {}; set notes {}; set seen {}
+    foreach line [lrange $lines 0 end-1] {
+        if {[regexp {^row \S+, [a-z ]+: } $line]} { lappend rows $line; continue }
+        if {[string match "note: *" $line]} { lappend notes $line; continue }
+        if {![regexp {^(\S+) (\S+)((?: [A-Za-z_]\w*=\S+)*): (.+)$} $line -> b corner at body] || $b ne $bench} {
+            error "$bench: cannot read the line '$line'"
+        }
+        if {"$corner$at" in $seen} { error "$bench: $corner$at is printed twice" }
+        lappend seen "$corner$at"
+        set where {}
+        foreach item $at { dict set where {*}[split $item =] }
+        set figures {}; set unread {}
+        if {![regexp {^the post of bench \S+ exited with \d+: (.+)$} $body -> unread]} {
+            foreach item [split $body ,] {
+                if {![regexp {^\s*([A-Za-z_]\w*)=(\S+)$} $item -> name value] || ![brs::isnum $value]} {
+                    error "$bench: cannot read the figure '[string trim $item]' at $corner$at"
+                }
+                dict set figures $name $value
+            }
+        }
+        lappend points [dict create corner $corner where $where figures $figures unread $unread]
     }
-    if {![regexp $tail [lindex $lines end]]} {
-        error "$corner: the run did not end on $on: '[lindex $lines end]'"
-    }
-    set heads {}
-    foreach line $lines {
-        if {[string first "$bench $corner" $line] != 0} continue
-        if {[regexp {^((?: [A-Za-z_]\w*=\S+)*): (.*)$} [string range $line [string length "$bench $corner"] end] -> where body]} {
-            lappend heads [list $where $body]
+    if {$rows eq ""} { error "$bench: signoff sim printed no row" }
+    return [dict create points $points rows $rows notes $notes]
+}
+
+# Each crossing has a result of every bench, and the loop one at each of vcms.
+proc crossings::check {block results} {
+    variable blocks
+    variable vcms
+    foreach corner [dict get $blocks $block corners] {
+        dict for {bench run} $results {
+            set here [lmap p [dict get $run points] {expr {[dict get $p corner] eq $corner ? $p : [continue]}}]
+            if {$here eq ""} { error "$bench: no result at the crossing $corner" }
+            if {$bench ne "loop"} continue
+            foreach v $vcms {
+                if {![llength [lmap p $here {expr {[dict get $p where vcm] == $v ? 1 : [continue]}}]]} {
+                    error "loop: no result at $corner, VCM $v V"
+                }
+            }
         }
     }
-    if {[llength $heads] != 1} { error "$corner: $bench printed [llength $heads] lines of figures, expected one" }
-    lassign [lindex $heads 0] where body
+}
 
-    # the point the run printed
+# The sentence on whether the block still works at every crossing.
+proc crossings::works {block results} {
+    variable alive
+    variable vcms
+    set fails {}
+    dict for {bench run} $results {
+        lassign [dict get $alive $bench] test
+        foreach p [dict get $run points] {
+            if {[dict exists $p where vcm] && [dict get $p where vcm] ni $vcms} continue
+            set at [join [list [dict get $p corner] {*}[lmap {k v} [dict get $p where] {string cat $k = $v}]]]
+            if {[dict get $p unread] ne ""} { lappend fails "$bench gave no figures at $at"; continue }
+            if {![apply [list figures "dict with figures { expr {$test} }"] [dict get $p figures]]} {
+                lappend fails "$bench fails '$test' at $at"
+            }
+        }
+    }
+    set meaning [words [lmap bench [dict keys $results] {lindex [dict get $alive $bench] 1}]]
+    if {$fails eq ""} { return "The block still works at every crossing, in that $meaning." }
+    return "The block does not work at every crossing, where [words $fails]."
+}
+
+# The specification's rows that signoff printed no verdict for, or judged away from their own corners.
+proc crossings::row_notes {block results} {
     set printed {}
-    foreach item [split [string trim $where]] {
-        regexp {^([^=]+)=(.*)$} $item -> k v
-        if {[dict exists $printed $k]} { error "$corner: $bench ran at '[string trim $where]', which names $k twice" }
-        dict set printed $k $v
+    dict for {bench run} $results {
+        foreach line [dict get $run rows] { regexp {^row (\S+),} $line -> name; lappend printed $name }
     }
-    set wanted [join [lmap {k v} $point {string cat $k = $v}] { }]
-    if {[lsort [dict keys $printed]] ne [lsort [dict keys $point]]} {
-        error "$corner: $bench ran at '[string trim $where]', expected '$wanted'"
-    }
-    dict for {k v} $point {
-        set p [dict get $printed $k]
-        if {![brs::isnum $p] || $p != $v} { error "$corner: $bench ran at '[string trim $where]', expected '$wanted'" }
-    }
-
-    set figures {}; set unread {}
-    if {[regexp {^the post of bench (\S+) exited with \d+: (.+)$} $body -> b why] && $b eq $bench} {
-        set unread $why
-    } else {
-        foreach item [split $body ,] {
-            set item [string trim $item]
-            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S*)$} $item -> n v]} {
-                error "$corner: cannot read the figures '$body'"
-            }
-            if {![brs::isnum $v]} { error "$corner: the figure $n is '$v', not a number" }
-            if {[dict exists $figures $n]} { error "$corner: the figure $n is printed twice" }
-            dict set figures $n $v
-        }
-    }
-    set rows {}
-    foreach line $lines {
-        if {![string match "row *" $line]} continue
-        if {![regexp {^row (\S+), ([a-z ]+): (.*)$} $line -> name word rest]} {
-            error "$corner: cannot read the line '$line'"
-        }
-        if {[dict exists $rows $name]} { error "$corner: the row $name is printed twice" }
-        dict set rows $name [list $word $rest $line]
-    }
-    return [dict create figures $figures rows $rows where $where unread $unread]
-}
-
-# The process, vdd and temperature that the run's deck names.
-proc crossings::check_deck {block bench corner process temp} {
-    deck_matches [file join [folder $block $corner] spec $bench $corner run.sp] $corner $process $temp
-}
-
-# A deck of a run on the schematic, which signoff files under the corner and
-# the point; there must be one.
-proc crossings::deck_in {dir bench corner} {
-    set decks [glob -nocomplain -directory [file join $dir spec $bench] -type f */run.sp]
-    if {[llength $decks] != 1} { error "$corner: [llength $decks] decks of $bench in $dir/spec, expected one" }
-    return [lindex $decks 0]
-}
-
-# The deck's first line names process, vdd, temperature and, where end is
-# given, the res and cap ends; its last .param vcm is vcm where that is given.
-proc crossings::deck_matches {deck corner process temp {end ""} {vcm ""}} {
-    variable vdd
-    if {![file readable $deck]} { error "$corner: no deck at $deck" }
-    set fh [open $deck]; set lines [split [read $fh] \n]; close $fh
-    set first [lindex $lines 0]
-    if {$end eq ""} {
-        set ok [regexp {^\* run at (\S+), (\S+) V, (\S+) C$} $first -> p v t]
-        set r $end; set c $end
-    } else {
-        set ok [regexp {^\* run at (\S+), (\S+) V, (\S+) C, res (\S+), cap (\S+)$} $first -> p v t r c]
-    }
-    if {!$ok || $p ne $process || ![brs::isnum $v] || $v != $vdd || ![brs::isnum $t] || $t != $temp
-        || $r ne $end || $c ne $end} {
-        set want "$process, $vdd V, $temp C[expr {$end eq "" ? "" : ", res $end, cap $end"}]"
-        error "$corner: $deck runs '$first', expected $want"
-    }
-    if {$vcm eq ""} return
-    set params [lsearch -all -inline -regexp $lines {^\.param vcm=}]
-    if {![regexp {^\.param vcm=(\S+)$} [lindex $params end] -> v] || ![brs::isnum $v] || $v != $vcm} {
-        error "$corner: $deck sets '[lindex $params end]', expected .param vcm=$vcm"
-    }
-}
-
-# Each judged row at one crossing: {value met|missed}. The value is the
-# one signoff prints on the row's line; it must agree with the bench's
-# figure, and signoff's word with ours. On the schematic signoff adds
-# "on the schematic" to its word.
-proc crossings::judge {judged run corner {view extracted}} {
-    set figures [dict get $run figures]
-    set printed [dict get $run rows]
-    set where [dict get $run where]
-    set suffix [expr {$view eq "schematic" ? " on the schematic" : ""}]
-    set out {}
-    foreach r $judged {
-        set name [dict get $r name]
-        set fig [lindex [split [dict get $r figure] .] 1]
-        if {![dict exists $figures $fig]} { error "$corner: the figure $fig of row $name is missing" }
-        if {![dict exists $printed $name]} { error "$corner: signoff printed no line for row $name" }
-        lassign [dict get $printed $name] word rest line
-        if {$word ni [list met$suffix missed$suffix] || ![regexp {^(\S+) .* at (.+)$} $rest -> v at]
-            || ![brs::isnum $v] || $at ne "$corner$where"} {
-            error "$corner: signoff printed '$line'"
-        }
-        set word [string range $word 0 end-[string length $suffix]]
-        set shown [dict get $figures $fig]
-        if {abs($v - $shown) > 1e-4 * max(abs($v), abs($shown))} {
-            error "$corner: row $name has $v where the bench printed $fig=$shown"
-        }
-        set ours [expr {[brs::limits::miss $r $v] eq "" ? "met" : "missed"}]
-        if {$word ne $ours} { error "$corner: row $name at $v: signoff says '$word', the limits give '$ours'" }
-        dict set out $name [list $v $ours]
-    }
-    return $out
-}
-
-# Whether the block still works, from its figures: a list of what fails.
-proc crossings::alive {block judged values} {
-    set value {}
-    foreach r $judged {
-        dict set value [lindex [split [dict get $r figure] .] 1] [lindex [dict get $values [dict get $r name]] 0]
-    }
-    set fails {}
-    switch -- $block {
-        pair {
-            set i [dict get $value itail_ua]
-            if {$i <= [least $judged itail_ua] / 2.0} { lappend fails "the tail collapses" }
-            if {$i >= 2 * [greatest $judged itail_ua]} { lappend fails "the tail carries an absurd current" }
-            if {[dict get $value gain] <= 1} { lappend fails "the pair no longer amplifies" }
-            set v90 [dict get $value v90_mv]
-            if {$v90 <= 0 || $v90 > 500} { lappend fails "the pair no longer steers inside the bench's sweep" }
-        }
-        drv {
-            foreach {fig what} {in_ua "the NMOS" ip_ua "the PMOS"} {
-                set i [dict get $value $fig]
-                if {$i <= [least $judged $fig] / 10.0} { lappend fails "$what no longer conducts" }
-                if {$i >= 2 * [greatest $judged $fig]} { lappend fails "$what carries an absurd current" }
-            }
-        }
-        default { error "crossings: no working test for block $block" }
-    }
-    return $fails
-}
-
-# The tightest min or max that the rows using the figure give it.
-proc crossings::bound {judged fig key} {
-    set ms [lmap r $judged {
-        expr {[lindex [split [dict get $r figure] .] 1] eq $fig && [dict exists $r $key] ? [dict get $r $key] : [continue]}}]
-    if {$ms eq ""} { error "crossings: no row gives $fig a $key" }
-    return [expr {$key eq "min" ? [tcl::mathfunc::max {*}$ms] : [tcl::mathfunc::min {*}$ms]}]
-}
-
-proc crossings::least {judged fig} { return [bound $judged $fig min] }
-proc crossings::greatest {judged fig} { return [bound $judged $fig max] }
-
-proc crossings::alive_words {block judged} {
-    switch -- $block {
-        pair {
-            set t [expr {[least $judged itail_ua] / 2.0}]
-            set g [expr {2 * [greatest $judged itail_ua]}]
-            return "the tail carries more than [f $t] and less than [f $g] uA (half its least and twice its greatest specified current) and the pair has a gain above 1 and steers 90 % of the tail inside the bench's \u00b10.5 V sweep"
-        }
-        drv {
-            set n [expr {[least $judged in_ua] / 10.0}]
-            set p [expr {[least $judged ip_ua] / 10.0}]
-            set gn [expr {2 * [greatest $judged in_ua]}]
-            set gp [expr {2 * [greatest $judged ip_ua]}]
-            set band "a tenth of the least and twice the greatest specified current"
-            if {$n == $p && $gn == $gp} { return "each device carries more than [f $n] and less than [f $gn] uA ($band)" }
-            return "the NMOS carries more than [f $n] and less than [f $gn] uA and the PMOS more than [f $p] and less than [f $gp] uA ($band of each)"
-        }
-    }
-}
-
-# The crossings at one temperature, where they are exactly those given.
-proc crossings::one_temp {where} {
-    variable corners
-    foreach t [lsort -unique -integer [lmap {n p t} $corners {set t}]] {
-        if {[lmap {n p tc} $corners {expr {$tc == $t ? $n : [continue]}}] eq $where} { return $t }
-    }
-    return ""
-}
-
-# Each figure's least and greatest over the crossings, with where.
-proc crossings::spread {judged results} {
-    set seen {}; set parts {}
-    foreach r $judged {
-        set fig [lindex [split [dict get $r figure] .] 1]
-        if {$fig in $seen} continue
-        lappend seen $fig
-        set at [lmap c [names] { list [lindex [dict get $results $c values [dict get $r name]] 0] $c }]
-        set at [lsort -real -index 0 $at]
-        lassign [lindex $at 0] lo clo
-        lassign [lindex $at end] hi chi
-        set u [dict get $r unit]
-        lappend parts "$fig runs from [f $lo] $u at $clo to [f $hi] $u at $chi"
-    }
-    return "Over the crossings, [words $parts]."
-}
-
-proc crossings::summary {block judged results} {
-    set groups {}
-    foreach r $judged {
-        set name [dict get $r name]
-        set where [lmap c [names] {
-            expr {[lindex [dict get $results $c values $name] 1] eq "missed" ? $c : [continue]}}]
-        if {$where ne ""} { dict lappend groups $where [header $r] }
-    }
-    set S {}
-    if {$groups eq ""} {
-        lappend S "Every row is met at every crossing."
-    } else {
-        set parts {}
-        dict for {where names} $groups {
-            set t [one_temp $where]
-            if {$where eq [names]} {
-                set at "at every crossing"
-            } elseif {$t ne ""} {
-                set at "at every crossing at [temp $t] \u00b0C"
-            } else {
-                set at "at [words $where]"
-            }
-            lappend parts "[expr {[llength $names] > 1 ? "the rows" : "the row"}] [words $names] [expr {[llength $names] > 1 ? "are" : "is"}] missed $at"
-        }
-        set s [string toupper [join $parts {, }] 0 0]
-        if {[llength [concat {*}[dict values $groups]]] < [llength $judged]} { append s ", and every other row is met at every crossing" }
-        lappend S "$s."
-    }
-    lappend S [working [names] $results "[alive_words $block $judged]"]
-    lappend S [spread $judged $results]
-    return [join $S " "]
-}
-
-proc crossings::page {block bench argv judged left results} {
-    variable corners
-    variable vdd
-    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-    set figs {}
-    foreach r $judged {
-        set fig [lindex [split [dict get $r figure] .] 1]
-        if {![dict exists $figs $fig]} { dict set figs $fig [dict get $r unit] }
-    }
-    set L [list "<!-- generated by doc/runs/crossings.tcl (make crossings); do not edit -->" ""]
-    lappend L "We ran `tclsh doc/runs/crossings.tcl [join $argv]` (make crossings) on $date.\
-        It wrote build/crossings/$block.toml, the block's sign-off configuration with one more corner for each crossing, all at $vdd V,\
-        and ran `signoff sim build/crossings/$block.toml $bench --corner NAME --samples 0 -j 1 --out build/signoff/$block-crossings.NAME`\
-        for each crossing on the netlist extracted from build/gds/$block.gds."
-    set info {}; set at {}
-    foreach r $judged {
-        if {![dict exists $r corners]} continue
-        lappend info [dict get $r name]
-        lappend at {*}[dict get $r corners]
-    }
-    if {[llength $info] == 1} {
-        lappend L "The row [lindex $info 0] binds at [words [lsort -unique $at]] alone and is shown for information."
-    } elseif {$info ne ""} {
-        lappend L "The rows [words $info] bind at [words [lsort -unique $at]] alone and are shown for information."
-    }
-    foreach l $left { lappend L "The row [lindex $l 0] [lindex $l 1]." }
-    lappend L ""
-    set head [list Crossing Process "Temperature (\u00b0C)"]
-    dict for {fig unit} $figs { lappend head "$fig ($unit)" }
-    foreach r $judged { lappend head [header $r] }
-    lappend L "| [join $head { | }] |" "|[string repeat ---| [llength $head]]"
-    foreach {c process temp} $corners {
-        set cells [list $c $process [temp $temp]]
-        set values [dict get $results $c values]
-        dict for {fig unit} $figs {
-            foreach r $judged {
-                if {[lindex [split [dict get $r figure] .] 1] eq $fig} {
-                    lappend cells [f [lindex [dict get $values [dict get $r name]] 0]]
-                    break
-                }
-            }
-        }
-        foreach r $judged { lappend cells [lindex [dict get $values [dict get $r name]] 1] }
-        lappend L "| [join $cells { | }] |"
-    }
-    lappend L "" [summary $block $judged $results]
-    return [join $L \n]
-}
-
-# Blocks on their schematic: the amplifier's quiescent bench and a copy of
-# it that prints v(out) - v(inp), once at each crossing, and its loop bench
-# at each common mode of vcms, each point a run of its own.
-
-proc crossings::crossing_list {block} {
-    variable schematic
-    return [dict get $schematic $block]
-}
-
-# The quiescent bench with out_mv printed after iq_ua. The bench prints no
-# voltage, and the working test needs v(out) at its operating point.
-proc crossings::out_deck {bench path} {
-    if {![file readable $bench]} { error "crossings: no bench $bench" }
-    set fh [open $bench]; set lines [split [string trimright [read $fh]] \n]; close $fh
-    set at [lsearch -all -exact $lines "print iq_ua"]
-    if {[llength $at] != 1} { error "crossings: $bench has [llength $at] lines 'print iq_ua', expected one" }
-    set at [lindex $at 0]
-    set L [list "* Generated by doc/runs/crossings.tcl from $bench, with out_mv printed; do not edit."]
-    lappend L {*}[lrange $lines 1 $at] "let out_mv = 1000 * (v(out) - v(inp))" "print out_mv" {*}[lrange $lines $at+1 end]
-    file mkdir [file dirname $path]
-    set fh [open $path w]; puts $fh [join $L \n]; close $fh
-    return $path
-}
-
-# The values that a row's at gives key, or "" where it gives none.
-proc crossings::at_values {r key} {
-    if {![dict exists $r at]} { return "" }
-    set name [dict get $r name]
-    if {![regexp {^\{(.*)\}$} [dict get $r at] -> rest]} { error "crossings: row $name has at '[dict get $r at]', not an inline table" }
-    set values {}
-    while {[string trim $rest] ne ""} {
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\[[^]]*\]|[^][,]+)(?:,(.*))?$} $rest -> k v rest]} {
-            error "crossings: row $name: cannot read the at '[dict get $r at]'"
-        }
-        set v [brs::limits::value $v "row $name"]
-        if {$v eq "" || [lmap x $v {expr {[brs::isnum $x] ? [continue] : $x}}] ne ""} {
-            error "crossings: row $name: the at gives $k '$v', not numbers"
-        }
-        dict set values $k $v
-    }
-    if {[dict exists $values $key]} { return [dict get $values $key] }
-    return ""
-}
-
-# Which judged rows the runs judge, and where:
-# {op ROWS loop ROWS at {ROW VCMS} some {ROW ALL} left LEFT}.
-proc crossings::plan {block judged left} {
-    variable vcms
-    set op {}; set loop {}; set at {}; set some {}
-    set temps [lsort -unique -real [lmap {n p t e} [crossing_list $block] {set t}]]
-    foreach r $judged {
-        set name [dict get $r name]
-        set b [lindex [split [dict get $r figure] .] 0]
-        set rt [at_values $r temp]
-        foreach t $temps {
-            if {$rt ne "" && [lsearch -exact -real $rt $t] < 0} { error "crossings: row $name does not hold at $t C, where a crossing runs" }
-        }
-        set rv [at_values $r vcm]
-        if {$b eq "quiescent"} {
-            if {$rv ne ""} { error "crossings: row $name of the quiescent bench names common modes" }
-            lappend op $r
-            continue
-        }
-        set here [expr {$rv eq "" ? $vcms : [lmap v $vcms {expr {[lsearch -exact -real $rv $v] >= 0 ? $v : [continue]}}]}]
-        if {$here eq ""} {
-            lappend left [list $name "holds at [llength $rv] common modes from [tcl::mathfunc::min {*}$rv] to [tcl::mathfunc::max {*}$rv] V, none of which we run"]
-            continue
-        }
-        if {[llength $rv] > [llength $here]} { dict set some $name $rv }
-        lappend loop $r
-        dict set at $name $here
-    }
-    if {$op eq ""} { error "crossings: no row of $block uses a figure of the bench quiescent" }
-    if {$loop eq ""} { error "crossings: no row of $block uses a figure of the bench loop at [words $vcms] V" }
-    return [dict create op $op loop $loop at $at some $some left $left]
-}
-
-proc crossings::sim_command {block corner benches point tag} {
-    set cmd [list signoff sim build/crossings/$block.toml {*}$benches --corner $corner --schematic --samples 0 -j 1]
-    foreach {k v} $point { lappend cmd --at $k=$v }
-    return [list {*}$cmd --out [folder $block $corner].$tag]
-}
-
-# Every run, one after another: a dict corner -> {quiescent {status text} loop {VCM {status text}}}.
-proc crossings::schematic_runs {block} {
-    variable vcms
-    set out {}
-    foreach {c process temp end} [crossing_list $block] {
-        dict set out $c quiescent [run_one [sim_command $block $c {quiescent quiescent_out} [list temp $temp] quiescent]]
-        foreach v $vcms {
-            dict set out $c loop $v [run_one [sim_command $block $c loop [list temp $temp vcm $v] loop_$v]]
-        }
-    }
-    return $out
-}
-
-# One crossing: {figures {NAME value} out_mv X op {ROW {value word}}
-# loop {VCM {figures {NAME value} values {ROW {value word}}}} fails {...}}.
-# A loop that its reader could not read leaves its rows not measured.
-proc crossings::crossing {block plan corner process temp end runs} {
-    variable vcms
-    variable follow_mv
-    set fails {}
-
-    # quiescent and its copy
-    set dir [folder $block $corner].quiescent
-    lassign [dict get $runs quiescent] status text
-    set q [parse quiescent $corner $status $text [list temp $temp] schematic]
-    set o [parse quiescent_out $corner $status $text [list temp $temp] schematic]
-    foreach bench {quiescent quiescent_out} { deck_matches [deck_in $dir $bench $corner] $corner $process $temp $end }
-    foreach run [list $q $o] bench {quiescent quiescent_out} {
-        if {[dict get $run unread] ne ""} { error "$corner: the post of $bench failed: [dict get $run unread]" }
-    }
-    set figures [dict get $q figures]
-    set op [judge [dict get $plan op] $q $corner schematic]
-
-    # the copy must run the same circuit
-    set copy [dict get $o figures]
-    foreach n {iq_ua out_mv} {
-        if {![dict exists $copy $n]} { error "$corner: quiescent_out printed no $n" }
-    }
-    if {![dict exists $figures iq_ua]} { error "$corner: quiescent printed no iq_ua" }
-    set iq [dict get $figures iq_ua]; set iq_copy [dict get $copy iq_ua]
-    if {abs($iq - $iq_copy) > 1e-6 * max(abs($iq), abs($iq_copy))} {
-        error "$corner: quiescent_out draws $iq_copy uA where quiescent draws $iq uA, so it is not the same circuit"
-    }
-    set mv [dict get $copy out_mv]
-    if {abs($mv) > $follow_mv} { lappend fails "v(out) lies [signed $mv] mV from v(inp) in the quiescent bench" }
-
-    # loop at each common mode
-    set loop {}
-    foreach v $vcms {
-        lassign [dict get $runs loop $v] status text
-        set run [parse loop $corner $status $text [list temp $temp vcm $v] schematic]
-        deck_matches [deck_in [folder $block $corner].loop_$v loop $corner] $corner $process $temp $end $v
-        set rows [lmap r [dict get $plan loop] {expr {$v in [dict get $plan at [dict get $r name]] ? $r : [continue]}}]
-        if {[dict get $run unread] ne ""} {
-            lappend fails "the loop reader could not read the loop at $v V ([dict get $run unread])"
-            set values {}
-            foreach r $rows { dict set values [dict get $r name] {{} {not measured}} }
-        } else {
-            set values [judge $rows $run $corner schematic]
-        }
-        dict set loop $v [dict create figures [dict get $run figures] values $values]
-    }
-    return [dict create figures $figures out_mv $mv op $op loop $loop fails $fails]
-}
-
-proc crossings::signed {x} { return [string map {- \u2212} [f $x]] }
-
-# The block's sign-off corners: {NAME {process P temp T res R cap C ...}}.
-proc crossings::signoff_corners {block} {
-    set out {}
-    foreach path [list signoff/$block.limits.toml signoff/$block.toml] {
-        if {![file readable $path]} { error "crossings: cannot read $path" }
-        set fh [open $path]; set lines [split [read $fh] \n]; close $fh
-        lappend lines {[end]}
-        set in 0; set cur {}
-        foreach line $lines {
-            set line [string trim $line]
-            if {[string index $line 0] eq "\["} {
-                if {$in} {
-                    if {![dict exists $cur name]} { error "crossings: $path: a corner has no name" }
-                    dict set out [dict get $cur name] $cur
-                }
-                set in [expr {$line eq {[[corner]]}}]; set cur {}
-                continue
-            }
-            if {!$in || $line eq "" || [string index $line 0] eq "#"} continue
-            if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> k v]} { error "crossings: $path: cannot read '$line'" }
-            regsub {\s+#[^"]*$} $v {} v
-            dict set cur $k [brs::limits::value $v $path]
-        }
-    }
-    return $out
-}
-
-# The crossings that a sign-off corner already runs: {CROSSING CORNER}. The
-# plan has made sure that every row holds at each crossing's temperature.
-proc crossings::repeats {block} {
-    set corners [signoff_corners $block]
-    set out {}
-    foreach {c process temp end} [crossing_list $block] {
-        dict for {name k} $corners {
-            if {[dict get $k process] eq $process && [dict exists $k res] && [dict get $k res] eq $end
-                && [dict exists $k cap] && [dict get $k cap] eq $end} {
-                lappend out $c $name
-                break
-            }
-        }
-    }
-    return $out
-}
-
-proc crossings::figure_of {r} { return [lindex [split [dict get $r figure] .] 1] }
-
-# Each figure of the rows, once, with its unit: {NAME UNIT ...}.
-proc crossings::figure_units {rows} {
-    set out {}
-    foreach r $rows {
-        if {![dict exists $out [figure_of $r]]} { dict set out [figure_of $r] [dict get $r unit] }
-    }
-    return $out
-}
-
-# A loop row's header, marked with its common modes where it holds at fewer
-# than we run.
-proc crossings::loop_header {plan r} {
-    variable vcms
-    set at [dict get $plan at [dict get $r name]]
-    if {$at eq $vcms} { return [header $r] }
-    return "[header $r] ([words $at] V only)"
-}
-
-# The rows left out, in sentences; rows with the same reason share one.
-proc crossings::left_lines {left} {
-    set names {}; set benches {}; set reasons {}
-    foreach l $left {
-        lassign $l name why
-        if {[regexp {^comes from the bench (\S+), which is not run here$} $why -> b]} {
-            lappend names $name
-            if {$b ni $benches} { lappend benches $b }
-        } else {
-            dict lappend reasons $why $name
-        }
-    }
+    set benches [dict keys $results]
     set L {}
-    if {[llength $names] == 1} {
-        lappend L "The row [lindex $names 0] comes from the bench [lindex $benches 0], which is not run here."
-    } elseif {$names ne ""} {
-        set b [expr {[llength $benches] == 1 ? "the bench [lindex $benches 0], which is" : "the benches [words $benches], which are"}]
-        lappend L "The rows [words $names] come from $b not run here."
-    }
-    dict for {why rows} $reasons {
-        if {[llength $rows] == 1} {
-            lappend L "The row [lindex $rows 0] $why."
-        } else {
-            regexp {^(\S+?)s( .*)$} $why -> verb rest
-            lappend L "The rows [words $rows] $verb$rest."
-        }
-    }
-    return $L
-}
-
-# Each figure's least and greatest over the points where a row judges it.
-proc crossings::schematic_spread {block plan results} {
-    variable vcms
-    set parts {}
-    set names [lmap {c p t e} [crossing_list $block] {set c}]
-    foreach {fig unit} [figure_units [dict get $plan op]] {
-        set at [lmap c $names { list [dict get $results $c figures $fig] $c }]
-        lappend parts [range_words $fig $unit $at]
-    }
-    lappend parts [range_words out_mv mV [lmap c $names { list [dict get $results $c out_mv] $c }]]
-    foreach {fig unit} [figure_units [dict get $plan loop]] {
-        set vs {}
-        foreach r [dict get $plan loop] {
-            if {[figure_of $r] eq $fig} { lappend vs {*}[dict get $plan at [dict get $r name]] }
-        }
-        set at {}
-        foreach c $names {
-            dict for {v point} [dict get $results $c loop] {
-                if {$v ni $vs || ![dict exists $point figures $fig]} continue
-                lappend at [list [dict get $point figures $fig] [expr {[llength [lsort -unique $vs]] > 1 ? "$c ($v V)" : $c}]]
-            }
-        }
-        if {$at eq ""} continue
-        set vs [lsort -unique -real $vs]
-        set name [expr {$vs eq [lsort -real $vcms] ? $fig : "$fig at [words $vs] V"}]
-        lappend parts [range_words $name $unit $at]
-    }
-    return "Over the crossings, [words $parts]."
-}
-
-# A figure's least and greatest of {value where} pairs, each with every
-# place that gives it.
-proc crossings::range_words {name unit at} {
-    if {$at eq ""} { error "crossings: no value of $name" }
-    set at [lsort -real -index 0 $at]
-    set lo [lindex $at 0 0]; set hi [lindex $at end 0]
-    set los [lmap p $at {expr {[lindex $p 0] == $lo ? [lindex $p 1] : [continue]}}]
-    set his [lmap p $at {expr {[lindex $p 0] == $hi ? [lindex $p 1] : [continue]}}]
-    if {$lo == $hi} { return "$name is [signed $lo] $unit throughout" }
-    return "$name runs from [signed $lo] $unit at [words $los] to [signed $hi] $unit at [words $his]"
-}
-
-proc crossings::schematic_summary {block plan results} {
-    variable vcms
-    variable follow_mv
-    set names [lmap {c p t e} [crossing_list $block] {set c}]
-    set parts {}; set some 0
-    foreach r [concat [dict get $plan op] [dict get $plan loop]] {
+    foreach r [brs::limits::specs signoff/$block.limits.toml] {
         set name [dict get $r name]
-        set where {missed {} {not measured} {}}
-        foreach c $names {
-            set result [dict get $results $c]
-            if {$r in [dict get $plan op]} {
-                set word [lindex [dict get $result op $name] 1]
-                if {$word ne "met"} { dict lappend where $word $c }
-                continue
+        set bench [lindex [split [dict get $r figure] .] 0]
+        set only [expr {[dict exists $r corners] ? [words [dict get $r corners]] : ""}]
+        if {$name in $printed} {
+            if {$only ne ""} {
+                dict lappend L [list "binds at $only alone in the specification, and --corner judges it at each crossing for information" \
+                    "bind at $only alone in the specification, and --corner judges them at each crossing for information"] $name
             }
-            dict for {v point} [dict get $result loop] {
-                if {![dict exists $point values $name]} continue
-                set word [lindex [dict get $point values $name] 1]
-                if {$word ne "met"} { dict lappend where $word "$c ($v V)" }
-            }
+        } elseif {$only ne "" && [dict exists $r samples]} {
+            set n [dict get $r samples]
+            dict lappend L [list "names the corners $only and needs $n mismatch samples, so it is not run at a crossing" \
+                "name the corners $only and need $n mismatch samples, so they are not run at a crossing"] $name
+        } elseif {[dict exists $r samples]} {
+            set n [dict get $r samples]
+            dict lappend L [list "needs $n mismatch samples, which --samples 0 leaves out" "need $n mismatch samples, which --samples 0 leaves out"] $name
+        } elseif {$bench ni $benches} {
+            dict lappend L [list "comes from a bench or view not run here" "come from benches or views not run here"] $name
+        } else {
+            error "row $name: signoff printed no verdict"
         }
-        set said {}
-        dict for {word at} $where {
-            if {$at ne ""} { lappend said "$word at [words $at]" }
-        }
-        if {$said ne ""} { lappend parts "the row [header $r] is [join $said {, and }]"; incr some }
     }
     set S {}
-    if {$parts eq ""} {
-        lappend S "Every row is met at every crossing."
-    } else {
-        set s [string toupper [join $parts {, }] 0 0]
-        if {$some < [llength [dict get $plan op]] + [llength [dict get $plan loop]]} { append s ", and every other row is met at every crossing" }
-        lappend S "$s."
+    dict for {why names} $L {
+        lassign $why one many
+        lappend S [expr {[llength $names] > 1 ? "The rows [words $names] $many." : "The row [lindex $names 0] $one."}]
     }
-    lappend S [working $names $results "v(out) lies within $follow_mv mV of v(inp) in the quiescent bench and the loop reader reads the loop at [words $vcms] V"]
-    lappend S [schematic_spread $block $plan $results]
-    return [join $S " "]
+    return $S
 }
 
-proc crossings::schematic_page {block argv plan results} {
-    variable vdd
+# Points by crossing, then temperature and common mode.
+proc crossings::in_order {block points} {
+    variable blocks
+    set corners [dict get $blocks $block corners]
+    set keyed [lmap p $points {
+        list [lsearch -exact $corners [dict get $p corner]] \
+            [expr {[dict exists $p where temp] ? [dict get $p where temp] : 0}] \
+            [expr {[dict exists $p where vcm] ? [dict get $p where vcm] : 0}] $p
+    }]
+    foreach k {2 1 0} { set keyed [lsort -real -index $k $keyed] }
+    return [lmap k $keyed {lindex $k 3}]
+}
+
+proc crossings::page {block results date} {
+    variable blocks
+    variable corners
     variable vcms
-    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set temps {}; set ends {}
+    foreach c [brs::limits::tables $corners corner] {
+        dict set temps [dict get $c name] [dict get $c temp]
+        dict set ends [dict get $c name] "[dict get $c process][expr {[dict exists $c res] ? ", res and cap [dict get $c res]" : ""}]"
+    }
     set L [list "<!-- generated by doc/runs/crossings.tcl (make crossings); do not edit -->" ""]
-    lappend L "We ran `tclsh doc/runs/crossings.tcl [join $argv]` (make crossings) on $date.\
-        It wrote build/crossings/$block.toml, the block's sign-off configuration with one more corner for each crossing, all at $vdd V,\
-        and build/crossings/$block.quiescent_out.sp, the quiescent bench with out_mv, v(out) \u2212 v(inp) in mV, printed after iq_ua.\
-        For each crossing it ran `[join [sim_command $block NAME {quiescent quiescent_out} {temp TEMP} quiescent]]`\
-        and, at each common mode VCM of [words $vcms] V, `[join [sim_command $block NAME loop {temp TEMP vcm VCM} loop_VCM]]`.\
-        The block has no layout yet, so every run is on its schematic."
-    lappend L "Each run gives its temperature and common mode with --at. Without it signoff sim runs every temperature that a row lists,\
-        whatever the corner's own, and with it every row is judged at the point given, whatever the row's own."
-    set again [repeats $block]
-    if {$again ne ""} {
-        set temps {}
-        foreach {c p t e} [crossing_list $block] { dict set temps $c $t }
-        set where [words [lmap {c k} $again {string cat $k " at " [temp [dict get $temps $c]] " \u00b0C"}]]
-        set which [words [dict keys $again]]
-        if {[dict size $again] == 1} {
-            lappend L "The crossing $which is a point that the sign-off already runs, as its corner $where, with the same resistor and capacitor end; we run it again beside the others."
-        } else {
-            lappend L "The crossings $which are points that the sign-off already runs, as its corners $where, with the same resistor and capacitor ends; we run them again beside the others."
-        }
+    lappend L "We ran `make crossings` on $date, which ran [words [lmap bench [dict keys $results] {string cat `[join [command $block $bench]]`}]]\
+        on the [dict get $blocks $block view] netlist. The variant $block-crossings of the block's sign-off configuration adds the corners of\
+        $corners, each at 1.8 V, since the specification fixes the supply. signoff judged every row below, and we print its lines as it\
+        printed them."
+    if {[dict exists $results loop]} {
+        lappend L "Each row runs at its own temperatures and common modes, and the loop table shows [words $vcms] V of them."
     }
-    foreach r [dict get $plan loop] {
-        set name [dict get $r name]
-        set at [dict get $plan at $name]
-        if {[dict exists $plan some $name]} {
-            set all [dict get $plan some $name]
-            lappend L "The row $name holds at [llength $all] common modes from [tcl::mathfunc::min {*}$all] to [tcl::mathfunc::max {*}$all] V, of which we run [words $at] V."
-        } elseif {$at ne $vcms} {
-            lappend L "The row $name holds at [words $at] V alone, and the [figure_of $r] of the other runs is shown for information."
-        }
-    }
-    lappend L {*}[left_lines [dict get $plan left]]
-    lappend L ""
-
-    # quiescent table
-    set ops [dict get $plan op]
-    set head [list Crossing Process "Res and cap" "Temperature (\u00b0C)"]
-    dict for {fig unit} [figure_units $ops] { lappend head "$fig ($unit)" }
-    lappend head "out_mv (mV)"
-    foreach r $ops { lappend head [header $r] }
-    lappend L "| [join $head { | }] |" "|[string repeat ---| [llength $head]]"
-    foreach {c process temp end} [crossing_list $block] {
-        set result [dict get $results $c]
-        set cells [list $c $process $end [temp $temp]]
-        dict for {fig unit} [figure_units $ops] { lappend cells [signed [dict get $result figures $fig]] }
-        lappend cells [signed [dict get $result out_mv]]
-        foreach r $ops { lappend cells [lindex [dict get $result op [dict get $r name]] 1] }
-        lappend L "| [join $cells { | }] |"
-    }
-    lappend L ""
-
-    # loop table
-    set loops [dict get $plan loop]
-    set head [list Crossing "VCM (V)"]
-    dict for {fig unit} [figure_units $loops] { lappend head "$fig ($unit)" }
-    foreach r $loops { lappend head [loop_header $plan $r] }
-    lappend L "| [join $head { | }] |" "|[string repeat ---| [llength $head]]"
-    foreach {c process temp end} [crossing_list $block] {
-        foreach v $vcms {
-            set point [dict get $results $c loop $v]
-            set cells [list $c $v]
-            dict for {fig unit} [figure_units $loops] {
-                if {[dict exists $point figures $fig]} {
-                    lappend cells [signed [dict get $point figures $fig]]
-                } else {
-                    lappend cells \u2014
-                }
-            }
-            foreach r $loops {
-                set name [dict get $r name]
-                lappend cells [expr {[dict exists $point values $name] ? [lindex [dict get $point values $name] 1] : "\u2014"}]
+    lappend L {*}[row_notes $block $results] ""
+    dict for {bench run} $results {
+        set figs [dict get $blocks $block benches $bench]
+        set keys [lsort -unique [concat {*}[lmap p [dict get $run points] {dict keys [dict get $p where]}]]]
+        set keys [lsearch -all -inline -not -exact $keys temp]
+        set head [list Crossing Process "Temperature (\u00b0C)" {*}[lmap k $keys {string cat [string toupper $k] " (V)"}]]
+        dict for {fig unit} $figs { lappend head "$fig ($unit)" }
+        lappend L "| [join $head { | }] |" "|[string repeat ---| [llength $head]]"
+        foreach p [in_order $block [dict get $run points]] {
+            if {[dict exists $p where vcm] && [dict get $p where vcm] ni $vcms} continue
+            set c [dict get $p corner]
+            set t [expr {[dict exists $p where temp] ? [dict get $p where temp] : [dict get $temps $c]}]
+            set cells [list $c [dict get $ends $c] [minus $t] {*}[lmap k $keys {dict get $p where $k}]]
+            dict for {fig unit} $figs {
+                if {[dict get $p unread] ne ""} { lappend cells "not read"; continue }
+                if {![dict exists $p figures $fig]} { error "$bench: no figure $fig at $c [dict get $p where]" }
+                lappend cells [minus [brs::datasheet::f [dict get $p figures $fig]]]
             }
             lappend L "| [join $cells { | }] |"
         }
+        lappend L "" "```" {*}[dict get $run notes] {*}[dict get $run rows] "```" ""
     }
-    lappend L "" [schematic_summary $block $plan $results]
+    lappend L [works $block $results]
     return [join $L \n]
 }
 
-proc crossings::schematic_block {block argv} {
-    lassign [judged [rows $block] {quiescent loop} [list $block]] judged left
-    set plan [plan $block $judged $left]
-    config $block
-    set runs [schematic_runs $block]
+proc crossings::block {block date} {
+    global root
     set results {}
-    set errors {}
-    foreach {c process temp end} [crossing_list $block] {
-        if {[catch {
-            dict set results $c [crossing $block $plan $c $process $temp $end [dict get $runs $c]]
-        } err]} { lappend errors "$block: $err (see [folder $block $c].*)" }
+    file mkdir [file join $root build crossings]
+    foreach bench [dict keys [dict get $crossings::blocks $block benches]] {
+        set status 0
+        if {[catch {exec {*}[command $block $bench] 2>@1} text opts]} {
+            set code [dict get $opts -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} { error "$block: $text" }
+            set status [lindex $code 2]
+            regsub {\n?child process exited abnormally$} $text {} text
+        }
+        set fh [open [file join $root build crossings $block.$bench.txt] w]; puts $fh $text; close $fh
+        dict set results $bench [parse $bench $text $status]
     }
-    if {$errors ne ""} { error [join $errors \n] }
-    return [schematic_page $block $argv $plan $results]
-}
-
-proc crossings::block {block argv} {
-    variable bench
-    variable corners
-    variable schematic
-    if {[dict exists $schematic $block]} { return [write_page $block [schematic_block $block $argv]] }
-    if {![dict exists $bench $block]} { error "crossings: no bench is named for block $block" }
-    set b [dict get $bench $block]
-    if {![file isfile build/gds/$block.gds]} { error "crossings: no build/gds/$block.gds; make build/gds/$block.gds builds it" }
-    lassign [judged [rows $block] $b] judged left
-    config $block
-    set runs [run_all $block]
-    set results {}
-    set errors {}
-    foreach {c process temp} $corners {
-        lassign [dict get $runs $c] status text
-        if {[catch {
-            set run [parse $b $c $status $text]
-            check_deck $block $b $c $process $temp
-            set values [judge $judged $run $c]
-            dict set results $c [dict create values $values fails [alive $block $judged $values]]
-        } err]} { lappend errors "$block: $err (see [folder $block $c])" }
-    }
-    if {$errors ne ""} { error [join $errors \n] }
-    return [write_page $block [page $block $b $argv $judged $left $results]]
-}
-
-proc crossings::write_page {block text} {
-    variable pages
-    set path $pages/$block/crossings.md
-    file mkdir [file dirname $path]
-    set fh [open $path w]; fconfigure $fh -encoding utf-8
-    puts $fh $text
-    close $fh
+    check $block $results
+    set path [file join $root blocks $block crossings.md]
+    set fh [open $path w]; fconfigure $fh -encoding utf-8; puts $fh [page $block $results $date]; close $fh
     return $path
 }
 
-proc crossings::main {argv} {
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {$argv eq ""} { puts stderr "usage: tclsh doc/runs/crossings.tcl BLOCK..."; exit 2 }
-    cd $::root
-    set ::env(OMP_NUM_THREADS) 1
+    cd $root
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set failed 0
     foreach block $argv {
-        if {[catch {block $block $argv} out]} {
-            puts stderr $out
-            set failed 1
-        } else {
-            puts "wrote $out"
-        }
+        if {[catch {crossings::block $block $date} out]} { puts stderr "crossings: $out"; set failed 1 } else { puts "wrote $out" }
     }
     exit $failed
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    crossings::main $argv
 }

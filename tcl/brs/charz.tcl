@@ -58,8 +58,10 @@ proc brs::charz::plan {grid} {
     return $out
 }
 
-# Index range of the width rows' VDS in the main VDS list, as a dc sweep.
+# Index range of the width rows' VDS in the main VDS list, as a dc sweep;
+# none where the job asks for no width rows.
 proc brs::charz::row_sweep {grid} {
+    if {![llength [dict get $grid wf]]} { return {} }
     set vds [dict get $grid vds]
     set idx {}
     foreach v [dict get $grid wf_vds] {

@@ -27,7 +27,10 @@ proc brs::limits::value {text where} {
 }
 
 # Returns a list of spec rows, each a dict of its keys.
-proc brs::limits::specs {path} {
+proc brs::limits::specs {path} { return [tables $path spec] }
+
+# Every [[kind]] table of the file, each a dict of its keys.
+proc brs::limits::tables {path kind} {
     if {![file readable $path]} { error "limits: cannot read $path" }
     set fh [open $path]; set lines [split [read $fh] \n]; close $fh
     set rows {}; set cur {}; set table {}
@@ -37,12 +40,12 @@ proc brs::limits::specs {path} {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $line -> tbl]} {
-            if {$table eq "spec"} { lappend rows $cur }
+            if {$table eq $kind} { lappend rows $cur }
             set table $tbl; set cur {}
             continue
         }
         if {[regexp {^\[([A-Za-z_.]+)\]$} $line -> tbl]} {
-            if {$table eq "spec"} { lappend rows $cur }
+            if {$table eq $kind} { lappend rows $cur }
             set table $tbl; set cur {}
             continue
         }
@@ -53,7 +56,7 @@ proc brs::limits::specs {path} {
         regsub {\s+#[^"]*$} $v {} v
         dict set cur $k [value $v "$path:$n"]
     }
-    if {$table eq "spec"} { lappend rows $cur }
+    if {$table eq $kind} { lappend rows $cur }
     return $rows
 }
 

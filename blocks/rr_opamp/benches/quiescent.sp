@@ -10,5 +10,7 @@ Xdut inp out out ibias vdd 0 rr_opamp
 op
 let iq_ua = -i(Vdd) * 1e6
 print iq_ua
+let out_mv = (v(out) - v(inp)) * 1e3
+print out_mv
 .endc
 .end

@@ -29,9 +29,18 @@ schematics, `make pair-sweep` sweeps the steering bench over the pair's
 finger width as a second simulation of the engine's choice,
 `make pair-reference` re-measures the seed's reference points and rewrites
 blocks/pair/datasheet.md, `make drv-size` and `make drv-reference` do the
-same for drv, `make crossings` runs each block's shortest bench at the
-crossings of process and temperature that the sign-off corners leave out,
-and `make unit` runs the tests alone.
+same for drv, and `make unit` runs the tests alone.
+
+`make crossings`, run outside CI, takes each block to the crossings that
+its sign-off corners leave out. These are a variant of the block's own
+configuration, chosen with `-D corners=crossings`, which adds the corners
+of signoff/corners.crossings.toml and names the run B-crossings. So the
+variant has a build folder of its own, and a miss listed in signoff/pending
+as B-crossings:spec:ROW would not excuse the row at CI's corners. pair and drv run their
+bench at the other temperatures of each process, and rr_opamp runs its
+quiescent and loop benches at each process's other resistor and capacitor
+end. signoff judges every row it runs there, and the block's crossings.md
+is written from what it printed.
 
 ## Characterisation
 

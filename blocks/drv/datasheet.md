@@ -65,22 +65,29 @@ Run: `make check-prediction` (tclsh bin/brs predict blocks/drv), one op of the s
 
 ## Crossings
 
-We ran `tclsh doc/runs/crossings.tcl pair drv` (make crossings) on 2026-12-25. It wrote build/crossings/drv.toml, the block's sign-off configuration with one more corner for each crossing, all at 1.8 V, and ran `signoff sim build/crossings/drv.toml drive --corner NAME --samples 0 -j 1 --out build/signoff/drv-crossings.NAME` for each crossing on the netlist extracted from build/gds/drv.gds.
-The rows nmos_current and pmos_current bind at tt alone and are shown for information.
-The row gate_area comes from the bench gatearea, which is not run here.
+We ran `make crossings` on 2026-12-25, which ran `signoff sim signoff/drv.toml drive --corner tt_cold,tt_hot,ss_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -D corners=crossings` on the extracted netlist. The variant drv-crossings of the block's sign-off configuration adds the corners of signoff/corners.crossings.toml, each at 1.8 V, since the specification fixes the supply. signoff judged every row below, and we print its lines as it printed them.
+The rows nmos_current and pmos_current bind at tt alone in the specification, and --corner judges them at each crossing for information.
+The row gate_area comes from a bench or view not run here.
 
-| Crossing | Process | Temperature (°C) | in_ua (uA) | ip_ua (uA) | nmos_current (tt only) | pmos_current (tt only) | nmos_current_corners (stretch) | pmos_current_corners (stretch) |
-|---|---|---|---|---|---|---|---|---|
-| tt_cold | tt | −40 | 318.3 | 209.1 | missed | missed | missed | missed |
-| tt_hot | tt | 125 | 281.3 | 418.6 | missed | missed | missed | missed |
-| ss_cold | ss | −40 | 262.6 | 138.7 | missed | missed | missed | missed |
-| ff_hot | ff | 125 | 335.4 | 503.6 | missed | missed | missed | missed |
-| sf_cold | sf | −40 | 368.6 | 143.2 | missed | missed | missed | missed |
-| sf_hot | sf | 125 | 320.5 | 354.9 | missed | missed | missed | missed |
-| fs_cold | fs | −40 | 269.3 | 280.7 | missed | missed | missed | missed |
-| fs_hot | fs | 125 | 243.1 | 482.6 | missed | missed | missed | missed |
+| Crossing | Process | Temperature (°C) | in_ua (uA) | ip_ua (uA) |
+|---|---|---|---|---|
+| tt_cold | tt | −40 | 318.3 | 209.1 |
+| tt_hot | tt | 125 | 281.3 | 418.6 |
+| ss_cold | ss | −40 | 262.6 | 138.7 |
+| ff_hot | ff | 125 | 335.4 | 503.6 |
+| sf_cold | sf | −40 | 368.6 | 143.2 |
+| sf_hot | sf | 125 | 320.5 | 354.9 |
+| fs_cold | fs | −40 | 269.3 | 280.7 |
+| fs_hot | fs | 125 | 243.2 | 482.6 |
 
-The rows nmos_current (tt only), pmos_current (tt only), nmos_current_corners (stretch) and pmos_current_corners (stretch) are missed at every crossing. The block still works at every crossing, in that each device carries more than 28.50 and less than 630.0 uA (a tenth of the least and twice the greatest specified current). Over the crossings, in_ua runs from 243.1 uA at fs_hot to 368.6 uA at sf_cold and ip_ua runs from 138.7 uA at ss_cold to 503.6 uA at ff_hot.
+```
+row nmos_current, missed: 368.5525 uA (at least 285, at most 315) at sf_cold; 8 values from 243.15 to 368.55, 8 outside
+row pmos_current, missed: 503.5802 uA (at least 285, at most 315) at ff_hot; 8 values from 138.74 to 503.58, 8 outside
+row nmos_current_corners, missed: 368.5525 uA (at least 285, at most 315) at sf_cold; 8 values from 243.15 to 368.55, 8 outside
+row pmos_current_corners, missed: 503.5802 uA (at least 285, at most 315) at ff_hot; 8 values from 138.74 to 503.58, 8 outside
+```
+
+The block still works at every crossing, in that each half carries more than 30 uA.
 
 ## Sign-off figures
 

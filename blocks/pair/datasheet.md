@@ -69,22 +69,31 @@ Run: `make check-prediction` (tclsh bin/brs predict blocks/pair), one op of the 
 
 ## Crossings
 
-We ran `tclsh doc/runs/crossings.tcl pair drv` (make crossings) on 2026-12-25. It wrote build/crossings/pair.toml, the block's sign-off configuration with one more corner for each crossing, all at 1.8 V, and ran `signoff sim build/crossings/pair.toml steer --corner NAME --samples 0 -j 1 --out build/signoff/pair-crossings.NAME` for each crossing on the netlist extracted from build/gds/pair.gds.
-The rows tail_current, gain and steer90 bind at tt alone and are shown for information.
+We ran `make crossings` on 2026-12-25, which ran `signoff sim signoff/pair.toml steer --corner tt_cold,tt_hot,ss_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -D corners=crossings` on the extracted netlist. The variant pair-crossings of the block's sign-off configuration adds the corners of signoff/corners.crossings.toml, each at 1.8 V, since the specification fixes the supply. signoff judged every row below, and we print its lines as it printed them.
+The rows tail_current, gain and steer90 bind at tt alone in the specification, and --corner judges them at each crossing for information.
 The row steer90_mismatch needs 40 mismatch samples, which --samples 0 leaves out.
 
-| Crossing | Process | Temperature (°C) | itail_ua (uA) | gain (V/V) | v90_mv (mV) | tail_current (tt only) | gain (tt only) | steer90 (tt only) | tail_current_corners (stretch) | gain_corners (stretch) | steer90_corners (stretch) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold | tt | −40 | 19.83 | 6.613 | 145.3 | met | met | missed | met | met | missed |
-| tt_hot | tt | 125 | 20.14 | 4.720 | 205.7 | met | missed | met | met | missed | met |
-| ss_cold | ss | −40 | 19.77 | 6.487 | 147.3 | met | met | missed | met | met | missed |
-| ff_hot | ff | 125 | 20.19 | 4.807 | 203.1 | met | missed | met | met | missed | met |
-| sf_cold | sf | −40 | 19.94 | 6.648 | 145.4 | met | met | missed | met | met | missed |
-| sf_hot | sf | 125 | 20.23 | 4.738 | 206.1 | met | missed | met | met | missed | met |
-| fs_cold | fs | −40 | 19.72 | 6.574 | 145.3 | met | met | missed | met | met | missed |
-| fs_hot | fs | 125 | 20.04 | 4.700 | 205.4 | met | missed | met | met | missed | met |
+| Crossing | Process | Temperature (°C) | itail_ua (uA) | gain (V/V) | v90_mv (mV) |
+|---|---|---|---|---|---|
+| tt_cold | tt | −40 | 19.83 | 6.613 | 145.3 |
+| tt_hot | tt | 125 | 20.14 | 4.720 | 205.7 |
+| ss_cold | ss | −40 | 19.77 | 6.488 | 147.3 |
+| ff_hot | ff | 125 | 20.19 | 4.807 | 203.1 |
+| sf_cold | sf | −40 | 19.94 | 6.648 | 145.4 |
+| sf_hot | sf | 125 | 20.23 | 4.738 | 206.1 |
+| fs_cold | fs | −40 | 19.72 | 6.574 | 145.3 |
+| fs_hot | fs | 125 | 20.04 | 4.700 | 205.4 |
 
-The rows gain (tt only) and gain_corners (stretch) are missed at every crossing at 125 °C, the rows steer90 (tt only) and steer90_corners (stretch) are missed at every crossing at −40 °C, and every other row is met at every crossing. The block still works at every crossing, in that the tail carries more than 9.500 and less than 42.00 uA (half its least and twice its greatest specified current) and the pair has a gain above 1 and steers 90 % of the tail inside the bench's ±0.5 V sweep. Over the crossings, itail_ua runs from 19.72 uA at fs_cold to 20.23 uA at sf_hot, gain runs from 4.700 V/V at fs_hot to 6.648 V/V at sf_cold and v90_mv runs from 145.3 mV at fs_cold to 206.1 mV at sf_hot.
+```
+row tail_current, met: 19.71549 uA (at least 19, at most 21) at fs_cold; 8 values from 19.715 to 20.234
+row gain, missed: 4.699931 V/V (at least 5.2) at fs_hot; 8 values from 4.6999 to 6.6476, 4 outside
+row steer90, missed: 145.3214 mV (at least 160) at fs_cold; 8 values from 145.32 to 206.14, 4 outside
+row tail_current_corners, met: 19.71549 uA (at least 19, at most 21) at fs_cold; 8 values from 19.715 to 20.234
+row gain_corners, missed: 4.699931 V/V (at least 5.2) at fs_hot; 8 values from 4.6999 to 6.6476, 4 outside
+row steer90_corners, missed: 145.3214 mV (at least 160) at fs_cold; 8 values from 145.32 to 206.14, 4 outside
+```
+
+The block still works at every crossing, in that the pair has a gain above 1 and steers 90 % of its tail inside the bench's sweep.
 
 ## Sign-off figures
 

@@ -132,4 +132,4 @@ psource L 4 cost 0.6 dB of gain margin, which the gain_margin row cannot spare, 
 
 ## Crossings
 
-The crossings of process and temperature that the sign-off corners leave out, and each process at the other end of the capacitor range, are in blocks/rr_opamp/crossings.md (`make crossings`, run once outside CI). The amplifier works at all eight and meets every judged row there.
+The crossings page, which the variant rr_opamp-crossings of the sign-off configuration makes (`make crossings`, run outside CI), holds each process at the resistor and capacitor end that its sign-off corner leaves out, with every row of the quiescent and loop benches at its own temperatures and common modes. signoff judged every row it ran there as met on the schematic, and the amplifier works at all six crossings. The least gain margin there is 10.20 dB, at tt with both ends low, −40 °C and VCM 1.7 V (`make crossings` on 2026-12-25).
