@@ -11,18 +11,21 @@ BLOCKS := pair drv rr_opamp
 # Blocks with a layout; rr_opamp is signed off on its schematic until its layout exists.
 LAID := pair drv
 
-.PHONY: all test unit charz bench-charz schematics layouts signoff $(BLOCKS:%=signoff-%) \
+.PHONY: all tools test unit charz bench-charz schematics layouts signoff $(BLOCKS:%=signoff-%) \
         check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size crossings pending clean
 
-all: charz
-	$(MAKE) --no-print-directory signoff
-	$(MAKE) --no-print-directory check-prediction
-	@$(MAKE) --no-print-directory pending
+all: tools
+	@tclsh bin/run main $(BLOCKS)
+
+# The tools both commands use; one line names any that is missing.
+tools:
+	@sh bin/check-tools
 
 # Tables of nfet_01v8 and pfet_01v8 at five corners and three temperatures
 # (build/charz, never committed); a job is remade when charz.tcl, spice.tcl
-# or the kit's sky130.lib.spice is newer than its stamp. The model files
-# that the library includes are not watched.
+# or the kit's sky130.lib.spice is newer than its stamp, or when a table it
+# wrote is missing or has another size. The model files that the library
+# includes are not watched.
 charz:
 	tclsh bin/brs charz
 
@@ -101,12 +104,12 @@ unit: charz layouts
 	tclsh tests/all.tcl
 
 # Unit tests first (they compare committed generated files with fresh ones),
-# then the sign-off of every block, the pending list, and the test count.
-test: unit
-	$(MAKE) --no-print-directory signoff
-	$(MAKE) --no-print-directory check-prediction
-	@$(MAKE) --no-print-directory pending
-	@echo "tests: $$(cat build/tests/summary.txt)"
+# then the sign-off of every block, the prediction check and the pending
+# list. Each step runs whatever the one before gave, and the last line is
+# the count, pass or fail.
+test:
+	@sh bin/check-tools || { echo "tests: 0 passed, 1 failed"; exit 1; }
+	@tclsh bin/run test $(BLOCKS)
 
 clean:
 	rm -rf build

@@ -149,7 +149,7 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - Width rows stop at 2 µm while the models are binned in W and the blocks need wide fingers
      - major
      - rows at 0.5, 1, 2, 10, 20 and 50 µm; a finger outside them is an error, never an extrapolation
-     - tableop-5.2, tableop-5.4 to tableop-5.6 (the third round's three currents); charz-3.14, sizer-2.3, sizer-2.4 (fingers outside the rows refused); rr_opamp's pairs drawn as 4 fingers of 12.9 µm (p) and 4 of 19 µm (n) at about 5 nA/µm, inside the rows
+     - tableop-5.2, tableop-5.4 to tableop-5.6 (the third round's three currents); charz-3.14, sizer-2.3, sizer-2.4 (fingers outside the rows refused); rr_opamp's pairs drawn as 4 fingers of 13.68 µm (p) and 4 of 14.46 µm (n) at 7 to 8 nA/µm (sizes.tcl), inside the rows
      - done
    * - R3.4
      - With the tail at 20 µA its margin is the least at every Wf, so a max-min of all three rows follows noise

@@ -11,7 +11,8 @@ if {[file exists $here/misses]} {
     foreach line [split [read $fh] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lrange $line 1 end]
+        if {![regexp {^(\S+)\s+(.+)$} $line -> name why]} { error "tests/misses: cannot read '$line'" }
+        dict set misses $name $why
     }
     close $fh
 }

@@ -106,6 +106,95 @@ test charz-1.8 {the same grid with width rows asked still fails on their missing
         [string match "*width-row VDS 0.1 is not on the VDS grid*" $msg]
 } -result {1 1}
 
+# Stamps: the small job's tables in a folder of their own, stamped as make stamps them.
+
+proc stamped {tag} {
+    set out [tmpdir charz-stamp-$tag]
+    file copy [file join $::small nfet_01v8] $out
+    file mkdir [file join $out run]
+    file copy [file join $::small run nfet_01v8_tt tables.txt] [file join $out run nfet_01v8_tt.done]
+    return $out
+}
+
+proc stamp_of {out} { file join $out run nfet_01v8_tt.done }
+
+proc check_in {out} { list [brs::charz::check_stamps $out] [file exists [stamp_of $out]] }
+
+test charz-1.9 {a job records each table it wrote with its size} -body {
+    set lines [split [string trim [readfile [file join $small run nfet_01v8_tt tables.txt]]] \n]
+    set tables [lsort [glob -directory $small nfet_01v8/*/*.tsv nfet_01v8/*/*/*.tsv]]
+    set sizes [lmap t $tables {
+        set rel [file join {*}[lrange [file split $t] [llength [file split $small]] end]]
+        list $rel [file size $t]
+    }]
+    list [lindex $lines 0] [lindex $lines end] [expr {[lsort [lmap l [lrange $lines 1 end-1] {split $l \t}]] eq $sizes}]
+} -result {{# brs charz tables of nfet_01v8_tt} {# end of 12 tables} 1}
+
+test charz-1.10 {intact tables keep their stamp, and a stray file beside them does not matter} -body {
+    set out [stamped intact]
+    set fh [open [file join $out nfet_01v8 tt_27 notes.txt] w]; puts $fh stray; close $fh
+    check_in $out
+} -result {{} 1}
+
+test charz-1.11 {a table cut short removes its job's stamp, naming the table} -body {
+    set out [stamped short]
+    set fh [open [file join $out nfet_01v8 tt_27 L_1.tsv] r+]; chan truncate $fh 5000; close $fh
+    check_in $out
+} -match glob -result {{{charz: remaking nfet_01v8_tt: */charz-stamp-short/nfet_01v8/tt_27/L_1.tsv is 5000 bytes, the job wrote 24*}} 0}
+
+test charz-1.12 {a table missing removes its job's stamp, naming the table} -body {
+    set out [stamped missing]
+    file delete [file join $out nfet_01v8 tt_-40 Wf_20 L_2.tsv]
+    check_in $out
+} -match glob -result {{{charz: remaking nfet_01v8_tt: */charz-stamp-missing/nfet_01v8/tt_-40/Wf_20/L_2.tsv is missing}} 0}
+
+test charz-1.13 {a garbled record removes the stamp, whatever the garble} -body {
+    lmap {how script} {
+        size {lset lines 3 [regsub {\t[0-9]+$} [lindex $lines 3] "\tx12"]}
+        dropped {set lines [lreplace $lines 2 2]}
+        cut {set lines [lrange $lines 0 5]}
+        other {lset lines 0 "# brs charz tables of pfet_01v8_tt"}
+        absolute {lset lines 3 "/[lindex $lines 3]"}
+    } {
+        set out [stamped garbled-$how]
+        set lines [split [string trim [readfile [stamp_of $out]]] \n]
+        eval $script
+        set fh [open [stamp_of $out] w]; puts $fh [join $lines \n]; close $fh
+        lassign [check_in $out] said kept
+        list $how [regsub {.*nfet_01v8_tt.done } [join $said] {}] $kept
+    }
+} -result {{size {line 4 is not a table and its size} 0} {dropped {records 11 tables where its end line says 12} 0} {cut {has no end line (cut short)} 0} {other {does not start with the record of nfet_01v8_tt} 0} {absolute {line 4 is not a table and its size} 0}}
+
+test charz-1.14 {a stamp from before the record, empty, is removed once} -body {
+    set out [stamped old]
+    close [open [stamp_of $out] w]
+    list [check_in $out] [llength [brs::charz::check_stamps $out]]
+} -match glob -result {{{{charz: remaking nfet_01v8_tt: its stamp */nfet_01v8_tt.done holds no record of the tables (a stamp from before the record)}} 0} 0}
+
+test charz-1.15 {a stamp that cannot be read fails the check} -body {
+    set out [stamped unreadable]
+    file delete [stamp_of $out]
+    file mkdir [stamp_of $out]
+    list [catch {brs::charz::check_stamps $out} msg] [string match "*nfet_01v8_tt.done*" $msg]
+} -result {1 1}
+
+test charz-1.16 {make remakes the job whose table was cut short, and only that job} -body {
+    set out [tmpdir charz-make]
+    set script [list lappend auto_path [file join $::root tcl]]\n
+    append script "package require brs\n"
+    append script [list brs::charz::run_all $out 4 {--temps 27 --L 1 --vsb 0 --vgs-step 0.6 --wf 1}]
+    set first [exec tclsh << $script 2>@1]
+    set table [file join $out nfet_01v8 tt_27 L_1.tsv]
+    set size [file size $table]
+    set fh [open $table r+]; chan truncate $fh 500; close $fh
+    set second [exec tclsh << $script 2>@1]
+    set third [exec tclsh << $script 2>@1]
+    list [llength [regexp -all -inline {brs: job \S+ done} $first]] \
+        [regexp -all -inline {charz: remaking \S+|brs: job \S+ done} $second] \
+        [expr {[file size $table] == $size}] \
+        [regexp -all -inline {charz: remaking \S+|brs: job \S+ done} $third]
+} -result {10 {{charz: remaking nfet_01v8_tt:} {brs: job nfet_01v8_tt done}} 1 {}}
+
 # Acceptance: each trap of design review O2 and L4, and each way a run can be short.
 
 test charz-2.1 {a deck that sets no temperature after reset is refused: its -40 degC slices ran at 27 (O2)} -body {

@@ -31,15 +31,15 @@ proc badblock {sizes} {
 }
 
 test block-2.1 {a device with no size fails} -body {
-    badblock {set sizes {M1 {model m wf 1 nf 1 l 1} M2 {model m wf 1 nf 1 l 1}}}
+    badblock {set sizes {M1 {model sky130_fd_pr__nfet_01v8 wf 1 nf 1 l 1} M2 {model sky130_fd_pr__nfet_01v8 wf 1 nf 1 l 1}}}
 } -returnCodes error -match glob -result {*M5 has no size*}
 
 test block-2.2 {a finger count that is no positive integer fails} -body {
-    badblock {set sizes {M1 {model m wf 1 nf 1.5 l 1} M2 {model m wf 1 nf 1 l 1} M5 {model m wf 1 nf 1 l 1}}}
+    badblock {set sizes {M1 {model sky130_fd_pr__nfet_01v8 wf 1 nf 1.5 l 1} M2 {model sky130_fd_pr__nfet_01v8 wf 1 nf 1 l 1} M5 {model sky130_fd_pr__nfet_01v8 wf 1 nf 1 l 1}}}
 } -returnCodes error -match glob -result {*nf '1.5'*}
 
 test block-2.3 {a width that is nan fails} -body {
-    badblock {set sizes {M1 {model m wf nan nf 1 l 1} M2 {model m wf 1 nf 1 l 1} M5 {model m wf 1 nf 1 l 1}}}
+    badblock {set sizes {M1 {model sky130_fd_pr__nfet_01v8 wf nan nf 1 l 1} M2 {model sky130_fd_pr__nfet_01v8 wf 1 nf 1 l 1} M5 {model sky130_fd_pr__nfet_01v8 wf 1 nf 1 l 1}}}
 } -returnCodes error -match glob -result {*wf 'nan'*}
 
 test block-2.4 {a garbled sizes file fails} -body {

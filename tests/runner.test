@@ -22,4 +22,19 @@ test runner-1.3 {a file that crashes fails the run} -body {
     runner {sample.test crash.test} "zz-1 listed"
 } -result {1 passed, 2 failed}
 
+test runner-1.4 {a listed miss's reason prints as written, a semicolon and all} -body {
+    set d [tmpdir runner/tests]
+    file copy tests/all.tcl tests/cases/runner/sample.test $d
+    set fh [open $d/misses w]; puts $fh "zz-1   gds 7.6 % above the op; the W bins {change} it"; close $fh
+    catch {exec [info nameofexecutable] $d/all.tcl 2>@1} out
+    lsearch -inline [split $out \n] "listed miss: *"
+} -result {listed miss: zz-1 -- gds 7.6 % above the op; the W bins {change} it}
+
+test runner-1.5 {a misses line with a name and no reason fails the run} -body {
+    set d [tmpdir runner/tests]
+    file copy tests/all.tcl tests/cases/runner/sample.test $d
+    set fh [open $d/misses w]; puts $fh "zz-1"; close $fh
+    list [catch {exec [info nameofexecutable] $d/all.tcl 2>@1} out] [string match "*tests/misses: cannot read 'zz-1'*" $out]
+} -result {1 1}
+
 cleanupTests

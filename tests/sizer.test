@@ -79,12 +79,14 @@ test sizer-2.5 {a kit named nokit fails} -body {
 
 test sizer-2.6 {an L, VSB or temperature off the grid fails; nothing is clamped} -body {
     set out {}
-    foreach a {{--L 10} {--L 0.1} {--vsb 1.5} {--vds 2}} {
-        catch {exec tclsh bin/brs size nfet_01v8 --corner tt --temp 27 --gmid 15 --L 1 --id 1e-6 {*}$a} m
+    foreach a {{--L 10} {--L 1 --vsb 1.5} {--L 1 --vds 2}} {
+        catch {exec tclsh bin/brs size nfet_01v8 --corner tt --temp 27 --gmid 15 --id 1e-6 {*}$a} m
         lappend out [regexp {outside the grid} $m]
     }
+    catch {exec tclsh bin/brs size nfet_01v8 --corner tt --temp 27 --gmid 15 --L 0.1 --id 1e-6} m
+    lappend out [string match "*L 0.1 um is outside the kit's range for nfet_01v8 (0.15 to 20.2 um)" $m]
     catch {exec tclsh bin/brs size nfet_01v8 --corner tt --temp 50 --gmid 15 --L 1 --id 1e-6} m
-    lappend out [string match "*no table for nfet_01v8 at corner 'tt', 50 degC*" $m]
+    lappend out [string match "*no table at 50 degC (the tables hold -40, 27, 125 degC)" $m]
 } -result {1 1 1 1 1}
 
 test sizer-2.7 {missing tables fail with the make target that builds them} -setup {

@@ -64,12 +64,22 @@ proc brs::block::load {dir {sizes_path {}}} {
         foreach k {model wf nf l} {
             if {![dict exists $sz $k]} { error "block $name: $dev has no $k in $sname" }
         }
+        set model [dict get $sz model]
+        if {$model ni [brs::kit::models]} {
+            error "block $name: $dev model '$model' is not a transistor the tables hold ([join [brs::kit::models] {, }])"
+        }
         foreach k {wf l} {
             set v [dict get $sz $k]
             if {![brs::isnum $v] || $v <= 0} { error "block $name: $dev $k '$v' is not a positive number" }
         }
         set nf [dict get $sz nf]
         if {![string is integer -strict $nf] || $nf < 1} { error "block $name: $dev nf '$nf' is not a positive integer" }
+        set l [dict get $sz l]
+        set fault [brs::kit::length_fault $model $l]
+        if {$fault ne ""} { error "block $name: $dev l $l um $fault" }
+        set wf [dict get $sz wf]
+        set fault [brs::sizer::finger_fault $wf]
+        if {$fault ne ""} { error "block $name: $dev wf $wf um $fault" }
         dict set devs $dev [dict merge $conn $sz]
     }
     dict for {dev sz} $sizes {

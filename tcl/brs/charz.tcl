@@ -180,8 +180,9 @@ proc brs::charz::ngspice_version {} {
     return ngspice-$v
 }
 
-# One job: deck, ngspice, acceptance, tables. The job's old tables go
-# first, and the new ones appear only when every slice is accepted.
+# One job: deck, ngspice, acceptance, tables, and the record of the
+# tables in the run folder. The job's old tables go first, and the new
+# ones appear only when every slice is accepted.
 proc brs::charz::job {dev corner out {grid {}}} {
     if {$grid eq ""} { set grid [default_grid] }
     set name [job_name $dev $corner]
@@ -199,7 +200,8 @@ proc brs::charz::job {dev corner out {grid {}}} {
         # buffered stdout line, it would split a slice's line in the log.
         set rc [catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp 2> run.err} sh $run > [file join $run run.log]} err]
         if {$rc} { error "ngspice failed: [lindex [split $err \n] 0]" }
-        accept $run $dev $corner $out $grid $version
+        set tables [accept $run $dev $corner $out $grid $version]
+        write_record [file join $run tables.txt] $name $out $tables
         foreach t [dict get $grid temps] { file delete [file join $run data_$t.txt] }
     } msg]} {
         error "charz: job $name failed: $msg"
@@ -207,8 +209,9 @@ proc brs::charz::job {dev corner out {grid {}}} {
     return $name
 }
 
-# Checks a job's run folder and writes its tables. Anything short of a
-# full, fresh, correctly labelled slice fails, and then no table is left.
+# Checks a job's run folder and writes its tables; returns their paths.
+# Anything short of a full, fresh, correctly labelled slice fails, and
+# then no table is left.
 proc brs::charz::accept {run dev corner out grid version} {
     set parts {}
     if {[catch {
@@ -225,6 +228,73 @@ proc brs::charz::accept {run dev corner out grid version} {
         error $msg
     }
     foreach p $parts { file rename -force $p [file rootname $p] }
+    return [lmap p $parts {file rootname $p}]
+}
+
+# The tables a job wrote and their sizes, paths relative to OUT. make
+# copies it to the job's stamp, and check_stamps holds the tables to it.
+proc brs::charz::write_record {path name out tables} {
+    set n [llength [file split $out]]
+    set lines [list "# brs charz tables of $name"]
+    foreach t $tables {
+        lappend lines "[file join {*}[lrange [file split $t] $n end]]\t[file size $t]"
+    }
+    lappend lines "# end of [llength $tables] tables"
+    set fh [open $path.part w]; puts $fh [join $lines \n]; close $fh
+    file rename -force $path.part $path
+}
+
+# Why a job's stamp no longer stands for its tables, or nothing when every
+# table it records is there at its size. Only sizes are compared, so the
+# check costs one stat a table; a stray file beside the tables is ignored.
+proc brs::charz::stamp_fault {stamp name out} {
+    if {[catch {
+        set fh [open $stamp]
+        try { set text [read $fh] } finally { close $fh }
+    } err]} {
+        error "charz: cannot read the stamp $stamp: $err"
+    }
+    if {$text eq ""} { return "its stamp $stamp holds no record of the tables (a stamp from before the record)" }
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "# brs charz tables of $name"} {
+        return "its stamp $stamp does not start with the record of $name"
+    }
+    set end [lindex $lines end]
+    if {![regexp {^# end of ([0-9]+) tables$} $end -> count]} {
+        return "its stamp $stamp has no end line (cut short)"
+    }
+    set body [lrange $lines 1 end-1]
+    if {$count != [llength $body]} {
+        return "its stamp $stamp records [llength $body] tables where its end line says $count"
+    }
+    if {$count == 0} { return "its stamp $stamp records no table" }
+    set i 1
+    foreach line $body {
+        incr i
+        if {![regexp {^([^\t/][^\t]*)\t([0-9]+)$} $line -> rel size]} {
+            return "its stamp $stamp line $i is not a table and its size"
+        }
+        set path [file join $out $rel]
+        if {![file isfile $path]} { return "$path is missing" }
+        if {[file size $path] != $size} { return "$path is [file size $path] bytes, the job wrote $size" }
+    }
+    return {}
+}
+
+# Removes the stamp of every job whose tables no longer match its record,
+# so that make remakes the job; returns one line per job removed.
+proc brs::charz::check_stamps {out} {
+    set said {}
+    foreach job [jobs_named] {
+        set name [job_name {*}$job]
+        set stamp [file join $out run $name.done]
+        if {![file exists $stamp]} continue
+        set fault [stamp_fault $stamp $name $out]
+        if {$fault eq ""} continue
+        file delete $stamp
+        lappend said "charz: remaking $name: $fault"
+    }
+    return $said
 }
 
 # The log: clean, and one line per planned slice, each from a new plot.
@@ -352,8 +422,9 @@ proc brs::charz::header {dev corner t w grid version l vdslist} {
     return [join $h \n]
 }
 
-# The job list: one shell command a line, each self-contained.
-proc brs::charz::jobs {out} {
+# The job list: one shell command a line, each self-contained. Options
+# are charz-job's, given to every job.
+proc brs::charz::jobs {out {options {}}} {
     variable devices; variable corners
     set brs [file join $::brs::root bin brs]
     set kit [file dirname [file dirname [file dirname [file dirname [brs::spice::kitlib]]]]]
@@ -361,17 +432,29 @@ proc brs::charz::jobs {out} {
     set lines {}
     foreach job [jobs_named] {
         lassign $job dev c
-        lappend lines "env PDK_ROOT=$kit PDK=$pdk OMP_NUM_THREADS=1 tclsh $brs charz-job $dev $c --out [file normalize $out]"
+        lappend lines "env PDK_ROOT=$kit PDK=$pdk OMP_NUM_THREADS=1 tclsh $brs charz-job $dev $c --out [file normalize $out][shell_words $options]"
     }
     return $lines
 }
 
-# Runs the list with make -j, one target a job, each job remade when the
-# tool or the kit's library is newer than its stamp.
-proc brs::charz::run_all {out cores} {
+# Words for sh, quoted where they need it
+proc brs::charz::shell_words {words} {
+    set out {}
+    foreach w $words {
+        if {![regexp {^[-A-Za-z0-9_.,/=+]+$} $w]} { set w '[string map {' '\\''} $w]' }
+        append out " $w"
+    }
+    return $out
+}
+
+# Runs the list with make -j, one target a job. A job is remade when the
+# tool or the kit's library is newer than its stamp, and when a table its
+# stamp records is missing or has another size.
+proc brs::charz::run_all {out cores {options {}}} {
     set out [file normalize $out]
     file mkdir [file join $out run]
-    set lines [jobs $out]
+    foreach line [check_stamps $out] { puts $line }
+    set lines [jobs $out $options]
     set fh [open [file join $out jobs.txt] w]; puts $fh [join $lines \n]; close $fh
     set deps [list [file join $::brs::root tcl brs charz.tcl] [file join $::brs::root tcl brs spice.tcl] [brs::spice::kitlib]]
     set mk {}
@@ -379,7 +462,7 @@ proc brs::charz::run_all {out cores} {
     foreach line $lines dev [lmap x [jobs_named] {lindex $x 0}] corner [lmap x [jobs_named] {lindex $x 1}] {
         set stamp [file join $out run [job_name $dev $corner].done]
         lappend stamps $stamp
-        lappend mk "$stamp: [join $deps]" "\t@rm -f \$@ && $line && touch \$@"
+        lappend mk "$stamp: [join $deps]" "\t@rm -f \$@ && $line && cp [file join $out run [job_name $dev $corner] tables.txt] \$@"
     }
     set mk [linsert $mk 0 ".PHONY: all" "all: [join $stamps]"]
     set fh [open [file join $out jobs.mk] w]; puts $fh [join $mk \n]; close $fh

@@ -79,11 +79,39 @@ proc brs::sizer::on_grid {w} {
     return [expr {round($w / $grid) * $grid}]
 }
 
-proc brs::sizer::check_finger {wf} {
+# What is wrong with a finger width in um, or nothing.
+proc brs::sizer::finger_fault {wf} {
     variable finger_min; variable finger_max
     if {$wf < $finger_min - 1e-9 || $wf > $finger_max + 1e-9} {
-        error "size: finger width [format %.4g $wf] um is outside the width rows ($finger_min to $finger_max um); no finger is extrapolated"
+        return "is outside the width rows ($finger_min to $finger_max um)"
     }
+    return ""
+}
+
+proc brs::sizer::check_finger {wf} {
+    set fault [finger_fault $wf]
+    if {$fault ne ""} { error "size: finger width [format %.4g $wf] um $fault; no finger is extrapolated" }
+}
+
+# Refuses a request's numbers before any table or simulation is read. Each
+# of positive is {name value} and must be above 0, each of any a number.
+proc brs::sizer::check_numbers {cmd positive {any {}}} {
+    foreach {name v} $positive {
+        if {![brs::isnum $v] || $v <= 0} { error "$cmd: $name '$v' is not a positive number" }
+    }
+    foreach {name v} $any {
+        if {![brs::isnum $v]} { error "$cmd: $name '$v' is not a number" }
+    }
+}
+
+# Refuses an L that the kit cannot draw or simulate.
+proc brs::sizer::check_length {cmd dev l} {
+    set fault [brs::kit::length_fault $dev $l]
+    if {$fault ne ""} { error "$cmd: L $l um $fault" }
+}
+
+proc brs::sizer::check_count {cmd nf} {
+    if {![string is integer -strict $nf] || $nf < 1} { error "$cmd: nf '$nf' is not a positive integer" }
 }
 
 # The bias and figures of a device of known size carrying id.
@@ -164,10 +192,11 @@ proc brs::sizer::finger_pass {dev corner temp l vsb vds id nf vgs_at f} {
 # width correction of its own finger, at most 20 passes. The result's Wf
 # lies on the kit's grid.
 proc brs::sizer::size {dev corner temp gmid l id {vds 0.9} {vsb 0} {wf {}} {nf {}}} {
-    foreach {name v} [list gm/ID $gmid L $l ID $id VDS $vds VSB $vsb] {
-        if {![brs::isnum $v] || ($name in {gm/ID L ID} && $v <= 0)} { error "size: $name '$v' is not a positive number" }
-    }
+    check_numbers size [list gm/ID $gmid L $l ID $id] [list temperature $temp VDS $vds VSB $vsb]
+    check_length size $dev $l
     if {$wf ne "" && $nf ne ""} { error "size: give a finger width or a finger count, not both" }
+    if {$wf ne ""} { check_numbers size [list Wf $wf] }
+    if {$nf ne ""} { check_count size $nf }
     lassign [curve $dev $corner $temp $l $vsb $vds GM_ID] vgs ys
     set k [plateau $ys]
     set top [lindex $ys $k]
@@ -184,7 +213,6 @@ proc brs::sizer::size {dev corner temp gmid l id {vds 0.9} {vsb 0} {wf {}} {nf {
         return $out
     }
     if {$nf eq ""} { set nf 1 }
-    if {![string is integer -strict $nf] || $nf < 1} { error "size: nf '$nf' is not a positive integer" }
     set f [finger_width $dev $corner $temp $l $vsb $vds $id $nf [list apply {{a f} {
         brs::sizer::invert {*}[lrange $a 0 5] $f {*}[lrange $a 6 end]
     }} [list $dev $corner $temp $l $vsb $vds GM_ID $gmid $vgs $ys $k gm/ID]]]
@@ -197,10 +225,9 @@ proc brs::sizer::size {dev corner temp gmid l id {vds 0.9} {vsb 0} {wf {}} {nf {
 # solved with its own width correction, at most 20 passes, then put on the
 # grid. The figures are the tables' at that Wf, its current included.
 proc brs::sizer::at_bias {dev corner temp l id vgs vds {vsb 0} {nf 1}} {
-    foreach {name v} [list L $l ID $id VGS $vgs VDS $vds VSB $vsb] {
-        if {![brs::isnum $v] || ($name in {L ID VGS VDS} && $v <= 0)} { error "size: $name '$v' is not a positive number" }
-    }
-    if {![string is integer -strict $nf] || $nf < 1} { error "size: nf '$nf' is not a positive integer" }
+    check_numbers size [list L $l ID $id VGS $vgs VDS $vds] [list temperature $temp VSB $vsb]
+    check_length size $dev $l
+    check_count size $nf
     set f [finger_width $dev $corner $temp $l $vsb $vds $id $nf [list apply {{v f} { return $v }} $vgs]]
     set idw [dict get [brs::table::lookup $dev $corner $temp $l $vsb $vds $vgs $f] ID_W]
     set out [figures $dev $corner $temp $l [expr {$idw * $f * $nf}] $vsb $vds $f $nf $vgs]
@@ -210,6 +237,9 @@ proc brs::sizer::at_bias {dev corner temp l id vgs vds {vsb 0} {nf 1}} {
 
 # A diode of known size carrying id: its VGS (equal to its VDS) and figures.
 proc brs::sizer::diode {dev corner temp l id wf nf {vsb 0}} {
+    check_numbers size [list L $l ID $id Wf $wf] [list temperature $temp VSB $vsb]
+    check_length size $dev $l
+    check_count size $nf
     check_finger $wf
     set w [expr {$wf * $nf}]
     set t [expr {log($id / $w)}]
@@ -276,6 +306,8 @@ proc brs::sizer::refine {measure wf nf target {vary wf} {count 5} {tol 0.002} {a
     if {$accept ne "" && ([llength $accept] != 2 || ![brs::isnum [lindex $accept 0]] || ![brs::isnum [lindex $accept 1]])} {
         error "refine: the window '$accept' is not two numbers"
     }
+    check_numbers refine [list ID $target Wf $wf]
+    check_count refine $nf
     set wf [format %.3f [on_grid $wf]]
     set history {}
     set stall ""
@@ -333,8 +365,17 @@ proc brs::sizer::device_sum {model nf what} {
     return [join $terms +]
 }
 
+# Refuses a device's condition before it is simulated.
+proc brs::sizer::check_condition {cmd dev corner temp l vsb vds vgs} {
+    brs::table::device $dev
+    brs::table::check_corner $corner
+    check_numbers $cmd [list L $l VGS $vgs VDS $vds] [list temperature $temp VSB $vsb]
+    check_length $cmd $dev $l
+}
+
 # The simulated current of a device at fixed VGS and VDS.
 proc brs::sizer::sim_current {dev corner temp l vsb vds vgs rundir size} {
+    check_condition refine $dev $corner $temp $l $vsb $vds $vgs
     set model sky130_fd_pr__[brs::table::device $dev]
     set nf [dict get $size nf]
     set sum [device_sum $model $nf id]

@@ -14,14 +14,23 @@ proc brs::table::root {} {
 
 proc brs::table::device {dev} {
     regsub {^sky130_fd_pr__} $dev {} d
-    if {$d ni $::brs::charz::devices} { error "table: unknown device '$dev'" }
+    if {$d ni $::brs::charz::devices} { error "table: unknown device '$dev' (the tables hold [join $::brs::charz::devices {, }])" }
     return $d
+}
+
+proc brs::table::check_corner {corner} {
+    set corners $::brs::charz::corners
+    if {$corner ni $corners} { error "table: unknown corner '$corner' (the tables hold [join $corners {, }])" }
 }
 
 proc brs::table::dir {dev corner temp {wf {}}} {
     set d [file join [root] [device $dev] ${corner}_$temp]
     if {$wf ne ""} { set d [file join $d Wf_$wf] }
     if {![file isdirectory $d]} {
+        # Only a missing table of the grid's own corners and temperatures is built by make charz.
+        check_corner $corner
+        set temps [dict get [brs::charz::default_grid] temps]
+        if {$temp ni $temps} { error "table: no table at $temp degC (the tables hold [join $temps {, }] degC)" }
         error "table: no table for [device $dev] at corner '$corner', $temp degC[expr {$wf ne "" ? ", Wf $wf" : ""}] under [root] (make charz)"
     }
     return $d

@@ -12,14 +12,22 @@ signoff/pending.
 
 ## Two commands
 
-    make        # the main job: every block built from source and signed off
+    make        # the main job: every block built from source and put through the sign-off
     make test   # the tests, then the same sign-off; the last line is "tests: N passed, M failed"
 
-Both start from a clean clone: they build the characterisation tables
-(`make charz`), regenerate the schematics from
-blocks/B/sizes.tcl, draw the layouts in Magic (build/gds/B.gds, never
-committed), run the sign-off and then the prediction check. `.ci/run`
-installs what they use and runs `make test`.
+Both start from a clean clone. They first check that the tools below are
+there and name in one line any that is missing and how to get it. Then
+they build the characterisation tables (`make charz`), regenerate the
+schematics from blocks/B/sizes.tcl, draw the layouts in Magic
+(build/gds/B.gds, never committed), run the sign-off of every block and
+then the prediction check, and print the pending list. Each step runs
+even where one before it failed. The run ends with each block's verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
+failed is on signoff/pending, as rr_opamp's is until its layout exists.
+`make test` runs the unit tests first and closes with their count, one
+more for each block whose sign-off ended PASS or OPEN and one for the
+prediction check. It fails when anything failed. `.ci/run` installs what
+the two commands use and runs `make test`.
 
 Other targets: `make charz` builds the tables alone, `make bench-charz`
 times the characteriser and the table reader into doc/benchmarks.md,
@@ -54,7 +62,10 @@ job's tables appear only when every slice of its run is accepted: each
 (temperature, L, VSB) slice once, in order, on the full grid, from a new
 plot, with the temperature, L, W and VSB read back from the deck equal to
 the slice's label, and a log free of "Error", "not parsed", "ignored" and
-"aborted". Otherwise the job fails with its name.
+"aborted". Otherwise the job fails with its name. Each job's stamp,
+build/charz/run/JOB.done, records the tables the job wrote and their
+sizes, and `bin/brs charz` remakes any job whose table is missing or has
+another size, naming the file.
 
     bin/brs lookup nfet_01v8 tt 27 1 0.2 0.9 0.65          # one interpolated row
     bin/brs lookup pfet_01v8 tt 27 1 0 0.9 0.81 --wf 20    # at a 20 µm finger
@@ -102,6 +113,17 @@ above the plateau, any input off the tables' grid and a finger outside
 0.5 to 50 µm are errors, never clamped or extrapolated. `--sim` simulates
 the sized device at the requested ID and VDS and prints predicted against
 simulated ID, gm, gds and VGS.
+
+An L outside the kit's range (0.15 to 20.2 µm for both devices, the span
+of their model bins) or off its 5 nm grid is an error in `bin/brs size`,
+`bin/brs refine` and the block reader alike, and so are a model other than
+the two the tables hold and a finger outside 0.5 to 50 µm in a block's
+sizes.tcl. An unknown device, corner or temperature is answered with the
+ones the tables hold, and only a missing table of those points to
+`make charz`. A misspelt, missing or repeated option is named on a line of
+its own before the usage. `refine` and `size --sim` check their numbers
+before the first simulation and remove their run folder under build/runs
+whether they succeed or fail.
 
 With `--vgs` in place of `--gmid` the engine sizes a device that carries
 ID at a fixed VGS and VDS, as an output stage is specified, and reports
@@ -154,15 +176,19 @@ signoff/pending.
 
 ## Tools it needs
 
-On PATH: tclsh 8.6 with tcllib, ngspice 45, magic 8.3, netgen, klayout,
-GNU parallel (for its test), and `signoff`, the sign-off command of this project (`signoff help`). The
-SKY130 kit is read from $PDK_ROOT (default /opt/pdk) and $PDK (sky130A).
+On PATH: tclsh 8.6 with tcllib, make, patch, ngspice 45, magic 8.3,
+netgen, klayout, GNU parallel (for its test), and `signoff`, the sign-off
+command of this project (`signoff help`). The SKY130 kit is read from
+$PDK_ROOT (default /opt/pdk) and $PDK (sky130A). `make tools` runs the
+check that both commands make first.
 
 `signoff run signoff/B.toml` judges block B: DRC, LVS, extraction, every
 row of the specification after extraction, the lock on the specification
 and the planted faults. Its last line is the verdict, and only a last line
 `SIGNOFF PASS B` means the block is signed off. SIGNOFF OPEN means that
 what failed is on signoff/pending, the list of open items that CI prints.
+The lock is compared only where the locked copy lies beside the clone, as
+it does in CI, and a clone without it reports the lock check as N/A, not compared.
 
 ## Layout of the repository
 

@@ -4,7 +4,7 @@
 
 rr_opamp is the rail-to-rail-input amplifier with a class-AB output, on 1.8 V into 20 pF, as `.subckt rr_opamp inp inn out ibias vdd vss`. A p-pair and an n-pair feed a folded summing stage. At low common mode only the p-pair conducts. Once the input passes the switch's gate vswitch, the current switch takes the p-pair's tail into switch_diode, and ntail, the n-pair's only tail, mirrors it, so the input gm changes little over the hand-over. The summing stage's two legs end in the high-impedance node pair gatea and gaten. A Monticelli class-AB cell between them, whose gates vbn and vbp come from translinear replicas of the output devices, sets the quiescent current of out_p and out_n. out_n is driven from gaten directly and out_p from gatea through the NMOS source follower `follower`, whose bulk is tied to its source, so that no branch holds two pfet |VGS| between the rails (Design review of the architecture, finding B1). The Miller capacitor runs from out to foldn2, the source of ncascode_plus, which makes the compensation cascoded (indirect) Miller.
 
-The cascode gates hang on diodes at 0.1 µA and the class-AB gates on diodes at 0.2 µA, which hold them only at DC, and without more they moved with the signal in the loop. A MIM capacitor from each to a rail holds it at AC ground. With the four of them the loop bench at sf, -40 °C, VCM 1.7 V gains 2.5 dB of gain margin and 6.0° of phase margin (that point's deck from the loop run under Budget, run again in ngspice with and without the four capacitors in its netlist).
+The cascode gates hang on diodes at 0.1 µA and the class-AB gates on diodes at 0.2 µA, which hold them only at DC, and without more they moved with the signal in the loop. A MIM capacitor from each to a rail holds it at AC ground. Without the four of them the loop bench at sf, -40 °C, VCM 1.7 V gives 2.5 dB less gain margin and 6.0° less phase margin than the loop run under Budget gives there. `tclsh doc/runs/rr_opamp_variant.tcl no_bypass` writes the block without them (a variant as under "Changes tried on this sizing"), and `signoff sim signoff/rr_opamp.toml -D netlist=build/runs/rr_opamp_no_bypass loop --corner sf --schematic --samples 0 --at temp=-40 --at vcm=1.7` runs it at that point.
 
 | Role | Devices | What they do |
 |---|---|---|
@@ -58,7 +58,7 @@ Run: `tclsh blocks/rr_opamp/headroom.tcl`.
 | gatep over follower_sink | VSG(out_p) + Vsat(follower_sink) against 1.7 V | 1.127 | 1.166 | 1.053 |
 | output devices | Vsat(out_p) + Vsat(out_n) against 1.7 V | 0.175 | 0.175 | 0.175 |
 
-foldn1 and foldn2 are ncas less the n cascode's VGS, and VSD(psource_plus) is VSG(pcas_ref) less VSG(pcascode_plus), each at the VSB it sets. The same run reads the review's probe devices (W 40, L 1 at 0.5 µA, -40 °C) from the tables and gives VGS,n 0.561 to 0.616 V with the source at 0.3 V and VSG,p 0.990 to 1.074 V over the five corners, against the review's 0.57 to 0.61 V and 0.99 to 1.07 V. 4 UT is 80.4 mV at -40 °C. It is the larger of the two for most nfets here, and 2/(gm/ID) is the larger for every pfet.
+foldn1 and foldn2 are ncas less the n cascode's VGS, and VSD(psource_plus) is VSG(pcas_ref) less VSG(pcascode_plus), each at the VSB it sets. The same run reads the review's probe devices (W 40, L 1 at 0.5 µA, -40 °C) from the tables and gives VGS,n 0.561 to 0.616 V with the source at 0.3 V and VSG,p 0.990 to 1.074 V over the five corners, against the 0.57 to 0.61 V and 0.99 to 1.07 V measured in the review (betweenrails-sizer: architecture, section 6.3, "Headroom table"). 4 UT is 80.4 mV at -40 °C. It is the larger of the two for most nfets here, and 2/(gm/ID) is the larger for every pfet.
 
 Four rows miss or are tight, and this sizing keeps them. When the switch steers, the p tail sits at vswitch plus VSG(switch), and ptail keeps 29 to 82 mV above its saturation voltage instead of 100 mV. Lowering vswitch would free it. At ss the n-pair needs a common mode of at least 0.640 V, the input-stage row less the p-pair row, and clearing the steering row would take vswitch from 0.720 to 0.649 V, which leaves the n-pair 9 mV. We therefore keep vswitch where it is and let the steering row give up its spare. The input-stage rule itself holds with 7 mV to spare at ss. The cascode gates come from L 8 diodes meant to sit about 0.2 V above the gates they copy. In the cold they sit closer, so psource_plus keeps 68 to 77 mV across it against a saturation voltage of 91 mV, and nsink_minus at sf has no more than its saturation voltage. Both then run at the edge of triode in the cold. Giving them their saturation voltage would take about 25 mV more between each cascode diode and its cascode, from more current in the diode or a wider cascode.
 
@@ -81,7 +81,7 @@ The sized iq is the sum of the currents that sizes.tcl gives the devices fed fro
 |---|---|
 | from the tables | `tclsh blocks/rr_opamp/budget.tcl` |
 | iq | `signoff sim signoff/rr_opamp.toml quiescent --corner tt,ss,ff,sf,fs --schematic --samples 0` |
-| ugf, pm and gain_margin | `signoff sim signoff/rr_opamp.toml loop --corner tt,ss,ff,sf,fs --schematic --samples 0 --at vcm=0.1,0.2,...,1.7`, every 0.1 V |
+| ugf, pm and gain_margin | `signoff sim signoff/rr_opamp.toml loop --corner tt,ss,ff,sf,fs --schematic --samples 0`, at every row's own common modes, 0.1 to 1.7 V in 0.1 V steps |
 | follower_error | `signoff sim signoff/rr_opamp.toml follower --corner tt,ss,ff,sf,fs --schematic --samples 0` |
 | the offset beside the table's follower error | `signoff sim signoff/rr_opamp.toml offset --corner tt,ss,ff,sf,fs --schematic --samples 0 --at vcm=0.1,1.7 --at temp=125` |
 | offset_sigma | `signoff sim signoff/rr_opamp.toml offset --corner tt,ss,ff,sf,fs --schematic --samples 40 --at vcm=0.1,0.9,1.7` |
@@ -117,18 +117,23 @@ Two binding rows of the specification miss on the schematic in the runs under Bu
 | gain_margin | at least 10 dB | 9.63 dB | sf, -40 °C, VCM 1.7 V | 4 of 255 |
 | offset_sigma | at most 3 mV | 7.04 mV | ss, -40 °C, VCM 0.1 V | 45 of 45 |
 
-The gain margin misses at sf, -40 °C only, with the common mode between 1.4 and 1.7 V, where the n-pair carries the input and the ugf is highest. On the loop bench at nominal capacitance we tried a larger follower, a second Miller capacitor from out to foldp2 and class-AB devices at L 0.25 to 0.5 µm. Each either lowered the gain margin or raised it only at the cost of the ugf at fs, 125 °C, the gain there or the phase margin, so none was kept. The sign-off run of this sizing, `signoff run signoff/rr_opamp.toml`, gives the same least gain margin at the same point. It also misses the stretch rows gm_variation, noise_1k and slew, which gate nothing.
+The gain margin misses at sf, -40 °C only, with the common mode between 1.4 and 1.7 V, where the n-pair carries the input and the ugf is highest. On the loop bench at nominal capacitance we tried a larger follower and a second Miller capacitor from out to foldp2. Each either lowered the gain margin or raised it only at the cost of the ugf at fs, 125 °C, the gain there or the phase margin, so neither was kept. No netlist of either is committed, so we give no figure for them. Longer class-AB devices, the third change tried then, are run again on this sizing under "Changes tried on this sizing". The sign-off run of this sizing, `signoff run signoff/rr_opamp.toml`, gives the same least gain margin at the same point. It also misses the stretch rows gm_variation, noise_1k and slew, which gate nothing.
 
-offset_sigma is out of reach with this folded stage at 1.8 V as sized. The n sinks and the p sources carry 2.19 and 2.60 µA against the input device's 0.435 µA, five and six times as much, at gm/ID 22 and 17 (sizes.tcl), in weak inversion so that each fits in its 0.1 V of headroom. Their gm is then about six times the p-pair's, and so is their mismatch referred to the input. Pelgrom's law gives the n sinks alone 2.96 mV at tt, 27 °C, VCM 0.1 V and 3.31 mV at ff, -40 °C, about the whole limit on their own (`tclsh blocks/rr_opamp/budget.tcl`). We tried three sizings of the summing stage before this one.
+offset_sigma is out of reach with this folded stage at 1.8 V as sized. The n sinks and the p sources carry 2.19 and 2.60 µA against the input device's 0.435 µA, five and six times as much, at gm/ID 22 and 17 (sizes.tcl), in weak inversion so that each fits in its 0.1 V of headroom. Their gm is then about six times the p-pair's, and so is their mismatch referred to the input. Pelgrom's law gives the n sinks alone 2.96 mV at tt, 27 °C, VCM 0.1 V and 3.31 mV at ff, -40 °C, about the whole limit on their own (`tclsh blocks/rr_opamp/budget.tcl`). The sizings of the summing stage that we tried before this one were not kept, so their figures are not given here. Of the changes below, the n sinks at L 1 raise the offset at both common modes. The p sources at L 4 lower it by 0.4 mV and cost 0.6 dB of gain margin, which the gain_margin row cannot spare, so we keep L 2. None of them comes near the limit, and the row stays open until the summing stage changes.
 
-| Sizing | offset_sigma at tt, 27 °C, VCM 0.1 and 0.9 V | Run |
-|---|---|---|
-| nsink L 1 at 4.2 µm, psource L 2 | 7.4 to 12.1 mV over the 45 points | an earlier `signoff run signoff/rr_opamp.toml` |
-| nsink L 2 at 2 × 11.5 µm | 6.69 and 5.40 mV | `signoff sim signoff/rr_opamp.toml offset --corner tt --schematic --samples 40 --at vcm=0.1`, and the same at vcm=0.9 |
-| psource L 4 | 6.52 and 4.97 mV | the same |
-| this one, nsink L 2 at 2 × 11.17 µm, psource L 2 at 4 fingers | 6.40 and 4.38 mV | the offset_sigma run under Budget |
+### Changes tried on this sizing
 
-psource L 4 cost 0.6 dB of gain margin, which the gain_margin row cannot spare, so we gave it up. None of the four comes near the limit, and the row stays open until the summing stage changes.
+Each variant is this sizing with one change. `tclsh doc/runs/rr_opamp_variant.tcl VARIANT` writes its netlist from the committed sources into build/runs/rr_opamp_VARIANT/, and `signoff sim signoff/rr_opamp.toml -D netlist=build/runs/rr_opamp_VARIANT BENCH` runs it on the sign-off's own benches. The loop bench runs as under Budget, with `loop --corner tt,ss,ff,sf,fs --schematic --samples 0`, and the offset bench with `offset --corner tt --schematic --samples 40 --at vcm=0.1,0.9 --at temp=27`. A variant that changes a setting of blocks/rr_opamp/currents.tcl is sized again by size.tcl. The variant resized changes nothing and writes the committed netlist again.
+
+| Variant | Change | Least gain margin | Loop rows missed besides gain_margin | offset_sigma at tt, 27 °C, VCM 0.1 and 0.9 V |
+|---|---|---|---|---|
+| this sizing | none | as in the table above | none | 6.40 and 4.38 mV, from the offset_sigma run under Budget |
+| nsink_l1 | the n sinks at L 1, 2 × 7.23 µm, in place of L 2, 2 × 11.17 µm | 9.94 dB, 1 of 255 points below 10 dB | none | 10.6 and 7.08 mV |
+| psource_l4 | pbias_diode and every p device on its gate (ptail, the p sources, switch_source, ncas_source, vbn_source, vbp_source_b) at L 4 in place of 2 µm | 9.05 dB, 17 points below 10 dB | none | 5.99 and 4.01 mV |
+| classab_l0.25 | the class-AB cell, the floating source, vbn_ref_upper and vbp_ref_upper at L 0.25 in place of 0.18 µm, at the same finger widths | 9.64 dB, 5 points below 10 dB | none, but at fs, 125 °C the least ugf falls from 1.035 to 1.006 MHz and the gain from 78.8 to 75.9 dB, against the loop run under Budget | not run |
+| classab_l0.5 | the same devices at L 0.5 µm | 9.43 dB, 10 points below 10 dB | gain, ugf, pm, ugf_range and pm_range | not run |
+
+The n sinks at L 1 come closest to the gain_margin row, but they miss offset_sigma by more than any other variant.
 
 ## Crossings
 
