@@ -12,7 +12,7 @@ BLOCKS := pair drv rr_opamp
 LAID := pair drv
 
 .PHONY: all tools test unit charz bench-charz schematics layouts signoff $(BLOCKS:%=signoff-%) \
-        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size crossings pending clean
+        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size rr_opamp-mismatch rr_opamp-sensitivity crossings pending clean
 
 all: tools
 	@tclsh bin/run main $(BLOCKS)
@@ -89,6 +89,15 @@ drv-reference: signoff-drv
 rr_opamp-size: charz
 	tclsh blocks/rr_opamp/size.tcl
 	tclsh bin/brs schematic blocks/rr_opamp
+
+# rr_opamp's offset budget: the sigma of each matched group from the kit's
+# mismatch models, referred to the input (SAMPLES=400 for the long form),
+# and the sensitivity run that checks it against signoff's offset_sigma.
+SAMPLES ?= 40
+rr_opamp-mismatch: charz
+	tclsh blocks/rr_opamp/mismatch.tcl --samples $(SAMPLES)
+rr_opamp-sensitivity: charz
+	tclsh blocks/rr_opamp/sensitivity.tcl --sigma mismatch
 
 # Once, outside CI: each block's shortest benches through the variant
 # B-crossings of its sign-off configuration (signoff/corners.crossings.toml);

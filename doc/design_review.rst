@@ -3,9 +3,9 @@ Design review: the record
 
 This is the one record of the design review of the architecture: the first
 round (O, L and B findings), the second review's two cases (R2.1, R2.2) and
-the third round (R3.1 to R3.5) and finding R4.5 of the fourth round, as
-"Design review of the architecture" gives them. R4.1 to R4.4 are not in the
-table yet. Each row names the failing case, its severity, the fix or the reason
+the third round (R3.1 to R3.5) and findings R4.2, R4.3 and R4.5 of the
+fourth round, as "Design review of the architecture" gives them. R4.1 and
+R4.4 are not in the table yet. Each row names the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it here. Tests are tcltest names
 in tests/, runs are make targets. A row whose part is not built yet is open
 and names the signoff/pending row that keeps it in CI's print.
@@ -163,6 +163,18 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - the n-pair tail is the device that carries the n-pair's whole tail current at high common mode
      - the fault rr_opamp_ntail_half (tests/faults/rr_opamp_ntail_half.patch) of signoff/rr_opamp.toml, run on the schematic at all 15 points
      - done on the schematic
+   * - R4.2
+     - The tightest headroom row is the p stack above gatea when hot, and sources at low gm/ID cannot fit it
+     - major
+     - the headroom table at all five processes and three temperatures, with the room above gatea (least at fs, 125 °C) and under gaten (least at sf, 125 °C); the offset budget's lever is area and L, not a low gm/ID
+     - ``tclsh blocks/rr_opamp/headroom.tcl`` on 2026-12-25 (the design note's Headroom table, 0.235 V above gatea at fs, 125 °C and 0.422 V under gaten at sf, 125 °C, against the review's 0.236 and 0.43 V); rr_opamp_budget-2.6 to rr_opamp_budget-2.13
+     - done; the row above gatea misses by 64 mV at fs, 125 °C on this sizing, as three other rows miss elsewhere (design note, Headroom)
+   * - R4.3
+     - The offset budget does not close within the characterised L, and 3 mV away from tt, 27 °C is not enough
+     - major
+     - L 12 and 16 µm in the tables; σ of each matched group from the kit's mismatch models at its own size and bias; the budget at every corner, temperature and common mode, aimed at 2.4 mV; a sensitivity run as its second simulation
+     - tableop-9.1 to tableop-9.6 (L 8 to 16 µm against ops); mismatch-1.1 to mismatch-5.7 (the Monte Carlo bench and its reader); sensitivity-1.1 to sensitivity-5.6; ``make rr_opamp-mismatch`` and ``make rr_opamp-sensitivity`` on 2026-12-25, whose budget lies within 8 % of signoff's offset_sigma at tt, 27 °C at all three common modes
+     - open; the budget comes to 3.97 to 7.66 mV on this sizing, and three sizings from it reached 4.06 mV at best at tt, 27 °C while losing the phase margin (rr_opamp:spec:offset_sigma)
    * - R4.5
      - The crossings variant does less than the plan claimed, and a crossing miss listed under the block's name would excuse the row at CI's corners too
      - critical

@@ -24,8 +24,8 @@ test parallel-1.1 {two jobs of the list under GNU parallel write the same tables
             }
         }
     }
-    # 2 jobs x 3 temperatures x 18 L x (W0 and 6 width rows)
+    # 2 jobs x 3 temperatures x 20 L x (W0 and 6 width rows)
     list [llength $picked] $files $differ
-} -result {2 756 {}}
+} -result {2 840 {}}
 
 cleanupTests

@@ -1,4 +1,4 @@
-# rr_opamp's headroom table and loop budget: a planted macromodel, one branch summed from its table figures, broken sizes files.
+# rr_opamp's headroom table and loop budget.
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::root blocks rr_opamp budget.tcl]
 
@@ -25,6 +25,17 @@ test rr_opamp_budget-1.2 {the same gm1 from the n-pair, into the other folding n
     expr {abs([dict get $r ugf_mhz] / $want - 1) < 0.1}
 } -result 1
 
+test rr_opamp_budget-1.4 {the mirror's pole at the ugf costs the n-pair phase margin, and the p-pair none} -body {
+    set far [dict merge $p {gsink 20e-6 clower 1e-15}]
+    set near [dict merge $p [list gsink 20e-6 clower [expr {20e-6 / (2 * $pi * $want * 1e6)}]]]
+    set n_far [budget::run $far [file join $run mirror_far]]
+    set n_near [budget::run $near [file join $run mirror_near]]
+    set p_near [budget::run [dict merge $near {gm1p 10e-6 gm1n 0}] [file join $run mirror_p]]
+    set p_far [budget::run [dict merge $far {gm1p 10e-6 gm1n 0}] [file join $run mirror_p_far]]
+    set loss [expr {[dict get $n_far pm_deg] - [dict get $n_near pm_deg]}]
+    list [expr {$loss > 5 && $loss < 30}] [expr {abs([dict get $p_far pm_deg] - [dict get $p_near pm_deg]) < 0.1}]
+} -result {1 1}
+
 test rr_opamp_budget-1.3 {a run with no parameters fails} -body {
     budget::run {} [file join $run none]
 } -returnCodes error -result {budget: no parameters}
@@ -46,7 +57,7 @@ test rr_opamp_budget-2.1 {the vbn branch at ss, -40 C is the hand sum of its tab
     }
     set hand [expr {max(4 * $ut, 2.0 / [dict get $fig vbn_source gmid]) + [dict get $fig vbn_ref_upper vgs]
                     + [dict get $fig vbn_ref_lower vgs]}]
-    set b [headroom::branch vbn ss]
+    set b [headroom::branch vbn ss -40]
     list [expr {abs([dict get $b sum] - $hand) < 1e-9}] [llength [dict get $b need]] [dict get $b avail]
 } -result {1 3 1.7}
 
@@ -66,6 +77,63 @@ test rr_opamp_budget-2.4 {the least figure over the common modes, with unequal v
 test rr_opamp_budget-2.5 {the largest error over the points, with unequal values in both orders} -body {
     list [budget::largest {{1.2 ss 0.1} {1.5 fs 1.7}}] [budget::largest {{1.5 fs 1.7} {1.2 ss 0.1}}]
 } -result {{1.5 fs 1.7} {1.5 fs 1.7}}
+
+test rr_opamp_budget-2.6 {the room above gatea at fs, 125 C is VSG(out_p) less VGS(follower), the stack the p source's VSD and the p cascode's Vsat} -body {
+    set s [dict get [brs::block::read_vars blocks/rr_opamp/sizes.tcl sizes] sizes]
+    foreach d {out_p follower} {
+        foreach k {model l id wf nf} { set $k [dict get $s $d $k] }
+        set v($d) [dict get [brs::sizer::bias $model fs 125 $l $id 0 [dict get $headroom::intent $d vds] $wf $nf] vgs]
+    }
+    set b [headroom::branch above_gatea fs 125]
+    list [expr {abs([dict get $b avail] - ($v(out_p) - $v(follower))) < 1e-9}] [lmap t [dict get $b need] {lindex $t 0}]
+} -result {1 {VSD(psource_plus) Vsat(pcascode_plus)}}
+
+test rr_opamp_budget-2.7 {the room under gaten at sf, 125 C is VGS(out_n), the stack the n sink's VDS and the n cascode's Vsat} -body {
+    set s [dict get [brs::block::read_vars blocks/rr_opamp/sizes.tcl sizes] sizes]
+    foreach k {model l id wf nf} { set $k [dict get $s out_n $k] }
+    set room [dict get [brs::sizer::bias $model sf 125 $l $id 0 [dict get $headroom::intent out_n vds] $wf $nf] vgs]
+    set b [headroom::branch under_gaten sf 125]
+    list [expr {abs([dict get $b avail] - $room) < 1e-9}] [lmap t [dict get $b need] {lindex $t 0}]
+} -result {1 {VDS(nsink_plus) Vsat(ncascode_plus)}}
+
+test rr_opamp_budget-2.8 {the least spare with unequal spares in both orders, and a tie at the printed mV named with it} -body {
+    list [headroom::least {{ss -40 0.20} {tt 27 0.31} {fs 125 0.10}}] \
+         [headroom::least {{fs 125 0.10} {tt 27 0.31} {ss -40 0.20}}] \
+         [headroom::summary {{sf -40 0.1002} {tt 27 0.3} {fs 125 0.1004}}]
+} -result [list {0.10 {{fs 125}} 0} {0.10 {{fs 125}} 0} [list 0.100 "sf, -40 \u00b0C and fs, 125 \u00b0C" none]]
+
+test rr_opamp_budget-2.9 {a spare just below zero is a miss, just above is none} -body {
+    list [headroom::summary {{tt 27 -0.0008} {ss -40 0.5}}] [headroom::summary {{tt 27 0.0008} {ss -40 0.5}}]
+} -result [list [list {-0.001 **miss**} "tt, 27 \u00b0C" {1 of 2}] [list 0.001 "tt, 27 \u00b0C" none]]
+
+test rr_opamp_budget-2.10 {no points, a point short of its spare and a garbled spare fail} -body {
+    lmap p {{} {{ss -40}} {{ss -40 0.1O}}} { list [catch {headroom::least $p} msg] $msg }
+} -result {{1 {headroom: no points to take the least spare of}} {1 {headroom: point 'ss -40' is not {corner temp spare}}} {1 {headroom: spare '0.1O' at ss, -40 C is not a number}}}
+
+test rr_opamp_budget-2.11 {in a planted row's grid the one point past its room is marked, and the table names it} -body {
+    set grid {}
+    foreach c {tt ss ff sf fs} {
+        foreach t {-40 27 125} {
+            set a [expr {$c eq "sf" && $t == 27 ? 0.19 : 0.3}]
+            dict set grid [list $c $t] [dict create sum 0.2 avail $a spare [expr {$a - 0.2}] need {}]
+        }
+    }
+    set g [dict create planted [dict create label "a planted stack" rule "X + Y against Z" given 1 grid $grid]]
+    list [lindex [split [headroom::grid_table $g planted] \n] 5] [lindex [split [headroom::table $g] \n] 2]
+} -result [list {| 27 | 0.200 of 0.300 | 0.200 of 0.300 | 0.200 of 0.300 | 0.200 of 0.190 **miss** | 0.200 of 0.300 |} \
+    "| `planted` | a planted stack | X + Y against Z | -0.010 **miss** | sf, 27 \u00b0C | 1 of 15 |"]
+
+test rr_opamp_budget-2.12 {a row the grid has not, and a point the tables have not, fail} -body {
+    set g {planted {label {a planted stack} rule {X against Z} given 1 grid {}}}
+    list [catch {headroom::grid_table $g nosuch} a] $a [catch {headroom::branch vbn ss 85} b] [string match *85* $b]
+} -result {1 {headroom: no row 'nosuch'; the rows are planted} 1 1}
+
+test rr_opamp_budget-2.13 {a --grid without its row, or with two sizes files, is refused before any table is read} -body {
+    lmap a {--grid {--grid=above_gatea a.tcl b.tcl}} {
+        set rc [catch {exec tclsh blocks/rr_opamp/headroom.tcl {*}$a 2>@1} out]
+        list $rc [string match "rr_opamp headroom: usage: *" $out]
+    }
+} -result {{1 1} {1 1}}
 
 # Broken inputs
 

@@ -79,7 +79,7 @@ test sizer-2.5 {a kit named nokit fails} -body {
 
 test sizer-2.6 {an L, VSB or temperature off the grid fails; nothing is clamped} -body {
     set out {}
-    foreach a {{--L 10} {--L 1 --vsb 1.5} {--L 1 --vds 2}} {
+    foreach a {{--L 16.005} {--L 1 --vsb 1.5} {--L 1 --vds 2}} {
         catch {exec tclsh bin/brs size nfet_01v8 --corner tt --temp 27 --gmid 15 --id 1e-6 {*}$a} m
         lappend out [regexp {outside the grid} $m]
     }

@@ -40,15 +40,17 @@ set ftpoint [tableop::point nfet_01v8 tt 27 0.5 0 0.9 0.7]
 
 # Twenty points drawn across the whole table box. The first draw showed
 # the L steps below 0.75 um too coarse and the grid was refined after it;
-# the second draw was made after that change and chose nothing.
-proc draw {seed} {
+# the second draw was made after that change and chose nothing. The third
+# draws L between 8 and 16 um only, the slices added for the summing
+# stage's long sinks and sources (fourth review round, R4.3).
+proc draw {seed {lmin 0.15} {lmax 8} {count 20}} {
     expr {srand($seed)}
     set drawn {}
-    for {set i 0} {$i < 20} {incr i} {
+    for {set i 0} {$i < $count} {incr i} {
         set dev [lindex {nfet_01v8 pfet_01v8} [expr {int(rand() * 2)}]]
         set corner [lindex {tt ss ff sf fs} [expr {int(rand() * 5)}]]
         set temp [lindex {-40 27 125} [expr {int(rand() * 3)}]]
-        set l [format %.6g [expr {0.15 * exp(rand() * log(8 / 0.15))}]]
+        set l [format %.6g [expr {$lmin * exp(rand() * log(double($lmax) / $lmin))}]]
         set vsb [format %.6g [expr {rand() * 1.4}]]
         set vds [format %.6g [expr {0.01 + rand() * 1.79}]]
         set vgs [format %.6g [expr {rand() * 1.8}]]
@@ -58,6 +60,7 @@ proc draw {seed} {
 }
 set drawn [draw 20261225]
 set second [draw 20261226]
+set long [draw 20261227 8 16 6]
 
 # The n-pair's source at VCM 1.7 V in the first review's finding O4
 set review {}
@@ -72,10 +75,10 @@ set issue [dict create 5 3.86e-9 20 2.94e-9 50 2.84e-9]
 foreach wf {5 20 50} { lappend widths [tableop::point pfet_01v8 tt 27 1 0 0.9 0.81 $wf] }
 
 # All ops, one ngspice process for each corner and temperature
-set points [concat $temperature [list $ftpoint] $drawn $second $review $widths]
+set points [concat $temperature [list $ftpoint] $drawn $second $review $widths $long]
 set ops [tableop::ops all $points]
 set first 0
-foreach {name count} {temperatureop 2 ftop 1 drawnop 20 secondop 20 reviewop 3 widthop 6} {
+foreach {name count} {temperatureop 2 ftop 1 drawnop 20 secondop 20 reviewop 3 widthop 6 longop 6} {
     set $name [lrange $ops $first [expr {$first + $count - 1}]]
     incr first $count
 }
@@ -138,7 +141,7 @@ test tableop-3.1 {nfet tt 27 degC fT against gm/(2 pi Cgg) of an op at a grid po
 } -result 1
 
 # Off-grid points
-foreach {group points ops} [list 4 $drawn $drawnop 7 $second $secondop 8 $review $reviewop] {
+foreach {group points ops} [list 4 $drawn $drawnop 7 $second $secondop 8 $review $reviewop 9 $long $longop] {
     set i 0
     foreach p $points o $ops {
         incr i

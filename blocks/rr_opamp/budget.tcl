@@ -8,8 +8,6 @@ namespace eval budget {
     variable out [file join $::root build macromodel budget]
     variable cl 20e-12
     variable vcms {0.1 0.9 1.7}
-    # Pelgrom's AVT, mV um
-    variable avt {nfet 3.4 pfet 5.9}
     variable load 8e-6
     # A pair carrying less than this share of its tail is left out of gm1.
     variable off 1e-4
@@ -103,6 +101,8 @@ proc budget::params {corner temp cap vcm {out {}}} {
     dict set g gm1n [dict get $in gm_n]
     dict set g gx [expr {[dict get $f(nsink_plus) gds] + [dict get $in gds_p]}]
     dict set g cx [dict get $f(ncascode_plus) cgg]
+    dict set g gsink [dict get $f(nsink_plus) gm]
+    dict set g clower [expr {2 * [dict get $f(nsink_plus) cgg]}]
     dict set g gxp [expr {[dict get $f(psource_plus) gds] + [dict get $in gds_n]}]
     dict set g cxp [dict get $f(pcascode_plus) cgg]
     dict set g gmc [dict get $f(ncascode_plus) gm]
@@ -176,28 +176,6 @@ proc budget::load_error {corner temp vcm} {
     expr {$load / ([dict get $p go] * 10 ** ([dict get $r gain_db] / 20))}
 }
 
-# Pelgrom at VCM 0.1 V: the p-pair, the n sinks and the p sources referred
-# to the input through their gm, sigma of the pair's difference. Returns
-# each part and their root sum of squares as total.
-proc budget::offset_parts {corner temp} {
-    variable avt
-    set in [inputs $corner $temp 0.1]
-    if {[dict get $in gm_p] <= 0} { error "budget: the p-pair carries no current at VCM 0.1 V ($corner, $temp C)" }
-    set r {}
-    set s 0.0
-    foreach d {pin_plus nsink_plus psource_plus} {
-        set wl [expr {[size $d wf] * [size $d nf] * [size $d l]}]
-        set a [dict get $avt [expr {[string match *nfet* [size $d model]] ? "nfet" : "pfet"}]]
-        set k [expr {$d eq "pin_plus" ? 1.0 : [dict get [dev $corner $temp $d] gm] / [dict get $in gm_p]}]
-        dict set r $d [expr {$k * $a / sqrt($wl)}]
-        set s [expr {$s + [dict get $r $d] ** 2}]
-    }
-    dict set r total [expr {sqrt($s)}]
-    return $r
-}
-
-proc budget::offset {corner temp} { dict get [offset_parts $corner $temp] total }
-
 # The least or greatest of key over a point's common modes: {value vcm}.
 proc budget::worst {pt key how} {
     set vs [lmap {v r} $pt { dict get [lindex $r 1] $key }]
@@ -245,11 +223,6 @@ proc budget::main {argv} {
         foreach v {0.1 1.7} { lappend err [list [expr {1e3 * [load_error $c 125 $v]}] $c $v] }
     }
     set err [largest $err]
-    set vos {}
-    foreach c {tt ss ff sf fs} {
-        foreach t {-40 27 125} { lappend vos [list [offset $c $t] $c $t] }
-    }
-    set vos [largest $vos]
 
     puts ""
     puts "| Row | Worst point | From the tables |"
@@ -262,11 +235,7 @@ proc budget::main {argv} {
     lassign [worst $pm gm_db min] x at
     puts [format "| gain_margin | ff, -40 C, cap low | %.1f dB, least at VCM %.1f V |" $x $at]
     puts [format "| follower_error | inputs 0.1 and 1.7 V, 125 C | %.3f mV from the load alone, largest at %s, input %.1f V |" {*}$err]
-    puts [format "| offset_sigma | VCM 0.1 V | %.2f mV, largest at %s, %d C |" {*}$vos]
-    foreach {c t} [list tt 27 {*}[lrange $vos 1 2]] {
-        puts [format "offset_sigma at %s, %d C, VCM 0.1 V, referred to the input: p-pair %.2f mV, n sinks %.2f mV, p sources %.2f mV, together %.2f mV" \
-            $c $t {*}[dict values [offset_parts $c $t]]]
-    }
+    puts "| offset_sigma | every point | tclsh blocks/rr_opamp/mismatch.tcl, from the kit's mismatch models |"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

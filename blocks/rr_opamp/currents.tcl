@@ -29,6 +29,9 @@ set classab_p_finger 6.6
 set lsink 2
 set sink_fingers 2
 set sink_gmid 22
+set sink_vds 0.1
+set lncas_ref 8
 set lpsource 2
+set wpbias 10
 set source_fingers 4
 set bypass_side 22

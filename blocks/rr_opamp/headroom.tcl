@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
-# rr_opamp: the headroom of every branch at ss, sf and fs, -40 C, from the tables.
+# rr_opamp: the headroom of every branch at five processes and three temperatures, from the tables.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root tcl]
 package require brs
 
 namespace eval headroom {
     variable root $::root
-    variable corners {ss sf fs}
-    variable temp -40
+    variable corners {tt ss ff sf fs}
+    variable temps {-40 27 125}
     variable limit 1.7
     variable sizes {}
     variable intent {}
@@ -63,19 +63,17 @@ proc headroom::device {corner temp dev {opts {}}} {
     return [brs::sizer::bias {*}$args $vsb $vds [size $dev wf] [size $dev nf]]
 }
 
-proc headroom::figures {corner dev {vsb {}}} {
-    variable temp
+proc headroom::figures {corner temp dev {vsb {}}} {
     device $corner $temp $dev [expr {$vsb eq "" ? {} : [list vsb $vsb]}]
 }
 
-proc headroom::vgs {corner dev {vsb {}}} {
-    dict get [figures $corner $dev $vsb] vgs
+proc headroom::vgs {corner temp dev {vsb {}}} {
+    dict get [figures $corner $temp $dev $vsb] vgs
 }
 
 # Saturation voltage: the larger of 4 UT and 2/(gm/ID)
-proc headroom::vsat {corner dev} {
-    variable temp
-    set gmid [dict get [figures $corner $dev] gmid]
+proc headroom::vsat {corner temp dev} {
+    set gmid [dict get [figures $corner $temp $dev] gmid]
     expr {max(4 * [ut $temp], 2.0 / $gmid)}
 }
 
@@ -90,35 +88,37 @@ proc headroom::settle {script start what} {
     error "headroom: $what does not settle in 40 passes"
 }
 
-proc headroom::nin_vgs {corner vcm v} { vgs $corner nin_plus [expr {$vcm - $v}] }
-proc headroom::foldn {corner dev v} { expr {[vgs $corner ncas_ref] - [vgs $corner $dev $v]} }
-proc headroom::pfold {corner v} { expr {[vgs $corner pcas_ref] - [vgs $corner pcascode_plus $v]} }
+proc headroom::nin_vgs {corner temp vcm v} { vgs $corner $temp nin_plus [expr {$vcm - $v}] }
+proc headroom::foldn {corner temp dev v} { expr {[vgs $corner $temp ncas_ref] - [vgs $corner $temp $dev $v]} }
+proc headroom::pfold {corner temp v} { expr {[vgs $corner $temp pcas_ref] - [vgs $corner $temp pcascode_plus $v]} }
 
 # The hand-over's common mode: the switch's gate, where the switch and the
 # pair, at one finger width and current density, share the p tail.
-proc headroom::handover {corner} { vgs $corner switch_ref }
+proc headroom::handover {corner temp} { vgs $corner $temp switch_ref }
 
 # Each row as {name label need avail}, need and avail lists of {term volts};
 # an empty avail is the rails less the spare.
-proc headroom::rows {corner} {
+proc headroom::rows {corner temp} {
     foreach d {bias_diode pbias_diode switch_ref pcas_ref ncas_ref vbn_ref_lower vbp_ref_out
                vbp_ref_follower switch_diode pin_plus switch out_p out_n follower nsink_minus} {
-        set V($d) [vgs $corner $d]
+        set V($d) [vgs $corner $temp $d]
     }
     foreach d {pbias_sink switch_source pcas_sink ncas_source vbn_source vbp_sink_a vbp_sink vbp_source_b
                ptail ntail pin_plus switch nin_plus nsink_plus nsink_minus psource_plus psource_minus
                pcascode_plus pcascode_minus ncascode_plus ncascode_minus float_n classab_n classab_p
                follower_sink out_p out_n} {
-        set S($d) [vsat $corner $d]
+        set S($d) [vsat $corner $temp $d]
     }
-    set V(vbn_ref_upper) [vgs $corner vbn_ref_upper $V(vbn_ref_lower)]
-    set V(vbp_ref_upper) [vgs $corner vbp_ref_upper [expr {$V(vbp_ref_out) - $V(vbp_ref_follower)}]]
-    set nin_high [settle [list nin_vgs $corner 1.7] 0.6 "VGS of nin_plus at VCM 1.7 V"]
-    set vcm [handover $corner]
-    set nin_mid [settle [list nin_vgs $corner $vcm] 0.6 "VGS of nin_plus at VCM [format %.3f $vcm] V"]
-    set foldn1 [settle [list foldn $corner ncascode_minus] 0.2 "foldn1"]
-    set foldn2 [settle [list foldn $corner ncascode_plus] 0.2 "foldn2"]
-    set foldp2 [settle [list pfold $corner] 0.2 "foldp2"]
+    set V(vbn_ref_upper) [vgs $corner $temp vbn_ref_upper $V(vbn_ref_lower)]
+    set V(vbp_ref_upper) [vgs $corner $temp vbp_ref_upper [expr {$V(vbp_ref_out) - $V(vbp_ref_follower)}]]
+    set nin_high [settle [list nin_vgs $corner $temp 1.7] 0.6 "VGS of nin_plus at VCM 1.7 V"]
+    set vcm [handover $corner $temp]
+    # Start no higher than vswitch: hot at ff it sits below 0.6 V, and a start
+    # above it asks the tables for a VSB below 0.
+    set nin_mid [settle [list nin_vgs $corner $temp $vcm] [expr {min(0.6, $vcm)}] "VGS of nin_plus at VCM [format %.3f $vcm] V"]
+    set foldn1 [settle [list foldn $corner $temp ncascode_minus] 0.2 "foldn1"]
+    set foldn2 [settle [list foldn $corner $temp ncascode_plus] 0.2 "foldn2"]
+    set foldp2 [settle [list pfold $corner $temp] 0.2 "foldp2"]
     set cab [expr {max($S(classab_n), $S(classab_p))}]
 
     set r {}
@@ -146,7 +146,7 @@ proc headroom::rows {corner} {
         [list [list Vsat(ptail) $S(ptail)] [list VSG(pin_plus) $V(pin_plus)]] {}]
     lappend r [list n_pair "n-pair at VCM 1.7 V" \
         [list [list VGS(nin_plus) $nin_high] [list Vsat(ntail) $S(ntail)]] {}]
-    lappend r [list input_stage "input stage at the hand-over, VCM [format %.2f $vcm] V" \
+    lappend r [list input_stage "input stage at the hand-over, VCM at vswitch" \
         [list [list VGS(nin_plus) $nin_mid] [list VSG(pin_plus) $V(pin_plus)] \
               [list Vsat(ptail) $S(ptail)] [list Vsat(ntail) $S(ntail)]] {}]
     lappend r [list switch_steer "ptail with the switch steering" \
@@ -165,15 +165,14 @@ proc headroom::rows {corner} {
     lappend r [list lv_cascode "low-voltage cascode under lower" \
         [list [list foldn1 $foldn1] [list Vsat(ncascode_minus) $S(ncascode_minus)]] \
         [list [list VGS(nsink_minus) $V(nsink_minus)]]]
-    lappend r [list out_n_stack "cascode stack under gaten" \
-        [list [list foldn2 $foldn2] [list Vsat(ncascode_plus) $S(ncascode_plus)]] \
+    lappend r [list under_gaten "the n sinks and n cascodes under gaten" \
+        [list [list VDS(nsink_plus) $foldn2] [list Vsat(ncascode_plus) $S(ncascode_plus)]] \
         [list [list VGS(out_n) $V(out_n)]]]
     lappend r [list pcas_place "psource_plus under pcascode_plus" \
         [list [list Vsat(psource_plus) $S(psource_plus)]] [list [list VSD(psource_plus) $foldp2]]]
-    lappend r [list out_p_stack "cascode stack and follower within VSG(out_p)" \
-        [list [list VSD(psource_plus) $foldp2] [list Vsat(pcascode_plus) $S(pcascode_plus)] \
-              [list VGS(follower) $V(follower)]] \
-        [list [list VSG(out_p) $V(out_p)]]]
+    lappend r [list above_gatea "the p sources and p cascodes above gatea" \
+        [list [list VSD(psource_plus) $foldp2] [list Vsat(pcascode_plus) $S(pcascode_plus)]] \
+        [list [list VSG(out_p) $V(out_p)] [list -VGS(follower) [expr {-$V(follower)}]]]]
     lappend r [list classab "class-AB cell between gatea and gaten" \
         [list [list VSG(out_p) $V(out_p)] [list -VGS(follower) [expr {-$V(follower)}]] \
               [list Vsat(classab) $cab] [list VGS(out_n) $V(out_n)]] {}]
@@ -190,15 +189,19 @@ proc headroom::total {terms} {
     return $s
 }
 
-# One row at one corner: {sum avail spare need}.
-proc headroom::branch {name corner} {
+# Sum, avail and spare of one row as rows gives it.
+proc headroom::judge {row} {
     variable limit
-    foreach r [rows $corner] {
-        lassign $r n label need avail
-        if {$n ne $name} continue
-        set a [expr {$avail eq "" ? $limit : [total $avail]}]
-        set s [total $need]
-        return [dict create sum $s avail $a spare [expr {$a - $s}] need $need]
+    lassign $row - - need avail
+    set a [expr {$avail eq "" ? $limit : [total $avail]}]
+    set s [total $need]
+    return [dict create sum $s avail $a spare [expr {$a - $s}] need $need]
+}
+
+# One row at one corner and temperature: {sum avail spare need}.
+proc headroom::branch {name corner temp} {
+    foreach r [rows $corner $temp] {
+        if {[lindex $r 0] eq $name} { return [judge $r] }
     }
     error "headroom: no branch '$name'"
 }
@@ -216,39 +219,117 @@ proc headroom::cell {sum avail} {
     return $c
 }
 
-# The table of every branch, the corners as columns; a sum over its limit
-# is marked as a miss.
-proc headroom::table {} {
-    variable corners
-    variable limit
+# The least spare over points, each {corner temp spare}, as {spare points
+# missed}. Every point whose spare prints as the least's to the mV is named
+# with it, and missed counts the points below zero.
+proc headroom::least {points} {
+    if {![llength $points]} { error "headroom: no points to take the least spare of" }
+    set low {}
+    set missed 0
+    foreach p $points {
+        if {[llength $p] != 3} { error "headroom: point '$p' is not {corner temp spare}" }
+        lassign $p c t s
+        if {![brs::isnum $s]} { error "headroom: spare '$s' at $c, $t C is not a number" }
+        if {$low eq "" || $s < $low} { set low $s }
+        if {$s < 0} { incr missed }
+    }
+    set shown [format %.3f $low]
+    set at {}
+    foreach p $points {
+        lassign $p c t s
+        if {[format %.3f $s] eq $shown} { lappend at [list $c $t] }
+    }
+    return [list $low $at $missed]
+}
+
+# Points as the note writes them: processes grouped by temperature.
+proc headroom::where {at} {
     set by {}
-    foreach c $corners { dict set by $c [rows $c] }
-    set head "| Branch | Sum | [join $corners { | }] |"
-    set out [list $head "|---|---|[string repeat ---| [llength $corners]]"]
-    set k 0
-    foreach r [dict get $by [lindex $corners 0]] {
-        lassign $r name label need avail
-        set rule [join [lmap t $need {lindex $t 0}] " + "]
-        regsub -all {\+ -} $rule {- } rule
-        if {$avail ne ""} {
-            append rule " against [join [lmap t $avail {lindex $t 0}] { + }]"
-        } else {
-            append rule " against [format %.1f $limit] V"
+    foreach p $at { dict lappend by [lindex $p 1] [lindex $p 0] }
+    set parts {}
+    dict for {t cs} $by { lappend parts "[andjoin $cs], $t \u00b0C" }
+    andjoin $parts
+}
+
+proc headroom::andjoin {items} {
+    if {[llength $items] < 2} { return [lindex $items 0] }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+proc headroom::rule {need avail} {
+    variable limit
+    set rule [join [lmap t $need {lindex $t 0}] " + "]
+    if {$avail ne ""} {
+        append rule " against [join [lmap t $avail {lindex $t 0}] { + }]"
+    } else {
+        append rule " against [format %.1f $limit] V"
+    }
+    regsub -all {\+ -} $rule {- } rule
+    return $rule
+}
+
+# Every row at every process and temperature: name -> {label rule grid},
+# the grid a dict of "corner temp" -> judge.
+proc headroom::grid {} {
+    variable corners
+    variable temps
+    set out {}
+    foreach c $corners {
+        foreach t $temps {
+            if {[catch {rows $c $t} rs]} { error "at $c, $t C: $rs" }
+            foreach r $rs {
+                lassign $r name label need avail
+                if {![dict exists $out $name]} {
+                    dict set out $name [dict create label $label rule [rule $need $avail] given [llength $avail] grid {}]
+                }
+                dict set out $name grid [list $c $t] [judge $r]
+            }
         }
+    }
+    return $out
+}
+
+# The cells of one row over its points: least spare, where, points missed.
+proc headroom::summary {points} {
+    lassign [least $points] low at missed
+    set spare [format %.3f $low]
+    if {$low < 0} { append spare " **miss**" }
+    list $spare [where $at] [expr {$missed ? "$missed of [llength $points]" : "none"}]
+}
+
+# The table of every row.
+proc headroom::table {g} {
+    set out [list "| Row | Branch | Sum | Least spare (V) | Point | Points missed |" "|---|---|---|---|---|---|"]
+    dict for {name r} $g {
+        set points [lmap {k j} [dict get $r grid] { list {*}$k [dict get $j spare] }]
+        lappend out "| `$name` | [dict get $r label] | [dict get $r rule] | [join [summary $points] { | }] |"
+    }
+    return [join $out \n]
+}
+
+# One row at every point, temperatures down and processes across.
+proc headroom::grid_table {g name} {
+    variable corners
+    variable temps
+    if {![dict exists $g $name]} { error "headroom: no row '$name'; the rows are [join [dict keys $g] {, }]" }
+    set r [dict get $g $name]
+    set out [list "Row `$name`, [dict get $r label], [dict get $r rule], at each process and temperature" "" \
+        "| \u00b0C | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"]
+    foreach t $temps {
         set cells {}
         foreach c $corners {
-            lassign [lindex [dict get $by $c] $k] - - n a
-            lappend cells [cell [total $n] [expr {$a eq "" ? "" : [total $a]}]]
+            set j [dict get $r grid [list $c $t]]
+            set a [expr {[dict get $r given] ? [dict get $j avail] : ""}]
+            lappend cells [cell [dict get $j sum] $a]
         }
-        lappend out "| $label | $rule | [join $cells { | }] |"
-        incr k
+        lappend out "| $t | [join $cells { | }] |"
     }
     return [join $out \n]
 }
 
 # The review's probe: W 40, L 1 at 0.5 uA, -40 C, the n device's source at 0.3 V.
 proc headroom::probe {} {
-    variable temp
+    set temp -40
     set n {}; set p {}
     foreach c {tt ss ff sf fs} {
         lappend n [dict get [brs::sizer::bias nfet_01v8 $c $temp 1 0.5e-6 0.3 0.9 40 1] vgs]
@@ -260,12 +341,26 @@ proc headroom::probe {} {
 }
 
 proc headroom::main {argv} {
-    variable temp
-    if {[llength $argv] > 1} { error "usage: headroom.tcl \[SIZES\]" }
-    load [lindex $argv 0]
-    puts [table]
+    variable temps
+    set usage "usage: headroom.tcl \[--grid=ROW ...\] \[SIZES\]"
+    set sizes {}
+    set rows {}
+    foreach a $argv {
+        if {[regexp {^--grid=(\w+)$} $a -> name]} { lappend rows $name; continue }
+        if {$sizes ne "" || [string match -* $a]} { error $usage }
+        set sizes $a
+    }
+    load $sizes
+    set g [grid]
+    if {[llength $rows]} {
+        foreach name $rows { lappend out [grid_table $g $name] }
+        puts [join $out \n\n]
+        return
+    }
+    puts [table $g]
     puts ""
-    puts [format "Vsat is the larger of 4 UT (%.1f mV at %d C) and 2/(gm/ID)." [expr {4000 * [ut $temp]}] $temp]
+    set u [lmap t $temps { format "%.1f mV at %d C" [expr {4000 * [ut $t]}] $t }]
+    puts "Vsat is the larger of 4 UT ([join $u {, }]) and 2/(gm/ID)."
     puts [probe]
 }
 

@@ -1,14 +1,19 @@
 * macromodel: the follower's loop of rr_opamp as gm stages, broken like the loop bench
 * budget.tcl writes each point's .param lines after these defaults, and the later one wins.
 * The defaults are budget.tcl's figures at tt, 27 C, VCM 0.9 V, rounded.
-.param gm1p=0 gm1n=11u gx=2.3u cx=63f gxp=2.2u cxp=16f gmc=53u gmcp=36u
+.param gm1p=0 gm1n=11u gx=2.3u cx=63f gxp=2.2u cxp=16f gmc=53u gmcp=36u gsink=48u clower=0.2p
 + gdsc=0.68u cn=63f gdscp=0.62u ca=17f gmabn=31u gmabp=15u gab=1.8u
 + gmf=29u gf=0.42u cf=91f cgp=41f gmon=56u gmop=42u go=0.67u
 + cc=1.1p cl=20p
 
 * p-pair into foldn2 (X); n-pair half into foldp2 and half through leg 1's mirror into X
 Gin_p x 0 inp inn {gm1p}
-Gin_n_mirror x 0 inp inn {gm1n/2}
+
+* the mirror's gate node lower, held by a sink's gm and both sinks' Cgg
+Gin_n_leg 0 lower inp inn {gm1n/2}
+Rlower lower 0 {1/gsink}
+Clower lower 0 {clower}
+Gmirror x 0 lower 0 {gsink}
 Rx x 0 {1/gx}
 Gin_n xp 0 inp inn {gm1n/2}
 Rxp xp 0 {1/gxp}

@@ -30,7 +30,7 @@ set p sky130_fd_pr__pfet_01v8
 set intent [subst {
     bias_diode       {model $n l 2    nf 1  id $iref          wf 20 vds diode vsb 0    at {$mid} role bias}
     pbias_sink       {model $n l 2    nf 1  id $ipbias        gate bias_diode vds 0.9  vsb 0 at {$mid} role bias}
-    pbias_diode      {model $p l $lpsource    nf 1  id $ipbias        wf 10 vds diode vsb 0    at {$mid} role bias}
+    pbias_diode      {model $p l $lpsource    nf 1  id $ipbias        wf $wpbias vds diode vsb 0    at {$mid} role bias}
 
     ptail            {model $p l $lpsource    nf 2  id $itail_p       gate pbias_diode vds 0.6 vsb 0 at {$low} role tail}
     pin_minus        {model $p l $lpin    nf 4  id [expr {$itail_p / 2}] like pin_plus vds 0.75 vsb 0 at {$low} role input}
@@ -49,8 +49,8 @@ set intent [subst {
     pcascode_plus    {model $p l $lpcascode  nf 1  id $ileg          gmid 16.5 vds 0.2 vsb 0.2    at {$mid} role cascode}
     ncascode_minus   {model $n l $lncascode  nf 1  id $ileg          like ncascode_plus vds 0.3 vsb 0.2    at {$mid} role cascode}
     ncascode_plus    {model $n l $lncascode  nf 1  id $ileg          gmid 24 vds 0.3 vsb 0.2    at {$mid} role cascode}
-    nsink_minus      {model $n l $lsink nf $sink_fingers id $ileg like nsink_plus vds 0.1 vsb 0      at {$mid} role mirror}
-    nsink_plus       {model $n l $lsink nf $sink_fingers id $ileg gmid $sink_gmid vds 0.1 vsb 0      at {$mid} role mirror}
+    nsink_minus      {model $n l $lsink nf $sink_fingers id $ileg like nsink_plus vds $sink_vds vsb 0      at {$mid} role mirror}
+    nsink_plus       {model $n l $lsink nf $sink_fingers id $ileg gmid $sink_gmid vds $sink_vds vsb 0      at {$mid} role mirror}
     float_n          {model $n l $lab nf $classab_fingers  id [expr {$ileg / 2}] like classab_n vds 0.9 vsb 0.5 at {$mid} role classab}
     float_p          {model $p l $lab nf $classab_fingers  id [expr {$ileg / 2}] like classab_p vds 0.9 vsb 0.3 at {$mid} role classab}
     classab_n        {model $n l $lab nf $classab_fingers  id [expr {$ileg / 2}] wf $classab_n_finger vds 0.9 vsb 0.5 at {$mid} role classab}
@@ -59,7 +59,7 @@ set intent [subst {
     pcas_sink        {model $n l 2    nf 1  id $iaux          gate bias_diode vds 0.8 vsb 0 at {$mid} role bias}
     pcas_ref         {model $p l $lcascode_ref nf 1 id $iaux  wf $wcascode_ref vds diode vsb 0 at {$mid} role bias}
     ncas_source      {model $p l $lpsource    nf 1  id $iaux          gate pbias_diode vds 1.0 vsb 0 at {$mid} role bias}
-    ncas_ref         {model $n l $lcascode_ref nf 1 id $iaux  wf $wcascode_ref vds diode vsb 0 at {$mid} role bias}
+    ncas_ref         {model $n l $lncas_ref nf 1 id $iaux  wf $wcascode_ref vds diode vsb 0 at {$mid} role bias}
 
     vbn_source       {model $p l $lpsource    nf 1  id $iloop         gate pbias_diode vds 0.6 vsb 0 at {$mid} role bias}
     vbn_ref_upper    {model $n l $lab nf 1  id $iloop         like classab_n vds diode vsb 0.5  at {$mid} role classab}

@@ -17,6 +17,12 @@ namespace eval variant {
         nsink_l1 {currents {lsink 1}}
         classab_l0.25 {currents {lab 0.25}}
         classab_l0.5 {currents {lab 0.5}}
+        sinks_l8 {currents {lsink 8 sink_gmid 15 sink_vds 0.15 lncas_ref 16}}
+        sinks_l8_gm18 {currents {lsink 8 sink_gmid 18 sink_vds 0.12 lncas_ref 16}}
+        sinks_l12 {currents {lsink 12 sink_gmid 15 sink_vds 0.15 lncas_ref 16}}
+        sources_l4 {currents {lpsource 4 wpbias 20 source_fingers 5}}
+        sources_l8 {currents {lpsource 8}}
+        sinks_l8_sources_l4 {currents {lsink 8 sink_gmid 15 sink_vds 0.15 lncas_ref 16 lpsource 4 wpbias 20 source_fingers 5}}
     }
 }
 

@@ -16,7 +16,7 @@ proc brs::charz::default_grid {} {
     for {set i 1} {$i <= 18} {incr i} { lappend vds [format %g [expr {$i * 0.1}]] }
     return [dict create \
         temps {-40 27 125} \
-        L {0.15 0.165 0.18 0.21 0.25 0.3 0.35 0.42 0.5 0.61 0.75 1 1.5 2 3 4 6 8} \
+        L {0.15 0.165 0.18 0.21 0.25 0.3 0.35 0.42 0.5 0.61 0.75 1 1.5 2 3 4 6 8 12 16} \
         vsb {0 0.2 0.4 0.6 0.8 1 1.2 1.4} \
         vds $vds \
         vgs_step 0.02 vgs_max 1.8 \

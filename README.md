@@ -37,7 +37,10 @@ schematics, `make pair-sweep` sweeps the steering bench over the pair's
 finger width as a second simulation of the engine's choice,
 `make pair-reference` re-measures the seed's reference points and rewrites
 blocks/pair/datasheet.md, `make drv-size` and `make drv-reference` do the
-same for drv, and `make unit` runs the tests alone.
+same for drv, `make rr_opamp-mismatch` prints rr_opamp's offset budget
+from the kit's mismatch models (`SAMPLES=400` for the long form),
+`make rr_opamp-sensitivity` checks it against signoff's offset_sigma, and
+`make unit` runs the tests alone.
 
 `make crossings`, run outside CI, takes each block to the crossings that
 its sign-off corners leave out. These are a variant of the block's own

@@ -7,18 +7,18 @@ Every figure below comes from one run, `make bench-charz` of 2026-12-25 on 8 cor
 
 | Figure | Target | Min | Median | Max | Unit | Met |
 |---|---|---|---|---|---|---|
-| one device, corner and temperature on 5 L x 3 VSB x 181 VGS x 73 VDS, one core (taskset -c 0) | 7 s | 2.47 | 2.59 | 2.83 | s | yes |
+| one device, corner and temperature on 5 L x 3 VSB x 181 VGS x 73 VDS, one core (taskset -c 0) | 7 s | 3.51 | 3.64 | 3.76 | s | yes |
 | peak memory of that job, largest process |  | 83 | 83 | 83 | MiB |  |
-| all 30 tables, 8 cores (make -j 8) | 2 min | 45.5 | 47.2 | 50.7 | s | yes |
-| peak memory of that run, largest single process | 4 GiB | 139 | 139 | 139 | MiB | yes |
-| peak memory of that run, all its processes together | 4 GiB | 891 | 901 | 911 | MiB | yes |
-| all tables on disk (du, run folders left out) | 1 GB | 861 | 861 | 861 | MB | yes |
-| all 30 tables, 2 cores (taskset -c 0,1) |  | 111 | 116 | 118 | s |  |
-| loading two L slices | 0.5 s | 0.116 | 0.131 | 0.151 | s | yes |
-| one interpolated lookup (two slices loaded) | 10 ms | 0.367 | 0.376 | 0.398 | ms | yes |
-| one lookup at a 30 um finger (width correction) | 10 ms | 2.91 | 4.1 | 4.59 | ms | yes |
-| ngspice, one op after the line `.lib FILE tt` |  | 4.3 | 4.56 | 4.62 | s |  |
-| ngspice, one op after the tt section's own lines |  | 0.19 | 0.2 | 0.21 | s |  |
+| all 30 tables, 8 cores (make -j 8) | 2 min | 47.5 | 48.6 | 50 | s | yes |
+| peak memory of that run, largest single process | 4 GiB | 154 | 154 | 154 | MiB | yes |
+| peak memory of that run, all its processes together | 4 GiB | 987 | 993 | 1.01e+03 | MiB | yes |
+| all tables on disk (du, run folders left out) | 1 GB | 955 | 955 | 955 | MB | yes |
+| all 30 tables, 2 cores (taskset -c 0,1) |  | 119 | 120 | 125 | s |  |
+| loading two L slices | 0.5 s | 0.103 | 0.104 | 0.134 | s | yes |
+| one interpolated lookup (two slices loaded) | 10 ms | 0.322 | 0.322 | 0.328 | ms | yes |
+| one lookup at a 30 um finger (width correction) | 10 ms | 4.3 | 4.38 | 4.64 | ms | yes |
+| ngspice, one op after the line `.lib FILE tt` |  | 3.54 | 3.97 | 4.47 | s |  |
+| ngspice, one op after the tt section's own lines |  | 0.16 | 0.16 | 0.18 | s |  |
 
 A job's deck writes the corner's section of the kit's combined library, its includes made absolute, in place of the line `.lib FILE CORNER`. The two give the same drain current in the op above (1.839380e-07 A), and the last two rows show what the section's lines save on every job.
 

@@ -13,18 +13,22 @@ interpolated row can be trusted.
 | VGS | 0 to 1.8 V in 20 mV |
 | VDS | 0.01, 0.05, then 0.1 to 1.8 V in 0.1 V |
 | VSB | 0 to 1.4 V in 0.2 V |
-| L | 0.15, 0.165, 0.18, 0.21, 0.25, 0.3, 0.35, 0.42, 0.5, 0.61, 0.75, 1, 1.5, 2, 3, 4, 6, 8 µm |
+| L | 0.15, 0.165, 0.18, 0.21, 0.25, 0.3, 0.35, 0.42, 0.5, 0.61, 0.75, 1, 1.5, 2, 3, 4, 6, 8, 12, 16 µm |
 | W0 | 5 µm |
 | width rows | Wf 0.5, 1, 2, 10, 20, 50 µm at VSB 0, 0.4, 0.8 V and VDS 0.1, 0.9 V, every L and VGS |
 
-The architecture's L grid has 13 points. We added the geometric midpoint of
-every step below 0.75 µm, because there the threshold's roll-off with L is
-too curved for interpolation that is linear in log(L). On the 13-point grid
-the first draw of twenty off-grid points (tableop-4.1 to tableop-4.20)
+The architecture's L grid has 15 points, 12 and 16 µm among them for the
+summing stage's long sinks and sources (fourth review round, R4.3). We
+added the geometric midpoint of every step below 0.75 µm, because there
+the threshold's roll-off with L is too curved for interpolation that is
+linear in log(L). On the architecture's first grid, of 13 points up to
+8 µm, the first draw of twenty off-grid points (tableop-4.1 to tableop-4.20)
 missed the 3 % limit at five points, the worst by 10.3 % in ID/W at
 L 0.208 µm (run of tests/tableop.test on 2026-12-25, before the change). On
-the 18-point grid all twenty pass. The architecture allows a finer grid,
-never a coarser one.
+the refined grid all twenty pass. A third draw of six points between L 8
+and 16 µm (tableop-9.1 to tableop-9.6) passes with 2.91 % at worst, in
+ID/W (run of tests/tableop.test on 2026-12-25, after 12 and 16 µm were
+added). The architecture allows a finer grid, never a coarser one.
 
 Each column is what ngspice reports for the model (`@m...[id]`, `[gm]`,
 `[gds]`, `[cgg]`, `[vth]`). ID is the channel current, so far in weak
@@ -61,6 +65,7 @@ ngspice op of one device in a separate process.
 | fT against gm/(2π·Cgg) of an op | 1 | 2 % | 0.00 % |
 | first draw of off-grid points, ID/W and gm/ID | 20 | 3 % | all pass, worst 2.00 % |
 | second draw, made after the grid change | 20 | 3 % | 16 pass, 4 listed misses |
+| third draw, L 8 to 16 µm | 6 | 3 % | all pass, worst 2.91 % |
 | the n-pair's source at VCM 1.7 V (VSB 0.96 to 1.11 V, VGS 0.45 V) | 3 | 3 % | worst 0.58 % |
 | width rows (1 µm nfet, 30 and 50 µm pfet, the pfet at Wf 5, 20, 50) | 6 | 2 % | worst 0.46 % |
 
