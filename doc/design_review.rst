@@ -173,7 +173,7 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - The offset budget does not close within the characterised L, and 3 mV away from tt, 27 °C is not enough
      - major
      - L 12 and 16 µm in the tables; σ of each matched group from the kit's mismatch models at its own size and bias; the budget at every corner, temperature and common mode, aimed at 2.4 mV; a sensitivity run as its second simulation
-     - tableop-9.1 to tableop-9.6 (L 8 to 16 µm against ops); mismatch-1.1 to mismatch-5.7 (the Monte Carlo bench and its reader); sensitivity-1.1 to sensitivity-5.6; ``make rr_opamp-mismatch`` and ``make rr_opamp-sensitivity`` on 2026-12-25, whose budget lies within 8 % of signoff's offset_sigma at tt, 27 °C at all three common modes
+     - tableop-9.1 to tableop-9.6 (L 8 to 16 µm against ops); mismatch-1.1 to mismatch-5.7 (the Monte Carlo bench and its reader); sensitivity-1.1 to sensitivity-5.6; ``make rr_opamp-mismatch`` and ``make rr_opamp-sensitivity`` on 2026-12-25, whose budget and root sum of S_k · σ_k lie within 9 % of signoff's offset_sigma at tt, 27 °C at all three common modes, against the 25 % the sensitivity run allows
      - open; the budget comes to 3.97 to 7.66 mV on this sizing, and three sizings from it reached 4.06 mV at best at tt, 27 °C while losing the phase margin (rr_opamp:spec:offset_sigma)
    * - R4.5
      - The crossings variant does less than the plan claimed, and a crossing miss listed under the block's name would excuse the row at CI's corners too

@@ -3,24 +3,24 @@ source [file join [file dirname [info script]] common.tcl]
 source doc/runs/crossings.tcl
 cd $::root
 
-proc recorded {name} { join [lrange [split [string trim [readfile tests/cases/crossings/$name.txt]] \n] 1 end] \n }
+proc recorded {name} { join [lrange [split [string trim [readfile tests/fixtures/crossings/$name.txt]] \n] 1 end] \n }
 set steer [recorded pair.steer]
 set drive [recorded drv.drive]
 set quiescent [recorded rr_opamp.quiescent]
 set loop [recorded rr_opamp.loop]
 
 proc pair_page {text {status 1}} {
-    set results [dict create steer [crossings::parse steer $text $status]]
+    set results [dict create steer [crossings::parse pair steer $text $status]]
     crossings::check pair $results
     crossings::page pair $results 2026-12-25
 }
 proc rr_page {q l} {
-    set results [dict create quiescent [crossings::parse quiescent $q 0] loop [crossings::parse loop $l 0]]
+    set results [dict create quiescent [crossings::parse rr_opamp quiescent $q 0] loop [crossings::parse rr_opamp loop $l 0]]
     crossings::check rr_opamp $results
     crossings::page rr_opamp $results 2026-12-25
 }
 proc works {block bench text} {
-    crossings::works $block [dict create $bench [crossings::parse $bench $text 1]]
+    crossings::works $block [dict create $bench [crossings::parse $block $bench $text 1]]
 }
 
 # normal pages
@@ -50,35 +50,42 @@ test crossings-1.3 {the rows are printed in the order of the crossings, then tem
 # missing or garbled output fails
 
 test crossings-2.1 {no output at all fails} -body {
-    crossings::parse steer "" 1
+    crossings::parse pair steer "" 1
 } -returnCodes error -match glob -result {*does not end with signoff sim's last line*}
 
 test crossings-2.2 {output cut before signoff sim's last line fails} -body {
-    crossings::parse steer [join [lrange [split $steer \n] 0 end-1] \n] 1
+    crossings::parse pair steer [join [lrange [split $steer \n] 0 end-1] \n] 1
 } -returnCodes error -match glob -result {*does not end*}
 
 test crossings-2.3 {an exit status past 1 fails, whatever was printed} -body {
-    crossings::parse steer $steer 2
+    crossings::parse pair steer $steer 2
 } -returnCodes error -match glob -result {*ended with '2'*}
 
+test crossings-2.11 {a run on another view or in another run folder than the variant's fails} -body {
+    set last [lindex [split $steer \n] end]
+    list [catch {crossings::parse pair steer [string map [list $last "Not a sign-off. Schematic of pair; runs in build/signoff/pair-crossings.sim.steer/spec"] $steer] 1} m1] \
+        [catch {crossings::parse pair steer [string map [list $last "Not a sign-off. Extracted netlists; runs in build/signoff/pair.sim.steer/spec"] $steer] 1} m2] \
+        [string match "*not on the extracted netlist of the variant pair-crossings*" $m1]
+} -result {1 1 1}
+
 test crossings-2.4 {a line that is neither figures, a row nor a note fails} -body {
-    crossings::parse steer [string map {"row gain, missed:" "gain missed"} $steer] 1
+    crossings::parse pair steer [string map {"row gain, missed:" "gain missed"} $steer] 1
 } -returnCodes error -match glob -result {*cannot read the line 'gain missed*}
 
 test crossings-2.5 {a figure that is not a number fails} -body {
-    crossings::parse steer [string map {gain=6.6128 gain=nan} $steer] 1
+    crossings::parse pair steer [string map {gain=6.6128 gain=nan} $steer] 1
 } -returnCodes error -match glob -result {*cannot read the figure 'gain=nan' at tt_cold*}
 
 test crossings-2.6 {figures of another bench fail} -body {
-    crossings::parse steer [string map {"steer tt_hot:" "drive tt_hot:"} $steer] 1
+    crossings::parse pair steer [string map {"steer tt_hot:" "drive tt_hot:"} $steer] 1
 } -returnCodes error -match glob -result {*cannot read the line 'drive tt_hot*}
 
 test crossings-2.7 {a point printed twice fails} -body {
-    crossings::parse steer "[lindex [split $steer \n] 0]\n$steer" 1
+    crossings::parse pair steer "[lindex [split $steer \n] 0]\n$steer" 1
 } -returnCodes error -match glob -result {*tt_cold is printed twice*}
 
 test crossings-2.8 {output with no row line fails} -body {
-    crossings::parse steer [join [lsearch -all -inline -not [split $steer \n] row*] \n] 1
+    crossings::parse pair steer [join [lsearch -all -inline -not [split $steer \n] row*] \n] 1
 } -returnCodes error -match glob -result {*printed no row*}
 
 test crossings-2.9 {a figure shown in the table but not printed fails} -body {
@@ -130,11 +137,11 @@ test crossings-4.4 {30 uA in either half stops drv, 30.01 uA does not} -body {
     }
 } -result {0 1 0 1}
 
-test crossings-4.5 {a loop that its reader could not read stops the block at 0.9 V, not at 0.5 V, which the three common modes leave out} -body {
+test crossings-4.5 {a loop that its reader could not read stops the block at any common mode, one the table shows or not} -body {
     set why "the post of bench loop exited with 1: no 0 dB crossing"
     lmap v {0.9 0.5} {
         string match "The block still works*" [works rr_opamp loop [regsub "(?n)^(loop ss_rc_low temp=27 vcm=$v): .*\$" $loop "\\1: $why"]]
     }
-} -result {0 1}
+} -result {0 0}
 
 cleanupTests

@@ -2,12 +2,17 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # The stand-in make: unit writes the count given, signoff-B writes the
-# verdict that B names (no report for a block named bad), and a target
-# whose name is in FAIL exits 1.
+# verdict that B names (no report for a block named bad), a target whose
+# name is in FAIL exits 1, and unit and signoff-B fail with charz.
 set standin {#!/bin/sh
 for target in "$@"; do
     case $target in
     --*) ;;
+    unit|signoff-*)
+        # both need the tables, as in the Makefile
+        case " $FAIL " in *" charz "*) exit 1 ;; esac ;;
+    esac
+    case $target in
     unit)
         mkdir -p build/tests
         [ -n "$UNIT" ] && echo "$UNIT" > build/tests/summary.txt ;;
@@ -62,9 +67,9 @@ test run-1.5 {a report left by an earlier run is not read as this run's verdict}
     run stale test bad "5 passed, 0 failed" {} bad
 } -result {1 {tests: 6 passed, 1 failed}}
 
-test run-1.6 {a failed prediction check or tables that did not build fail once each} -body {
+test run-1.6 {a failed prediction check fails once; tables that did not build fail the unit tests and each sign-off with them} -body {
     list [run prediction test pass "5 passed, 0 failed" check-prediction] [run charz test pass "5 passed, 0 failed" charz]
-} -result {{1 {tests: 6 passed, 1 failed}} {1 {tests: 7 passed, 1 failed}}}
+} -result {{1 {tests: 6 passed, 1 failed}} {1 {tests: 1 passed, 3 failed}}}
 
 test run-2.1 {the main job ends with each block's verdict and no test count} -body {
     lindex [run main main {pass open fail} "5 passed, 0 failed" {} {} 4] 1

@@ -119,7 +119,7 @@ test sensitivity-3.4 {a figure of 0, or one that is not a number, fails} -body {
     list [catch {brs::sensitivity::compare 1.0 0}] [catch {brs::sensitivity::compare 1.0 x}] [catch {brs::sensitivity::compare {} 1.0}]
 } -result {1 1 1}
 
-# The mirror worked by hand
+# The mirror against its small-signal formula
 
 # gm and gds of each device and v(out) from the op of the clean bench.
 proc mirror_op {} {
@@ -143,12 +143,12 @@ test sensitivity-4.1 {the mirror's S within 1 % of -gm2 R/(1 + gds2 R), and the 
     set op [mirror_op]
     set r [brs::sensitivity::run $cases/mirror.spice $cases/mirror.sp {m1 m2} -rundir [file join $run mirror]]
     set R 30e3
-    set hand2 [expr {-[dict get $op m2_gm] * $R / (1 + [dict get $op m2_gds] * $R)}]
-    set hand1 [expr {-$hand2 * [dict get $op m1_gm] / ([dict get $op m1_gm] + [dict get $op m1_gds])}]
+    set formula2 [expr {-[dict get $op m2_gm] * $R / (1 + [dict get $op m2_gds] * $R)}]
+    set formula1 [expr {-$formula2 * [dict get $op m1_gm] / ([dict get $op m1_gm] + [dict get $op m1_gds])}]
     set s [dict get $r devices]
-    puts [format "sensitivity-4.1: S(m1) %.4f, by hand %.4f; S(m2) %.4f, by hand %.4f; v(out) %.4f V" \
-        [dict get $s m1] $hand1 [dict get $s m2] $hand2 [dict get $r base]]
-    list [expr {abs([dict get $s m1] / $hand1 - 1) < $tolerance}] [expr {abs([dict get $s m2] / $hand2 - 1) < $tolerance}] \
+    puts [format "sensitivity-4.1: S(m1) %.4f, formula %.4f; S(m2) %.4f, formula %.4f; v(out) %.4f V" \
+        [dict get $s m1] $formula1 [dict get $s m2] $formula2 [dict get $r base]]
+    list [expr {abs([dict get $s m1] / $formula1 - 1) < $tolerance}] [expr {abs([dict get $s m2] / $formula2 - 1) < $tolerance}] \
         [expr {[dict get $s m2] < -1}] [expr {abs([dict get $r base] - [dict get $op vout]) < 1e-9}]
 } -result {1 1 1 1}
 
@@ -199,11 +199,11 @@ test sensitivity-5.4 {a sigma file with a group missing, unknown, garbled or giv
 set where {tt temp=27.0 vcm=0.1, sigma of 40 samples}
 
 test sensitivity-5.5 {signoff's offset_sigma read from its values.csv} -body {
-    sensitivity::read_figure $cases/values.csv $where
+    sensitivity::read_figure tests/fixtures/sensitivity_values.csv $where
 } -result 6.40220484324378
 
 test sensitivity-5.6 {another point, a row twice, a garbled figure, another unit or no file fails} -body {
-    set out [list [catch {sensitivity::read_figure $cases/values.csv [string map {0.1 0.9} $where]}]]
+    set out [list [catch {sensitivity::read_figure tests/fixtures/sensitivity_values.csv [string map {0.1 0.9} $where]}]]
     foreach f {twice garbled unit nofile} { lappend out [catch {sensitivity::read_figure $cases/values_$f.csv $where}] }
     set out
 } -result {1 1 1 1 1}

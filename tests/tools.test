@@ -44,9 +44,10 @@ test tools-1.4 {an ngspice that is not version 45 fails} -body {
     check [machine ngspice44 {} {ngspice {echo "** ngspice-44 : Circuit level simulation program"}}]
 } -result {1 {missing: ngspice 45 (this one is not version 45)}}
 
-test tools-1.5 {a tclsh without tcllib fails} -body {
-    check [machine notcllib {} {tclsh {cat >/dev/null; exit 1}}]
-} -result {1 {missing: tcllib (apt-get install tcllib)}}
+test tools-1.5 {a tclsh without tcllib fails, though tclsh on a pipe exits 0 after the error} -body {
+    list [check [machine notcllib {} {tclsh {cat >/dev/null; exit 1}}]] \
+        [check [machine notcllib0 {} {tclsh {cat >/dev/null; echo "can't find package json" >&2; exit 0}}]]
+} -result {{1 {missing: tcllib (apt-get install tcllib)}} {1 {missing: tcllib (apt-get install tcllib)}}}
 
 test tools-1.6 {a kit that is not there fails and names where it looked} -body {
     list [catch {exec env PDK=nokit /bin/sh bin/check-tools 2>@1} out] [quiet $out]
@@ -54,6 +55,8 @@ test tools-1.6 {a kit that is not there fails and names where it looked} -body {
 
 test tools-2.1 {make test on a machine without parallel ends with the count line, and fails} -body {
     set d [machine maketest parallel]
+    # A make test that got past the check would run the tests again inside this one.
+    if {[lindex [check $d] 0] != 1} { error "the machine without parallel passes the tools check" }
     set rc [catch {exec env PATH=$d make --no-print-directory test 2>@1} out]
     list $rc [lrange [split [string trim [quiet $out]] \n] end-1 end]
 } -result {1 {{missing: parallel (apt-get install parallel)} {tests: 0 passed, 1 failed}}}

@@ -194,9 +194,9 @@ proc budget::loop_lines {corner temp cap pt} {
     set out {}
     foreach {v r} $pt {
         lassign $r p f
-        lappend out [format "loop %s %d C cap %s VCM %.1f: gm1 %.3g uS, gain_db %.2f, ugf_mhz %.4f, pm_deg %.2f, gm_db %.2f" \
-            $corner $temp $cap $v [expr {([dict get $p gm1p] + [dict get $p gm1n]) * 1e6}] [dict get $f gain_db] [dict get $f ugf_mhz] \
-            [dict get $f pm_deg] [dict get $f gm_db]]
+        lappend out [format "loop %s %d C cap %s VCM %.1f: gm1 %.3g uS, clower %.3f pF, gain_db %.2f, ugf_mhz %.4f, pm_deg %.2f, gm_db %.2f" \
+            $corner $temp $cap $v [expr {([dict get $p gm1p] + [dict get $p gm1n]) * 1e6}] [expr {[dict get $p clower] * 1e12}] \
+            [dict get $f gain_db] [dict get $f ugf_mhz] [dict get $f pm_deg] [dict get $f gm_db]]
     }
     return $out
 }

@@ -12,7 +12,7 @@ set out_fingers 14
 set lab 0.18
 set lout 0.5
 # Cascode and switch gates come from long narrow diodes at 0.1 uA, which
-# sit 68 to 97 mV above the gates they copy (the design note, "Headroom").
+# sit closer than 0.2 V above the gates they copy (headroom.tcl --grid=ncas_place).
 set lcascode_ref 8
 set wcascode_ref 0.5
 set lswitch 8

@@ -61,6 +61,9 @@ proc mismatch::factor {group corner temp inputs} {
         return [expr {[dict get [budget::dev $corner $temp $dev [list id [current $dev $inputs]]] gm] / $gm_in}]
     }
     set pair [expr {$group eq "n_cascodes" ? "gds_p" : "gds_n"}]
+    # The sink's gds at its sized current: read at the common mode's current
+    # it gives 0.49 mV at tt, 27 C, VCM 0.1 V, where the sensitivity run
+    # measures 0.32 mV, and at the sized current 0.32 mV.
     set gds [expr {[dict get [budget::dev $corner $temp [dict get $g gds]] gds] + [dict get $inputs $pair]}]
     return [expr {$gds / $gm_in}]
 }

@@ -133,13 +133,15 @@ proc sensitivity::file_sigmas {path} {
 
 # signoff's offset_sigma at the corner, temperature and vcm, from its own
 # run: {figure command}. signoff exits 1 on a missed row, so the figure is
-# taken from its values.csv, which it writes afresh.
+# taken from its values.csv, and the folder goes first so that no earlier
+# run's file is read.
 proc sensitivity::signoff_figure {vcm} {
     variable root; variable out; variable corner; variable temp; variable samples
     set dir [file join $out signoff_vcm$vcm]
     set cmd [list signoff sim signoff/rr_opamp.toml offset --corner $corner --schematic --samples $samples \
         --at temp=$temp --at vcm=$vcm -j 4 --out $dir]
     if {[auto_execok signoff] eq ""} { error "sensitivity: signoff is not on PATH" }
+    file delete -force $dir
     set rc [catch {exec sh -c {cd "$1" && shift && exec "$@"} sh $root {*}$cmd 2>@1} log]
     set csv [file join $dir spec values.csv]
     if {![file readable $csv]} { error "sensitivity: [join $cmd] wrote no $csv (exit $rc): [lindex [split $log \n] end]" }

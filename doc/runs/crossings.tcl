@@ -23,7 +23,7 @@ namespace eval crossings {
         steer {{$gain > 1} "the pair has a gain above 1 and steers 90 % of its tail inside the bench's sweep"}
         drive {{$in_ua > 30 && $ip_ua > 30} "each half carries more than 30 uA"}
         quiescent {{abs($out_mv) <= 10} "v(out) lies within 10 mV of v(inp) in the quiescent bench"}
-        loop {1 "the loop reader reads the loop at 0.1, 0.9 and 1.7 V"}
+        loop {1 "the loop reader reads the loop at every common mode run"}
     }
 }
 
@@ -44,10 +44,15 @@ proc crossings::command {block bench} {
 
 # What one signoff sim printed: {points {{corner C where {k v} figures {k v} unread WHY} ...} rows LINES notes LINES}.
 # status is its exit code; 1 means a row was missed, anything past 1 that it did not finish.
-proc crossings::parse {bench text status} {
+proc crossings::parse {block bench text status} {
+    variable blocks
     set lines [split [string trim $text] \n]
     if {$status ni {0 1}} { error "$bench: signoff sim ended with '$status': [lindex $lines end]" }
     if {![regexp {^Not a sign-off\. } [lindex $lines end]]} { error "$bench: the output does not end with signoff sim's last line" }
+    set view [dict get {extracted {Extracted netlists} schematic "Schematic of \\S+"} [dict get $blocks $block view]]
+    if {![regexp "^Not a sign-off\\. $view; runs in build/signoff/$block-crossings\\.sim\\.$bench/spec\$" [lindex $lines end]]} {
+        error "$bench: the run was not on the [dict get $blocks $block view] netlist of the variant $block-crossings: '[lindex $lines end]'"
+    }
     set points {}; set rows {}; set notes {}; set seen {}
     foreach line [lrange $lines 0 end-1] {
         if {[regexp {^row \S+, [a-z ]+: } $line]} { lappend rows $line; continue }
@@ -95,12 +100,10 @@ proc crossings::check {block results} {
 # The sentence on whether the block still works at every crossing.
 proc crossings::works {block results} {
     variable alive
-    variable vcms
     set fails {}
     dict for {bench run} $results {
         lassign [dict get $alive $bench] test
         foreach p [dict get $run points] {
-            if {[dict exists $p where vcm] && [dict get $p where vcm] ni $vcms} continue
             set at [join [list [dict get $p corner] {*}[lmap {k v} [dict get $p where] {string cat $k = $v}]]]
             if {[dict get $p unread] ne ""} { lappend fails "$bench gave no figures at $at"; continue }
             if {![apply [list figures "dict with figures { expr {$test} }"] [dict get $p figures]]} {
@@ -220,7 +223,7 @@ proc crossings::block {block date} {
             regsub {\n?child process exited abnormally$} $text {} text
         }
         set fh [open [file join $root build crossings $block.$bench.txt] w]; puts $fh $text; close $fh
-        dict set results $bench [parse $bench $text $status]
+        dict set results $bench [parse $block $bench $text $status]
     }
     check $block $results
     set path [file join $root blocks $block crossings.md]

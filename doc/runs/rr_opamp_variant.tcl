@@ -64,6 +64,7 @@ proc variant::resize {settings sizes} {
     set i [interp create]
     try {
         $i eval [list set settings $settings]
+        $i eval {set changed 0}
         $i eval {
             rename source source_file
             proc source {args} {
@@ -73,11 +74,14 @@ proc variant::resize {settings sizes} {
                         if {![info exists ::$name]} { error "currents.tcl sets no $name" }
                         set ::$name $value
                     }
+                    set ::changed 1
                 }
                 return $r
             }
         }
         $i eval [list source [file join $root blocks rr_opamp size.tcl]]
+        # A size.tcl that read its currents another way would give the committed sizing under a variant's name.
+        if {![$i eval {set changed}]} { error "size.tcl read no currents.tcl through source, so no setting was changed" }
         $i eval [list main $sizes]
     } finally { interp delete $i }
     set blk [brs::block::load [file join $root blocks rr_opamp] $sizes]

@@ -143,7 +143,7 @@ proc brs::sensitivity::deck {text bench devices opts} {
     foreach dev $devices {
         set r [insert $text $dev 0]
         set text [dict get $r text]
-        dict set sources $dev $r
+        dict set sources [string tolower $dev] $r
     }
     set added {}
     dict for {p v} [dict get $opts params] {

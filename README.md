@@ -20,8 +20,9 @@ there and name in one line any that is missing and how to get it. Then
 they build the characterisation tables (`make charz`), regenerate the
 schematics from blocks/B/sizes.tcl, draw the layouts in Magic
 (build/gds/B.gds, never committed), run the sign-off of every block and
-then the prediction check, and print the pending list. Each step runs
-even where one before it failed. The run ends with each block's verdict,
+then the prediction check, and print the pending list. A failed step
+does not stop the ones after it, though a step that needs the tables
+fails with them. The run ends with each block's verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed is on signoff/pending, as rr_opamp's is until its layout exists.
 `make test` runs the unit tests first and closes with their count, one
@@ -39,7 +40,8 @@ finger width as a second simulation of the engine's choice,
 blocks/pair/datasheet.md, `make drv-size` and `make drv-reference` do the
 same for drv, `make rr_opamp-mismatch` prints rr_opamp's offset budget
 from the kit's mismatch models (`SAMPLES=400` for the long form),
-`make rr_opamp-sensitivity` checks it against signoff's offset_sigma, and
+`make rr_opamp-sensitivity` measures the budget's gm ratios on the
+follower and holds their root sum against signoff's offset_sigma, and
 `make unit` runs the tests alone.
 
 `make crossings`, run outside CI, takes each block to the crossings that
@@ -47,8 +49,8 @@ its sign-off corners leave out. These are a variant of the block's own
 configuration, chosen with `-D corners=crossings`, which adds the corners
 of signoff/corners.crossings.toml and names the run B-crossings. So the
 variant has a build folder of its own, and a miss listed in signoff/pending
-as B-crossings:spec:ROW would not excuse the row at CI's corners. pair and drv run their
-bench at the other temperatures of each process, and rr_opamp runs its
+as B-crossings:spec:ROW would not excuse the row at CI's corners. pair
+and drv run their bench at the other temperatures of each process, and rr_opamp runs its
 quiescent and loop benches at each process's other resistor and capacitor
 end. signoff judges every row it runs there, and the block's crossings.md
 is written from what it printed.
@@ -191,13 +193,15 @@ and the planted faults. Its last line is the verdict, and only a last line
 `SIGNOFF PASS B` means the block is signed off. SIGNOFF OPEN means that
 what failed is on signoff/pending, the list of open items that CI prints.
 The lock is compared only where the locked copy lies beside the clone, as
-it does in CI, and a clone without it reports the lock check as N/A, not compared.
+it does in CI, and a clone without it reports the lock check as N/A,
+not compared.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
-| bin/brs, tcl/brs/ | the tool: characteriser and table reader, sizing engine, prediction check, block reader, schematic writer, ngspice runner, limits reader, window chooser |
+| bin/brs, tcl/brs/ | the tool: characteriser and table reader, sizing engine, prediction check, block reader, the kit's transistor limits, schematic writer, ngspice runner, limits reader, window chooser, mismatch and sensitivity benches |
+| bin/run, bin/check-tools | the steps of `make` and `make test`, and the check of the tools they use |
 | layout/ | Magic Tcl procedures shared by the blocks: devices, matched arrays, guard rings, routing |
 | blocks/B/ | one block: topology.tcl, size.tcl (its intent in gm/ID terms), sizes.tcl (generated), B.spice (generated), layout.tcl, benches/, datasheet.md (generated) |
 | signoff/ | B.toml (the project's), B.limits.toml and pending (copies of the locked specification) |

@@ -7,32 +7,33 @@ Every figure below comes from one run, `make bench-charz` of 2026-12-25 on 8 cor
 
 | Figure | Target | Min | Median | Max | Unit | Met |
 |---|---|---|---|---|---|---|
-| one device, corner and temperature on 5 L x 3 VSB x 181 VGS x 73 VDS, one core (taskset -c 0) | 7 s | 3.51 | 3.64 | 3.76 | s | yes |
+| one device, corner and temperature on 5 L x 3 VSB x 181 VGS x 73 VDS, one core (taskset -c 0) | 7 s | 3.49 | 3.71 | 3.82 | s | yes |
 | peak memory of that job, largest process |  | 83 | 83 | 83 | MiB |  |
-| all 30 tables, 8 cores (make -j 8) | 2 min | 47.5 | 48.6 | 50 | s | yes |
+| all 30 tables, 8 cores (make -j 8) | 2 min | 47 | 47.7 | 47.7 | s | yes |
 | peak memory of that run, largest single process | 4 GiB | 154 | 154 | 154 | MiB | yes |
-| peak memory of that run, all its processes together | 4 GiB | 987 | 993 | 1.01e+03 | MiB | yes |
+| peak memory of that run, all its processes together | 4 GiB | 973 | 997 | 1.01e+03 | MiB | yes |
 | all tables on disk (du, run folders left out) | 1 GB | 955 | 955 | 955 | MB | yes |
-| all 30 tables, 2 cores (taskset -c 0,1) |  | 119 | 120 | 125 | s |  |
-| loading two L slices | 0.5 s | 0.103 | 0.104 | 0.134 | s | yes |
-| one interpolated lookup (two slices loaded) | 10 ms | 0.322 | 0.322 | 0.328 | ms | yes |
-| one lookup at a 30 um finger (width correction) | 10 ms | 4.3 | 4.38 | 4.64 | ms | yes |
-| ngspice, one op after the line `.lib FILE tt` |  | 3.54 | 3.97 | 4.47 | s |  |
-| ngspice, one op after the tt section's own lines |  | 0.16 | 0.16 | 0.18 | s |  |
+| all 30 tables, 2 cores (taskset -c 0,1) |  | 121 | 122 | 124 | s |  |
+| loading two L slices | 0.5 s | 0.103 | 0.103 | 0.135 | s | yes |
+| one interpolated lookup (two slices loaded) | 10 ms | 0.323 | 0.324 | 0.329 | ms | yes |
+| one lookup at a 30 um finger (width correction) | 10 ms | 4.31 | 4.4 | 4.71 | ms | yes |
+| ngspice, one op after the line `.lib FILE tt` |  | 3.29 | 3.31 | 3.77 | s |  |
+| ngspice, one op after the tt section's own lines |  | 0.18 | 0.18 | 0.18 | s |  |
 
 A job's deck writes the corner's section of the kit's combined library, its includes made absolute, in place of the line `.lib FILE CORNER`. The two give the same drain current in the op above (1.839380e-07 A), and the last two rows show what the section's lines save on every job.
 
 ## CI time on two cores
 
-We measured `taskset -c 0,1 make test` on a clean clone with an empty HOME, after the commit that built rr_opamp's part 1 (6267ff0). It took 19 min 25 s of wall time, by the shell's `time`, and ended "tests: 448 passed, 0 failed" with SIGNOFF OPEN for rr_opamp. Two helpers' runs shared the machine's other cores for its first 20 minutes or so. The clean clone made its tables itself, so the time holds the characterisation too.
+We measured `taskset -c 0,1 make test` on a clean clone with an empty HOME, after the commit that added the offset budget of rr_opamp's part 1b (1457701). It took 24 min 5 s of wall time, by the shell's `time`, and ended "tests: 564 passed, 0 failed" with SIGNOFF OPEN for rr_opamp. For its first 11 minutes `.ci/run` of the same commit ran beside it on the other six cores (`taskset -c 2-7`), so the two shared the machine's memory and disk. The clean clone made its tables itself, so the time holds the characterisation too, now with L 12 and 16 µm.
 
-rr_opamp's sign-off is most of it, with 807 s for the specification's 2,145 runs and 46 s for its three faults. Its layout is not drawn yet, so we timed the same sign-off once more on a stand-in of the extracted netlist that the layout is planned to give (design review B4). `tclsh doc/runs/ci_standin.tcl 16 200` adds 16 shorted dummy FETs and 200 wiring capacitors of 1 fF to the schematic's 113 FETs and 5 MIM capacitors, and `taskset -c 2,3 signoff run signoff/rr_opamp.toml` in a clone of the same commit then took 864 s for the specification and 47 s for the faults. The stand-in is a timing figure only; it changes the circuit, and its rows are not signed off.
+rr_opamp's sign-off is most of it, with 967 s for the specification and 62 s for its three faults. Its layout is not drawn yet. On the previous part's commit (6267ff0) we timed the same sign-off on a stand-in of the extracted netlist that the layout is planned to give (design review B4). `tclsh doc/runs/ci_standin.tcl 16 200` adds 16 shorted dummy FETs and 200 wiring capacitors of 1 fF to the schematic's 113 FETs and 5 MIM capacitors, and `taskset -c 2,3 signoff run signoff/rr_opamp.toml` then took 864 s for the specification against 807 s on the schematic, 57 s more. The stand-in is a timing figure only; it changes the circuit, and its rows are not signed off. It was not run again on this commit.
 
 | Run | Cores | Wall time |
 |---|---|---|
-| `make test`, clean clone | 2 | 19 min 25 s |
-| rr_opamp's specification, schematic | 2 | 807 s |
-| rr_opamp's specification, stand-in of 129 FETs, 5 MIMs and 200 capacitors | 2 | 864 s |
-| `.ci/run`, clean clone | 8 | 9 min 11 s |
+| `make test`, clean clone, 1457701 | 2 | 24 min 5 s |
+| rr_opamp's specification, schematic, 1457701 | 2 | 967 s |
+| rr_opamp's specification, schematic, 6267ff0 | 2 | 807 s |
+| rr_opamp's specification, stand-in of 129 FETs, 5 MIMs and 200 capacitors, 6267ff0 | 2 | 864 s |
+| `.ci/run`, clean clone, 1457701 | 6 (`taskset -c 2-7`) | 11 min 33 s |
 
-With the stand-in's 57 s more, `make test` on two cores comes to about 20 min 30 s, against the aim of 45 minutes and CI's limit of 60. The eight-core figure is the `.ci/run` of the same commit.
+With the stand-in's 57 s more, `make test` on two cores comes to about 25 minutes, against the aim of 45 minutes and CI's limit of 60.

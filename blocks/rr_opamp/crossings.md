@@ -96,4 +96,4 @@ row pm_range, met on the schematic: 62.51948 deg (at least 55) at tt_rc_low temp
 row gain_margin, met on the schematic: 10.19703 dB (at least 10) at tt_rc_low temp=-40 vcm=1.7; 306 values from 10.197 to 14.707
 ```
 
-The block still works at every crossing, in that v(out) lies within 10 mV of v(inp) in the quiescent bench and the loop reader reads the loop at 0.1, 0.9 and 1.7 V.
+The block still works at every crossing, in that v(out) lies within 10 mV of v(inp) in the quiescent bench and the loop reader reads the loop at every common mode run.

@@ -58,7 +58,7 @@ Run: `tclsh blocks/rr_opamp/headroom.tcl`, and `tclsh blocks/rr_opamp/headroom.t
 | `follower` | gatep over follower_sink | VSG(out_p) + Vsat(follower_sink) against 1.7 V | 0.534 | sf, -40 °C | none |
 | `output` | output devices | Vsat(out_p) + Vsat(out_n) against 1.7 V | 1.420 | ss, 125 °C | none |
 
-foldn1 is ncas less the n cascode's VGS, and VSD(psource_plus) is VSG(pcas_ref) less VSG(pcascode_plus), each at the VSB it sets. The rows above_gatea and under_gaten are the two rows of the fourth review round, R4.2 (betweenrails-sizer: architecture, section 6.3, "Headroom table"). The room above gatea is least at fs, 125 °C, 0.235 V, against the review's 0.236 V on the schematic, and the room under gaten at sf, 125 °C, 0.422 V against 0.43 V. The same run reads the review's probe devices (W 40, L 1 at 0.5 µA, -40 °C) from the tables and gives VGS,n 0.561 to 0.616 V with the source at 0.3 V and VSG,p 0.990 to 1.074 V over the five processes, against the 0.57 to 0.61 V and 0.99 to 1.07 V measured in the review. 4 UT is 80.4 mV at -40 °C and 137.2 mV at 125 °C. It is the larger of the two for most nfets here, and 2/(gm/ID) is the larger for every pfet.
+foldn1 is ncas less the n cascode's VGS, and VSD(psource_plus) is VSG(pcas_ref) less VSG(pcascode_plus), each at the VSB it sets. The rows above_gatea and under_gaten are the two rows of the fourth review round, R4.2 (betweenrails-sizer: architecture, section 6.3, "Headroom table"). The room above gatea is least at fs, 125 °C, 0.235 V, against the review's 0.236 V on the schematic, and the room under gaten at sf, 125 °C, 0.422 V against 0.43 V. The same run reads the review's probe devices (W 40, L 1 at 0.5 µA, -40 °C) from the tables and gives VGS,n 0.561 to 0.616 V with the source at 0.3 V and VSG,p 0.990 to 1.074 V over the five processes, against the 0.57 to 0.61 V and 0.99 to 1.07 V measured in the review. 4 UT is 80.4 mV at -40 °C and 137.2 mV at 125 °C. At -40 °C it is the larger of the two for most nfets here, and 2/(gm/ID) is the larger for every pfet. At 125 °C 4 UT is the larger for the p tail and the p-pair too.
 
 Four rows miss, and this sizing keeps them. When the switch steers in the cold, the p tail sits at vswitch plus VSG(switch) and ptail runs short of its saturation voltage. At ss the n-pair needs a common mode of at least 0.640 V, the input-stage row less the p-pair row, and clearing the steering row would take vswitch from 0.720 to 0.649 V, which leaves the n-pair 9 mV. We therefore keep vswitch where it is. The cascode gates come from L 8 diodes meant to sit about 0.2 V above the gates they copy, and they sit closer. So psource_plus is held below its saturation voltage at -40 and 27 °C, and nsink_minus at ff and sf at every temperature, each by at most 23 mV. Hot, the p source keeps 0.151 V across it at fs, which leaves the p cascode 0.084 V against its saturation voltage of 0.148 V, and the row above gatea misses by 64 mV there. The summing stage of the next sizing has to give both cascode diodes more room, which is also what the offset budget below asks of the sinks.
 
@@ -73,7 +73,7 @@ blocks/rr_opamp/budget.tcl reads each device from the tables at its sized finger
 | pm | ff, -40 °C, cap low | 79.0° at VCM 1.7 V | 62.1° at VCM 1.7 V |
 | gain_margin | ff, -40 °C, cap low | 14.5 dB at VCM 1.7 V | 10.01 dB at VCM 1.7 V |
 | follower_error | inputs 0.1 and 1.7 V, 125 °C | 0.92 mV from the load at ff, 0.1 V, and an offset of at most 0.35 mV | 0.77 mV at fs |
-| offset_sigma | VCM 0.1 V | 7.66 mV at ff, -40 °C, under "Offset budget" below | 7.04 mV at ss and ff, -40 °C, 40 samples |
+| offset_sigma | VCM 0.1 V | 7.66 mV at ff, -40 °C, under "Offset budget" below | 7.04 mV at ss, -40 °C, 40 samples |
 
 The sized iq is the sum of the currents that sizes.tcl gives the devices fed from vdd, with the 1 µA reference. On the schematic the quiescent current is greatest at ff, 125 °C, not at the worst point the architecture names, and it stays within its row there at 14.11 µA. The table's follower error is 8 µA times the closed loop's output resistance, 1/(go·L0), with the sinking or sourcing output device at 8 µA and 0.1 V across it and L0 the macromodel's DC loop gain there. The offset beside it is the follower's systematic offset at the same inputs, largest at fs with the input at 0.1 V. The table's offset_sigma is the offset budget below.
 
@@ -108,7 +108,7 @@ The macromodel's ugf lies within 9 % of the transistor level, except at VCM 0.9 
 
 The input-referred σ is the root sum of squares over the matched groups of (gm_k / gm_in) · σ_k (betweenrails-sizer: architecture, section 6.3, "Offset budget"). σ_k is the σ of the gate-voltage difference of a pair of the group's devices at their own finger width, fingers, length, current, VDS and VSB, from the kit's own mismatch models (the corner's `_mm` section of the kit's library) in a short Monte Carlo bench of 40 pairs with a fixed seed, at every process and temperature. gm_k and gm_in are read from the tables at each device's bias and at the common mode's currents. The sinks carry their source's current less the n-pair's half and plus the p-pair's half, so at VCM 0.1 V they run at about 3.0 µA, not the 2.19 µA they were sized at. A cascode's mismatch reaches the legs through the conductance at its source.
 
-Run: `tclsh blocks/rr_opamp/mismatch.tcl` (40 pairs, seed 1, 1 min 29 s here), and `make rr_opamp-mismatch SAMPLES=400` for the long form. σ_k of each group moves by less than 1.1 % over the 15 points, because the kit's mismatch is a threshold shift alone. At tt, 27 °C it is 1.58 mV for the p-pair, 0.66 mV for the n-pair, 0.76 mV for the n sinks, 0.55 mV for the p sources, 1.11 mV for the n cascodes and 3.77 mV for the p cascodes, within 2.5 % of the kit's own law, sw_mm_vth0 · √(2 / (W·L)), at every group.
+Run: `tclsh blocks/rr_opamp/mismatch.tcl` (40 pairs, seed 1, 1 min 29 s here), and `make rr_opamp-mismatch SAMPLES=400` for the long form. σ_k of each group moves by less than 1.1 % over the 15 points, because the kit's mismatch is a threshold shift alone. At tt, 27 °C the 40-pair run gives 1.58 mV for the p-pair, 0.66 mV for the n-pair, 0.76 mV for the n sinks, 0.55 mV for the p sources, 1.11 mV for the n cascodes and 3.77 mV for the p cascodes, up to 12 % from the kit's own law, sw_mm_vth0 · √(2 / (W·L)), as a 40-sample σ may be. The 400-pair run (`make rr_opamp-mismatch SAMPLES=400`, 6 min 48 s) gives 1.54, 0.64, 0.70, 0.53, 1.24 and 4.23 mV, each within 2.5 % of the law.
 
 Each cell below is in mV. The terms are those at VCM 0.1 V, the worst common mode.
 
@@ -130,7 +130,7 @@ Each cell below is in mV. The terms are those at VCM 0.1 V, the worst common mod
 | fs | 27 | 1.579 | 0.000 | 5.959 | 2.996 | 0.316 | 0.940 | 6.926 | 4.221 | 4.022 |
 | fs | 125 | 1.582 | 0.000 | 4.792 | 2.635 | 0.506 | 1.480 | 5.904 | 4.493 | 4.286 |
 
-The budget comes to 3.97 to 7.66 mV, and to at most 2.4 mV at no point. The n sinks alone take 4.8 to 6.6 mV at VCM 0.1 V, the p sources 2.6 to 3.5 mV, the p-pair 1.6 mV and the p cascodes up to 1.5 mV when hot. To reach 2.4 mV everywhere the sinks' term has to fall about four times, the sources' about three times and the p-pair's and the p cascodes' about one and a half times.
+The architecture aims the budget at 2.4 mV at every point, 80 % of the row's 3 mV, because a 40-run σ spreads by about ±11 % (betweenrails-sizer: architecture, section 6.3, "Offset budget"). The budget comes to 3.97 to 7.66 mV, and to at most 2.4 mV at no point. The n sinks alone take 4.8 to 6.6 mV at VCM 0.1 V, the p sources 2.6 to 3.5 mV, the p-pair 1.6 mV and the p cascodes up to 1.5 mV when hot. To reach 2.4 mV everywhere the sinks' term has to fall about four times, the sources' about three times and the p-pair's and the p cascodes' about one and a half times.
 
 What the sinks' area costs the loop shows at the point of least phase margin, sf, -40 °C, cap low, VCM 1.7 V. The macromodel carries both sinks' Cgg on lower, and `tclsh blocks/rr_opamp/budget.tcl --at=sf,-40,low SIZES` reads it with the sizes of a variant under "Changes tried on this sizing", at the VDS that size.tcl's committed intent gives each device. The transistor-level figures are the variants' loop runs.
 
@@ -150,7 +150,7 @@ The second simulation is `tclsh blocks/rr_opamp/sensitivity.tcl --sigma mismatch
 | 0.9 | 4.20 | 4.70 | 4.38 |
 | 1.7 | 4.01 | 4.09 | 3.80 |
 
-Both the budget and the second simulation lie within 8 % of signoff's figure at every common mode, inside the spread of a 40-sample σ (about ±11 %). This note's earlier budget of 4.26 mV, Pelgrom's law with the kit's per-device constants, read low for three reasons. It took the constants for a pair's, where a pair's σ is √2 larger, it took the sinks at their sized current, and it left out the p cascodes.
+Both the budget and the second simulation lie within 9 % of signoff's figure at every common mode, inside the spread of a 40-sample σ (about ±11 %), and the sensitivity run fails only past 25 %. This note's earlier budget of 4.26 mV, Pelgrom's law with the kit's per-device constants, read low for three reasons. It took the constants for a pair's, where a pair's σ is √2 larger, it took the sinks at their sized current, and it left out the p cascodes.
 
 ## How the loop rows are read
 
