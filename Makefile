@@ -12,7 +12,7 @@ BLOCKS := pair drv rr_opamp
 LAID := pair drv
 
 .PHONY: all tools test unit charz bench-charz schematics layouts signoff $(BLOCKS:%=signoff-%) \
-        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size rr_opamp-mismatch rr_opamp-sensitivity crossings pending clean
+        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size rr_opamp-tail rr_opamp-gmvar-plot rr_opamp-mismatch rr_opamp-sensitivity crossings pending clean
 
 all: tools
 	@tclsh bin/run main $(BLOCKS)
@@ -89,6 +89,19 @@ drv-reference: signoff-drv
 rr_opamp-size: charz
 	tclsh blocks/rr_opamp/size.tcl
 	tclsh bin/brs schematic blocks/rr_opamp
+
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
+
+# rr_opamp's tail ratio in its window, from loop runs over the ratio (about
+# 7 minutes on 8 cores); fails unless currents.tcl sets the window's choice.
+rr_opamp-tail: charz
+	tclsh blocks/rr_opamp/tail.tcl --jobs=$(JOBS)
+
+# The gmvar bench at all 15 points, then its ugf over the common mode beside
+# the macromodel's, to blocks/rr_opamp/gmvar.png.
+rr_opamp-gmvar-plot: charz schematics
+	signoff sim signoff/rr_opamp.toml gmvar --corner tt,ss,ff,sf,fs --schematic --samples 0 -j $(JOBS)
+	tclsh blocks/rr_opamp/gmvar_plot.tcl
 
 # rr_opamp's offset budget: the sigma of each matched group from the kit's
 # mismatch models, referred to the input (SAMPLES=400 for the long form),

@@ -3,9 +3,8 @@ Design review: the record
 
 This is the one record of the design review of the architecture: the first
 round (O, L and B findings), the second review's two cases (R2.1, R2.2) and
-the third round (R3.1 to R3.5) and findings R4.2, R4.3 and R4.5 of the
-fourth round, as "Design review of the architecture" gives them. R4.1 and
-R4.4 are not in the table yet. Each row names the failing case, its severity, the fix or the reason
+the third round (R3.1 to R3.5) and the fourth round (R4.1 to R4.5), as
+"Design review of the architecture" gives them. Each row names the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it here. Tests are tcltest names
 in tests/, runs are make targets. A row whose part is not built yet is open
 and names the signoff/pending row that keeps it in CI's print.
@@ -36,7 +35,7 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - major
      - p2 with C1 and the RHP zero, cascoded Miller, a table-fed macromodel first (architecture, section 6.3)
      - rr_opamp's Miller capacitor runs to the source of ncascode_plus, out_n and out_p sit near 0.1 µA/µm at L 0.5, and out_p is driven through the follower, so C1 holds only the class-AB cell at L 0.18 and out_n; blocks/rr_opamp/macromodel.sp and budget.tcl (the budget in the design note); the loop bench over all 15 points in ``make signoff-rr_opamp``; the rr_opamp_budget tests
-     - done on the schematic; the gain margin row is still missed (rr_opamp:spec:gain_margin)
+     - done on the schematic; the gain margin row holds there since the tail ratio was set in its window (R4.1)
    * - O2
      - ``reset`` puts the temperature back to 27 °C, so hot and cold tables would hold 27 °C data
      - critical
@@ -102,7 +101,7 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - major
      - gm control and cascoded Miller, currents from a worst-point table
      - rr_opamp's current switch, whose mirror ntail is the n-pair's only tail, and cascoded Miller; the loop bench at every common mode in ``make signoff-rr_opamp``
-     - done on the schematic; the gain margin row is still missed (rr_opamp:spec:gain_margin)
+     - done on the schematic; the gain margin row holds there since the tail ratio was set in its window (R4.1)
    * - B3
      - One table of the first grid is too big for Tcl
      - major
@@ -144,12 +143,12 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - critical
      - the gain_margin row (at least 10 dB at VCM 0.1 to 1.7 V) in the locked specification
      - loop-1.5 (the planted response with gmc = 0.9·gm1 fails the gain margin); rr_opamp's loop bench prints gm_db at all 17 common modes; rr_opamp-second-4.4 (the step's own loop gain against the bench's margin)
-     - done; the row is still missed on the schematic (rr_opamp:spec:gain_margin)
+     - done; the row holds on the schematic at all 255 points since the tail ratio was set in its window (R4.1)
    * - R3.3
      - Width rows stop at 2 µm while the models are binned in W and the blocks need wide fingers
      - major
      - rows at 0.5, 1, 2, 10, 20 and 50 µm; a finger outside them is an error, never an extrapolation
-     - tableop-5.2, tableop-5.4 to tableop-5.6 (the third round's three currents); charz-3.14, sizer-2.3, sizer-2.4 (fingers outside the rows refused); rr_opamp's pairs drawn as 4 fingers of 13.68 µm (p) and 4 of 14.46 µm (n) at 7 to 8 nA/µm (sizes.tcl), inside the rows
+     - tableop-5.2, tableop-5.4 to tableop-5.6 (the third round's three currents); charz-3.14, sizer-2.3, sizer-2.4 (fingers outside the rows refused); rr_opamp's pairs drawn as 4 fingers of 13.68 µm (p) at 8 nA/µm and 2 of 3.03 µm (n) at 84 nA/µm (sizes.tcl), inside the rows
      - done
    * - R3.4
      - With the tail at 20 µA its margin is the least at every Wf, so a max-min of all three rows follows noise
@@ -163,6 +162,12 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - the n-pair tail is the device that carries the n-pair's whole tail current at high common mode
      - the fault rr_opamp_ntail_half (tests/faults/rr_opamp_ntail_half.patch) of signoff/rr_opamp.toml, run on the schematic at all 15 points
      - done on the schematic
+   * - R4.1
+     - Equal gm of the two pairs, set at one point, fails the ugf row elsewhere
+     - major
+     - the switch's mirror ratio ntail_ratio is chosen in its window between the least ugf where the n-pair carries and the least gain margin in the cold, at the greater lesser margin; the window is read at fs and ss, 125 °C, VCM 0.7 to 1.7 V, not at ss, 125 °C, VCM 1.7 V alone, where a first window chose a ratio that the sign-off run then failed at fs, 125 °C, VCM 0.8 V; with the n-pair at gm/ID 28 the window is empty, and at gm/ID 24 it is 1.025 to 1.350
+     - window-3.1 to window-3.6 (the choice, unequal margins in both orders, an empty window); rr_opamp_tail-1.1 to rr_opamp_tail-3.3 (reading the loop runs); ``make rr_opamp-tail`` on 2026-12-25 (choice 1.175, 12.3 % on the ugf end); ``signoff run signoff/rr_opamp.toml`` on 2026-12-25, whose fault rr_opamp_ntail_half gives 0.543 MHz at fs, 125 °C, VCM 0.9 V
+     - done on the schematic; gm_variation, a stretch row, reads 28.1 to 55.0 % (design note, "The two pairs' gm")
    * - R4.2
      - The tightest headroom row is the p stack above gatea when hot, and sources at low gm/ID cannot fit it
      - major
@@ -175,6 +180,12 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - L 12 and 16 µm in the tables; σ of each matched group from the kit's mismatch models at its own size and bias; the budget at every corner, temperature and common mode, aimed at 2.4 mV; a sensitivity run as its second simulation
      - tableop-9.1 to tableop-9.6 (L 8 to 16 µm against ops); mismatch-1.1 to mismatch-5.7 (the Monte Carlo bench and its reader); sensitivity-1.1 to sensitivity-5.6; ``make rr_opamp-mismatch`` and ``make rr_opamp-sensitivity`` on 2026-12-25, whose budget and root sum of S_k · σ_k lie within 9 % of signoff's offset_sigma at tt, 27 °C at all three common modes, against the 25 % the sensitivity run allows
      - open; the budget comes to 3.97 to 7.66 mV on this sizing, and three sizings from it reached 4.06 mV at best at tt, 27 °C while losing the phase margin (rr_opamp:spec:offset_sigma)
+   * - R4.4
+     - The gain margin had no worst point in the budget, which read it at the phase margin's point
+     - major
+     - the budget's gain_margin row at sf, -40 °C, cap low, VCM 1.4 to 1.7 V, with the macromodel's largest excess over the loop bench, 4.6 dB, held back
+     - ``tclsh blocks/rr_opamp/budget.tcl`` on 2026-12-25 (14.1 dB, 9.5 dB held back); the loop bench in ``signoff run signoff/rr_opamp.toml`` on 2026-12-25 (least 11.29 dB at sf, -40 °C, VCM 1.7 V, all 255 points at 10 dB or more)
+     - done on the schematic; with the excess held back the budget alone does not assure the row, and the loop bench is its judge
    * - R4.5
      - The crossings variant does less than the plan claimed, and a crossing miss listed under the block's name would excuse the row at CI's corners too
      - critical

@@ -201,4 +201,16 @@ test rr_opamp_budget-3.6 {the MIM capacitor at the kit's cap corners, and a cap 
          [catch {budget::mim typical} msg] $msg
 } -result {1 1 1 1 {budget: cap corner 'typical' is not nom, high or low}}
 
+# The input pairs over the common mode
+test rr_opamp_budget-4.1 {below the hand-over the n-pair is left out, where its source would sit under vss} -body {
+    set r [budget::inputs tt 27 0.2]
+    list [expr {[dict get $r gm_p] > 5e-6}] [dict get $r gm_n]
+} -result {1 0.0}
+
+test rr_opamp_budget-4.2 {inside the hand-over both pairs carry, and above it the n-pair alone} -body {
+    set mid [budget::inputs tt 27 0.6]
+    set high [budget::inputs tt 27 1.7]
+    list [expr {[dict get $mid gm_p] > 1e-6 && [dict get $mid gm_n] > 1e-6}] [dict get $high gm_p] [expr {[dict get $high gm_n] > 5e-6}]
+} -result {1 0.0 1}
+
 cleanupTests

@@ -208,4 +208,11 @@ test sensitivity-5.6 {another point, a row twice, a garbled figure, another unit
     set out
 } -result {1 1 1 1 1}
 
+test sensitivity-5.7 {the options: signoff's 40 samples unless given, and a bad count or option fails} -body {
+    list [sensitivity::options {--sigma mismatch}] [sensitivity::options {--samples 400 --sigma kit}] \
+        [catch {sensitivity::options {--sigma kit --samples 1}} a] $a \
+        [catch {sensitivity::options {--sigma kit --samples many}} b] $b \
+        [catch {sensitivity::options {--samples 400}} c] [catch {sensitivity::options {--sigma kit --seed 2}} d]
+} -result {{samples 40 sigma mismatch} {samples 400 sigma kit} 1 {sensitivity: --samples wants a count of 2 or more, not '1'} 1 {sensitivity: --samples wants a count of 2 or more, not 'many'} 1 1}
+
 cleanupTests

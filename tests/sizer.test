@@ -221,7 +221,6 @@ test sizer-5.4 {ID/W of an nfet at Wf 7, VDS 0.47, between the rows' VDS points,
     expr {abs($err) < 0.02}
 } -result 1
 
-cleanupTests
 
 # A pfet mirror output at L 2 and 0.1 uA, whose width correction makes the
 # fixed-point passes converge too slowly: the bracket must find the width
@@ -239,3 +238,13 @@ test sizer-6.2 {the bracket fails where no width inside the rows carries the cur
     set d [brs::sizer::diode pfet_01v8 tt 27 2 0.25e-6 10 1]
     brs::sizer::at_bias pfet_01v8 tt 27 2 0.002e-6 [dict get $d vgs] 1.0 0 1
 } -returnCodes error -match glob -result {*outside the width rows*}
+
+# out_p of rr_opamp at fs, 125 C, whose width correction moves the root
+# three cells below the table's own.
+test sizer-6.3 {a bias whose root lies three cells from the table's is found} -body {
+    set sz [brs::sizer::bias pfet_01v8 fs 125 0.5 2.5292e-6 0 0.9 1.5 14]
+    set idw [dict get [brs::table::lookup pfet_01v8 fs 125 0.5 0 0.9 [dict get $sz vgs] 1.5] ID_W]
+    list [expr {abs($idw * 1.5 * 14 / 2.5292e-6 - 1) < 0.005}] [expr {[dict get $sz vgs] > 0.62 && [dict get $sz vgs] < 0.64}]
+} -result {1 1}
+
+cleanupTests

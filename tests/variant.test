@@ -17,4 +17,9 @@ test variant-1.3 {an unknown variant fails and names the known ones} -body {
     list [catch {exec tclsh doc/runs/rr_opamp_variant.tcl nokit 2>@1} m] [string match "*no variant 'nokit' (the variants are resized, *" $m]
 } -result {1 1}
 
+test variant-1.4 {before_tail gives the netlist of the sizing before the tail ratio was set in its window} -body {
+    exec tclsh doc/runs/rr_opamp_variant.tcl before_tail
+    expr {[body build/runs/rr_opamp_before_tail/rr_opamp.spice] eq [body tests/cases/rr_opamp_before_tail.spice]}
+} -result 1
+
 cleanupTests

@@ -45,4 +45,41 @@ test window-2.5 {a size swept twice fails} -body {
     brs::window::choose [lappend cands [cand 1.3 5.4 170]] $rows
 } -returnCodes error -match glob -result {*swept twice*}
 
+# The switch's mirror ratio of rr_opamp: the ugf falls and the gain margin
+# rises as the ratio falls.
+set lim signoff/rr_opamp.limits.toml
+set loop [list [list ugf_mhz [brs::limits::row $lim ugf]] [list gm_db [brs::limits::row $lim gain_margin]]]
+proc ratio {r ugf gm} { list $r [dict create ugf_mhz $ugf gm_db $gm] }
+set ratios [list [ratio 0.70 0.9999 12.6] [ratio 0.75 1.02 12.0] [ratio 0.80 1.06 11.6] \
+                [ratio 0.85 1.10 10.9] [ratio 0.90 1.16 10.3] [ratio 0.95 1.21 9.9999]]
+
+test window-3.1 {the ratio with the greater lesser margin is chosen, the gain margin's being the lesser} -body {
+    set w [brs::window::best $ratios $loop]
+    list [dict get $w lo] [dict get $w hi] [dict get $w choice] [format %.3f [dict get $w margin]]
+} -result {0.75 0.90 0.85 0.090}
+
+test window-3.2 {with the margins' order swapped the ugf's is the lesser, and the choice moves} -body {
+    set swapped [list [ratio 0.70 0.9999 12.6] [ratio 0.75 1.02 12.0] [ratio 0.80 1.14 11.6] \
+                     [ratio 0.85 1.10 11.4] [ratio 0.90 1.16 10.3] [ratio 0.95 1.21 9.9999]]
+    set w [brs::window::best $swapped $loop]
+    list [dict get $w choice] [format %.3f [dict get $w margin]]
+} -result {0.80 0.140}
+
+test window-3.3 {the same choice from the candidates and the rows in the other order} -body {
+    set w [brs::window::best [lreverse $ratios] [lreverse $loop]]
+    list [dict get $w choice] [format %.3f [dict get $w margin]]
+} -result {0.85 0.090}
+
+test window-3.4 {an empty window fails} -body {
+    brs::window::best [lmap c $ratios {ratio [lindex $c 0] 0.98 [dict get [lindex $c 1] gm_db]}] $loop
+} -returnCodes error -match glob -result {*no swept size*}
+
+test window-3.5 {a window touching the sweep's edge fails} -body {
+    brs::window::best [lrange $ratios 1 end] $loop
+} -returnCodes error -match glob -result {*edge of the sweep*}
+
+test window-3.6 {a garbled figure fails} -body {
+    brs::window::best [lreplace $ratios 2 2 [ratio 0.80 1.06 n/a]] $loop
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -11,6 +11,12 @@ namespace eval budget {
     variable load 8e-6
     # A pair carrying less than this share of its tail is left out of gm1.
     variable off 1e-4
+    # The gain margin's row is budgeted with the macromodel's largest excess
+    # over the loop bench held back (design note, "The macromodel against
+    # the transistor level"), because the macromodel has no junction or
+    # gate-drain capacitance.
+    variable excess 4.6
+    variable gm_vcms {1.4 1.5 1.6 1.7}
 }
 
 proc budget::size {dev key} { headroom::size $dev $key }
@@ -73,12 +79,19 @@ proc budget::inputs {corner temp vcm} {
         dict set r gm_p [dict get $p gm]
         dict set r gds_p [dict get $p gds]
     }
+    # Below the hand-over the switch leaks a little current to the n-pair,
+    # whose source would then sit under vss: it is left out while its VGS
+    # at VSB 0 is above the common mode, and its VSB is held at 0 or more.
+    set v0 $vcm
     if {$in > $off * [size ntail id]} {
+        set v0 [dict get [headroom::device $corner $temp nin_plus [list id [expr {$in / 2}] vsb 0]] vgs]
+    }
+    if {$v0 < $vcm} {
         set script [list apply {{c t vcm i v} {
-            dict get [headroom::device $c $t nin_plus [list id $i vsb [expr {$vcm - $v}]]] vgs
+            dict get [headroom::device $c $t nin_plus [list id $i vsb [expr {max(0.0, $vcm - $v)}]]] vgs
         }} $corner $temp $vcm [expr {$in / 2}]]
-        set v [headroom::settle $script 0.6 "VGS of nin_plus at VCM $vcm V"]
-        set n [dev $corner $temp nin_plus [list id [expr {$in / 2}] vsb [expr {$vcm - $v}]]]
+        set v [headroom::settle $script $v0 "VGS of nin_plus at VCM $vcm V"]
+        set n [dev $corner $temp nin_plus [list id [expr {$in / 2}] vsb [expr {max(0.0, $vcm - $v)}]]]
         dict set r gm_n [dict get $n gm]
         dict set r gds_n [dict get $n gds]
     }
@@ -143,11 +156,12 @@ proc budget::run {params dir} {
 }
 
 # One point at each common mode: {vcm {params figures}}.
-proc budget::point {corner temp cap} {
+proc budget::point {corner temp cap {at {}}} {
     variable out
     variable vcms
+    if {$at eq ""} { set at $vcms }
     set r {}
-    foreach v $vcms {
+    foreach v $at {
         set p [params $corner $temp $cap $v]
         lappend r $v [list $p [run $p [file join $out ${corner}_${temp}_${cap}_vcm_$v]]]
     }
@@ -202,6 +216,8 @@ proc budget::loop_lines {corner temp cap pt} {
 }
 
 proc budget::main {argv} {
+    variable excess
+    variable gm_vcms
     set sizes {}
     set points {}
     foreach a $argv {
@@ -217,7 +233,8 @@ proc budget::main {argv} {
 
     set ugf [point ss 125 high]
     set pm [point ff -40 low]
-    puts [join [concat [loop_lines ss 125 high $ugf] [loop_lines ff -40 low $pm]] \n]
+    set gm [point sf -40 low $gm_vcms]
+    puts [join [concat [loop_lines ss 125 high $ugf] [loop_lines ff -40 low $pm] [loop_lines sf -40 low $gm]] \n]
     set err {}
     foreach c {tt ss ff sf fs} {
         foreach v {0.1 1.7} { lappend err [list [expr {1e3 * [load_error $c 125 $v]}] $c $v] }
@@ -232,8 +249,9 @@ proc budget::main {argv} {
     puts [format "| ugf | ss, 125 C, cap high | %.3f MHz, least at VCM %.1f V |" $x $at]
     lassign [worst $pm pm_deg min] x at
     puts [format "| pm | ff, -40 C, cap low | %.1f deg, least at VCM %.1f V |" $x $at]
-    lassign [worst $pm gm_db min] x at
-    puts [format "| gain_margin | ff, -40 C, cap low | %.1f dB, least at VCM %.1f V |" $x $at]
+    lassign [worst $gm gm_db min] x at
+    puts [format "| gain_margin | sf, -40 C, cap low, VCM 1.4 to 1.7 V | %.1f dB, least at VCM %.1f V, and %.1f dB with the macromodel's excess of %.1f dB held back |" \
+        $x $at [expr {$x - $excess}] $excess]
     puts [format "| follower_error | inputs 0.1 and 1.7 V, 125 C | %.3f mV from the load alone, largest at %s, input %.1f V |" {*}$err]
     puts "| offset_sigma | every point | tclsh blocks/rr_opamp/mismatch.tcl, from the kit's mismatch models |"
 }

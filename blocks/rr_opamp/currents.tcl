@@ -4,9 +4,10 @@ set ipbias 0.25e-6
 set iaux 0.1e-6
 set iloop 0.2e-6
 set itail_p 0.87e-6
-set itail_n 0.82e-6
+# The n-pair's tail over the p-pair's, the switch's mirror ratio, chosen in
+# its window by tail.tcl.
+set ntail_ratio 1.175
 set isource 2.6e-6
-set ileg [expr {$isource - $itail_n / 2}]
 set follower_fingers 6
 set out_fingers 14
 set lab 0.18
@@ -19,6 +20,9 @@ set lswitch 8
 set wswitch 0.5
 set miller_side 23
 set lpin 0.5
+set lnin 1
+set nin_gmid 24
+set nin_fingers 2
 set lpcascode 0.5
 set lncascode 0.5
 set classab_fingers 4

@@ -205,13 +205,34 @@ proc sensitivity::sigmas {from blk} {
 }
 
 proc sensitivity::usage {} {
-    return "usage: tclsh blocks/rr_opamp/sensitivity.tcl --sigma kit|mismatch|FILE"
+    return "usage: tclsh blocks/rr_opamp/sensitivity.tcl --sigma kit|mismatch|FILE \[--samples N\]"
+}
+
+# The options: {sigma FROM samples N}, samples as signoff's row has them
+# unless given.
+proc sensitivity::options {argl} {
+    variable samples
+    set o [dict create samples $samples]
+    foreach {k v} $argl {
+        switch -- $k {
+            --sigma { dict set o sigma $v }
+            --samples {
+                if {![string is integer -strict $v] || $v < 2} { error "sensitivity: --samples wants a count of 2 or more, not '$v'" }
+                dict set o samples $v
+            }
+            default { error [usage] }
+        }
+    }
+    if {[llength $argl] % 2 || ![dict exists $o sigma]} { error [usage] }
+    return $o
 }
 
 proc sensitivity::main {argl} {
     variable groups; variable bench; variable out; variable corner; variable temp; variable vdd; variable vcms; variable limit
-    if {[llength $argl] != 2 || [lindex $argl 0] ne "--sigma"} { error [usage] }
-    set from [lindex $argl 1]
+    variable samples
+    set o [options $argl]
+    set from [dict get $o sigma]
+    set samples [dict get $o samples]
     lassign [load] blk netlist
     set devs [dict keys [dict get $blk devices]]
     foreach {g pair} $groups {

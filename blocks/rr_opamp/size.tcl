@@ -17,6 +17,8 @@ set high [at 1.7]
 
 # Currents at tt, 27 C
 source [file join $root blocks rr_opamp currents.tcl]
+set itail_n [expr {$ntail_ratio * $itail_p}]
+set ileg [expr {$isource - $itail_n / 2}]
 
 # Intent: model, L, fingers, current and the condition it holds at. Each
 # device is sized either at its own gm/ID (gmid) or as a mirror output at
@@ -38,8 +40,8 @@ set intent [subst {
     switch           {model $p l $lpin    nf 8  id $itail_p       like pin_plus vds 1.0 vsb 0 at {$high} role switch}
     switch_diode     {model $n l 2    nf 1  id $itail_p       gmid 22 vds diode vsb 0    at {$high} role switch}
     ntail            {model $n l 2    nf 1  id $itail_n       gate switch_diode vds 1.2 vsb 0 at {$high} role tail}
-    nin_minus        {model $n l 1    nf 4  id [expr {$itail_n / 2}] like nin_plus vds 0.4 vsb 1.2 at {$high} role input}
-    nin_plus         {model $n l 1    nf 4  id [expr {$itail_n / 2}] gmid 28 vds 0.4 vsb 1.2 at {$high} role input}
+    nin_minus        {model $n l $lnin nf $nin_fingers  id [expr {$itail_n / 2}] like nin_plus vds 0.4 vsb 1.2 at {$high} role input}
+    nin_plus         {model $n l $lnin nf $nin_fingers  id [expr {$itail_n / 2}] gmid $nin_gmid vds 0.4 vsb 1.2 at {$high} role input}
     switch_source    {model $p l $lpsource    nf 1  id $iaux          gate pbias_diode vds 1.0 vsb 0 at {$mid} role bias}
     switch_ref       {model $n l $lswitch nf 1 id $iaux       wf $wswitch vds diode vsb 0 at {$mid} role bias}
 

@@ -11,23 +11,23 @@ set sizes {
     pin_plus {model sky130_fd_pr__pfet_01v8 wf 13.680 l 0.5 nf 4 role input id 4.35e-07 gm 8.2648e-06 gmid 19.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.1}}}
     switch {model sky130_fd_pr__pfet_01v8 wf 13.680 l 0.5 nf 8 role switch id 8.7e-07 gm 1.655e-05 gmid 19.023 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
     switch_diode {model sky130_fd_pr__nfet_01v8 wf 8.220 l 2 nf 1 role switch id 8.7e-07 gm 1.9141e-05 gmid 22.001 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
-    ntail {model sky130_fd_pr__nfet_01v8 wf 7.230 l 2 nf 1 role tail id 8.2057e-07 gm 1.7782e-05 gmid 21.670 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
-    nin_minus {model sky130_fd_pr__nfet_01v8 wf 14.460 l 1 nf 4 role input id 4.1e-07 gm 1.148e-05 gmid 28.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
-    nin_plus {model sky130_fd_pr__nfet_01v8 wf 14.460 l 1 nf 4 role input id 4.1e-07 gm 1.148e-05 gmid 28.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
+    ntail {model sky130_fd_pr__nfet_01v8 wf 8.790 l 2 nf 1 role tail id 1.0222e-06 gm 2.2116e-05 gmid 21.636 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
+    nin_minus {model sky130_fd_pr__nfet_01v8 wf 3.030 l 1 nf 2 role input id 5.1113e-07 gm 1.2268e-05 gmid 24.003 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
+    nin_plus {model sky130_fd_pr__nfet_01v8 wf 3.030 l 1 nf 2 role input id 5.1113e-07 gm 1.2268e-05 gmid 24.003 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
     switch_source {model sky130_fd_pr__pfet_01v8 wf 2.280 l 2 nf 1 role bias id 1.0002e-07 gm 1.7001e-06 gmid 16.998 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     switch_ref {model sky130_fd_pr__nfet_01v8 wf 0.500 l 8 nf 1 role bias id 1e-07 gm 1.3789e-06 gmid 13.789 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     psource_minus {model sky130_fd_pr__pfet_01v8 wf 29.150 l 2 nf 4 role source id 2.5997e-06 gm 4.5198e-05 gmid 17.386 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     psource_plus {model sky130_fd_pr__pfet_01v8 wf 29.150 l 2 nf 4 role source id 2.5997e-06 gm 4.5198e-05 gmid 17.386 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    pcascode_minus {model sky130_fd_pr__pfet_01v8 wf 7.590 l 0.5 nf 1 role cascode id 2.19e-06 gm 3.6137e-05 gmid 16.501 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    pcascode_plus {model sky130_fd_pr__pfet_01v8 wf 7.590 l 0.5 nf 1 role cascode id 2.19e-06 gm 3.6137e-05 gmid 16.501 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    ncascode_minus {model sky130_fd_pr__nfet_01v8 wf 33.960 l 0.5 nf 1 role cascode id 2.19e-06 gm 5.256e-05 gmid 24.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    ncascode_plus {model sky130_fd_pr__nfet_01v8 wf 33.960 l 0.5 nf 1 role cascode id 2.19e-06 gm 5.256e-05 gmid 24.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    nsink_minus {model sky130_fd_pr__nfet_01v8 wf 11.170 l 2 nf 2 role mirror id 2.19e-06 gm 4.8179e-05 gmid 22.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    nsink_plus {model sky130_fd_pr__nfet_01v8 wf 11.170 l 2 nf 2 role mirror id 2.19e-06 gm 4.8179e-05 gmid 22.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    float_n {model sky130_fd_pr__nfet_01v8 wf 2.870 l 0.18 nf 4 role classab id 8.7554e-07 gm 2.2198e-05 gmid 25.353 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    float_p {model sky130_fd_pr__pfet_01v8 wf 6.600 l 0.18 nf 4 role classab id 1.3145e-06 gm 2.071e-05 gmid 15.756 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    classab_n {model sky130_fd_pr__nfet_01v8 wf 2.870 l 0.18 nf 4 role classab id 1.2278e-06 gm 3.0576e-05 gmid 24.903 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    classab_p {model sky130_fd_pr__pfet_01v8 wf 6.600 l 0.18 nf 4 role classab id 9.6221e-07 gm 1.5134e-05 gmid 15.728 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    pcascode_minus {model sky130_fd_pr__pfet_01v8 wf 7.260 l 0.5 nf 1 role cascode id 2.0889e-06 gm 3.4465e-05 gmid 16.499 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    pcascode_plus {model sky130_fd_pr__pfet_01v8 wf 7.260 l 0.5 nf 1 role cascode id 2.0889e-06 gm 3.4465e-05 gmid 16.499 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    ncascode_minus {model sky130_fd_pr__nfet_01v8 wf 32.390 l 0.5 nf 1 role cascode id 2.0889e-06 gm 5.0133e-05 gmid 24.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    ncascode_plus {model sky130_fd_pr__nfet_01v8 wf 32.390 l 0.5 nf 1 role cascode id 2.0889e-06 gm 5.0133e-05 gmid 24.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    nsink_minus {model sky130_fd_pr__nfet_01v8 wf 10.660 l 2 nf 2 role mirror id 2.0889e-06 gm 4.5956e-05 gmid 22.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    nsink_plus {model sky130_fd_pr__nfet_01v8 wf 10.660 l 2 nf 2 role mirror id 2.0889e-06 gm 4.5956e-05 gmid 22.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    float_n {model sky130_fd_pr__nfet_01v8 wf 2.870 l 0.18 nf 4 role classab id 8.7192e-07 gm 2.211e-05 gmid 25.358 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    float_p {model sky130_fd_pr__pfet_01v8 wf 6.600 l 0.18 nf 4 role classab id 1.217e-06 gm 1.916e-05 gmid 15.744 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    classab_n {model sky130_fd_pr__nfet_01v8 wf 2.870 l 0.18 nf 4 role classab id 1.1678e-06 gm 2.9162e-05 gmid 24.971 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    classab_p {model sky130_fd_pr__pfet_01v8 wf 6.600 l 0.18 nf 4 role classab id 9.2106e-07 gm 1.4485e-05 gmid 15.727 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     pcas_sink {model sky130_fd_pr__nfet_01v8 wf 2.310 l 2 nf 1 role bias id 9.9927e-08 gm 2.2905e-06 gmid 22.922 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     pcas_ref {model sky130_fd_pr__pfet_01v8 wf 0.500 l 8 nf 1 role bias id 1e-07 gm 8.5411e-07 gmid 8.541 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     ncas_source {model sky130_fd_pr__pfet_01v8 wf 2.280 l 2 nf 1 role bias id 1.0002e-07 gm 1.7001e-06 gmid 16.998 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
@@ -43,8 +43,8 @@ set sizes {
     vbp_sink {model sky130_fd_pr__nfet_01v8 wf 4.460 l 2 nf 1 role bias id 2.0016e-07 gm 4.6106e-06 gmid 23.034 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     follower {model sky130_fd_pr__nfet_01v8 wf 9.000 l 0.5 nf 6 role follower id 1.2e-06 gm 2.9333e-05 gmid 24.444 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     follower_sink {model sky130_fd_pr__nfet_01v8 wf 22.590 l 2 nf 1 role bias id 1.1999e-06 gm 2.7377e-05 gmid 22.816 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    out_p {model sky130_fd_pr__pfet_01v8 wf 1.500 l 0.5 nf 14 role output id 2.4677e-06 gm 4.1714e-05 gmid 16.904 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    out_n {model sky130_fd_pr__nfet_01v8 wf 2.000 l 0.5 nf 14 role output id 2.4677e-06 gm 5.6256e-05 gmid 22.797 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    out_p {model sky130_fd_pr__pfet_01v8 wf 1.500 l 0.5 nf 14 role output id 2.5597e-06 gm 4.3233e-05 gmid 16.890 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    out_n {model sky130_fd_pr__nfet_01v8 wf 2.000 l 0.5 nf 14 role output id 2.5597e-06 gm 5.8262e-05 gmid 22.761 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     miller {model sky130_fd_pr__cap_mim_m3_1 w 23 l 23}
     ncas_bypass {model sky130_fd_pr__cap_mim_m3_1 w 22 l 22}
     pcas_bypass {model sky130_fd_pr__cap_mim_m3_1 w 22 l 22}

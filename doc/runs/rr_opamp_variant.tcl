@@ -9,9 +9,13 @@ namespace eval variant {
     # Each variant: the bypass capacitors dropped from the committed
     # netlist, or the block sized again by size.tcl with settings of
     # currents.tcl changed. resized changes none and gives the committed
-    # netlist back.
+    # netlist back. The others are sized from before_tail, the settings of
+    # the sizing before the n-pair's tail was set in its window, on which
+    # they were run, unless marked committed.
+    variable before_tail {ntail_ratio 0.94253 nin_gmid 28 nin_fingers 4}
     variable variants {
         resized {currents {}}
+        before_tail {currents {}}
         no_bypass {drop {ncas_bypass pcas_bypass vbn_bypass vbp_bypass}}
         psource_l4 {currents {lpsource 4}}
         nsink_l1 {currents {lsink 1}}
@@ -23,6 +27,8 @@ namespace eval variant {
         sources_l4 {currents {lpsource 4 wpbias 20 source_fingers 5}}
         sources_l8 {currents {lpsource 8}}
         sinks_l8_sources_l4 {currents {lsink 8 sink_gmid 15 sink_vds 0.15 lncas_ref 16 lpsource 4 wpbias 20 source_fingers 5}}
+        committed_sinks_l8 {committed 1 currents {lsink 8 sink_gmid 15 sink_vds 0.15 lncas_ref 16}}
+        committed_sinks_l12 {committed 1 currents {lsink 12 sink_gmid 15 sink_vds 0.15 lncas_ref 16}}
     }
 }
 
@@ -91,6 +97,7 @@ proc variant::resize {settings sizes} {
 proc variant::main {name} {
     variable root
     variable variants
+    variable before_tail
     if {![dict exists $variants $name]} { error "no variant '$name' (the variants are [join [dict keys $variants] {, }])" }
     set dir [file join $root build runs rr_opamp_$name]
     file mkdir $dir
@@ -100,6 +107,7 @@ proc variant::main {name} {
         set change "less [join [dict get $how drop] {, }]"
     } else {
         set settings [dict get $how currents]
+        if {$name ne "resized" && ![dict exists $how committed]} { set settings [concat $before_tail $settings] }
         set sizes [file join $dir sizes.tcl]
         set body [resize $settings $sizes]
         set change "sized again by blocks/rr_opamp/size.tcl"

@@ -33,18 +33,18 @@ proc brs::sizer::invert {dev corner temp l vsb vds wf col target vgs ys first wh
         lassign [lsort -real [list [lindex $ys $first] [lindex $ys end]]] lo hi
         error "size: $what [format %.4g $target] is outside the range [format %.4g $lo] to [format %.4g $hi] that VGS [lindex $vgs $first] to [lindex $vgs end] V gives"
     }
-    # The width correction may move the root into a neighbouring cell.
+    # The width correction may move the root some cells away from the
+    # table's own: walk towards the end nearer zero until it is bracketed.
     set lo [lindex $vgs $cell]; set hi [lindex $vgs $cell+1]
     set flo [residual $dev $corner $temp $l $vsb $vds $wf $col $t $lo]
     set fhi [residual $dev $corner $temp $l $vsb $vds $wf $col $t $hi]
-    foreach step {1 2} {
-        if {$flo * $fhi <= 0} break
-        set dir [expr {abs($flo) < abs($fhi) ? -1 : 1}]
-        set k [expr {$dir < 0 ? $cell - $step : $cell + $step}]
+    set k $cell
+    for {set step 0} {$step < $n && $flo * $fhi > 0} {incr step} {
+        incr k [expr {abs($flo) < abs($fhi) ? -1 : 1}]
         if {$k < $first || $k >= $n - 1} break
         set lo [lindex $vgs $k]; set hi [lindex $vgs $k+1]
         set flo [residual $dev $corner $temp $l $vsb $vds $wf $col $t $lo]
-    set fhi [residual $dev $corner $temp $l $vsb $vds $wf $col $t $hi]
+        set fhi [residual $dev $corner $temp $l $vsb $vds $wf $col $t $hi]
     }
     if {$flo * $fhi > 0} { error "size: $what [format %.4g $target] has no root near VGS [lindex $vgs $cell] V at finger width $wf um" }
     set v $lo

@@ -20,6 +20,7 @@ proc brs::window::choose {cands rows} {
         foreach r $rows {
             lassign $r fig row
             if {![dict exists $figs $fig]} { error "window: no figure '$fig' at $x" }
+            if {![brs::isnum [dict get $figs $fig]]} { error "window: $fig at $x is '[dict get $figs $fig]', not a number" }
             set m [brs::limits::miss $row [dict get $figs $fig]]
             if {$m ne ""} { lappend why $m }
         }
@@ -36,4 +37,20 @@ proc brs::window::choose {cands rows} {
     set mid [expr {($first + $last) / 2}]
     return [dict create lo [lindex $xs $first] hi [lindex $xs $last] \
                 choice [lindex $xs $mid] pass [lrange $xs $first $last] fails $fails]
+}
+
+# The window as choose gives it, with the choice moved to the passing size
+# whose lesser relative margin over rows is greatest (a tie goes to the
+# smaller size). Returns choose's dict with choice and margin.
+proc brs::window::best {cands rows} {
+    set w [choose $cands $rows]
+    set inside [lmap c $cands {
+        set x [lindex $c 0]
+        if {$x < [dict get $w lo] || $x > [dict get $w hi]} continue
+        set c
+    }]
+    lassign [brs::sizer::maxmin $inside $rows] x margin
+    dict set w choice $x
+    dict set w margin $margin
+    return $w
 }

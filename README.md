@@ -38,7 +38,10 @@ schematics, `make pair-sweep` sweeps the steering bench over the pair's
 finger width as a second simulation of the engine's choice,
 `make pair-reference` re-measures the seed's reference points and rewrites
 blocks/pair/datasheet.md, `make drv-size` and `make drv-reference` do the
-same for drv, `make rr_opamp-mismatch` prints rr_opamp's offset budget
+same for drv, `make rr_opamp-tail` sweeps rr_opamp's n-pair tail ratio
+on the loop bench and fails unless blocks/rr_opamp/currents.tcl sets the
+window's choice, `make rr_opamp-gmvar-plot` draws the ugf over the common
+mode into blocks/rr_opamp/gmvar.png, `make rr_opamp-mismatch` prints rr_opamp's offset budget
 from the kit's mismatch models (`SAMPLES=400` for the long form),
 `make rr_opamp-sensitivity` measures the budget's gm ratios on the
 follower and holds their root sum against signoff's offset_sigma, and

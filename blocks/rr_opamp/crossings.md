@@ -7,93 +7,93 @@ The row offset_sigma names the corners tt, ss, ff, sf and fs and needs 40 mismat
 
 | Crossing | Process | Temperature (°C) | iq_ua (uA) | out_mv (mV) |
 |---|---|---|---|---|
-| tt_rc_low | tt, res and cap low | −40 | 10.92 | −0.05239 |
-| tt_rc_low | tt, res and cap low | 27 | 12.03 | −0.04855 |
-| tt_rc_low | tt, res and cap low | 125 | 13.28 | −0.06623 |
-| tt_rc_high | tt, res and cap high | −40 | 10.92 | −0.05239 |
-| tt_rc_high | tt, res and cap high | 27 | 12.03 | −0.04855 |
-| tt_rc_high | tt, res and cap high | 125 | 13.28 | −0.06623 |
-| ss_rc_low | ss, res and cap low | −40 | 10.50 | −0.04788 |
-| ss_rc_low | ss, res and cap low | 27 | 11.62 | −0.04501 |
-| ss_rc_low | ss, res and cap low | 125 | 12.80 | −0.06645 |
-| ff_rc_high | ff, res and cap high | −40 | 11.38 | −0.05128 |
-| ff_rc_high | ff, res and cap high | 27 | 12.59 | −0.04583 |
-| ff_rc_high | ff, res and cap high | 125 | 14.12 | −0.04125 |
-| sf_rc_high | sf, res and cap high | −40 | 11.00 | −0.1059 |
-| sf_rc_high | sf, res and cap high | 27 | 12.07 | −0.09597 |
-| sf_rc_high | sf, res and cap high | 125 | 13.28 | −0.1071 |
-| fs_rc_low | fs, res and cap low | −40 | 10.88 | 0.01697 |
-| fs_rc_low | fs, res and cap low | 27 | 12.02 | −1.327e−05 |
-| fs_rc_low | fs, res and cap low | 125 | 13.33 | −0.005048 |
+| tt_rc_low | tt, res and cap low | −40 | 10.97 | −0.05073 |
+| tt_rc_low | tt, res and cap low | 27 | 12.09 | −0.04361 |
+| tt_rc_low | tt, res and cap low | 125 | 13.36 | −0.05586 |
+| tt_rc_high | tt, res and cap high | −40 | 10.97 | −0.05073 |
+| tt_rc_high | tt, res and cap high | 27 | 12.09 | −0.04361 |
+| tt_rc_high | tt, res and cap high | 125 | 13.36 | −0.05586 |
+| ss_rc_low | ss, res and cap low | −40 | 10.55 | −0.04451 |
+| ss_rc_low | ss, res and cap low | 27 | 11.68 | −0.04011 |
+| ss_rc_low | ss, res and cap low | 125 | 12.87 | −0.05601 |
+| ff_rc_high | ff, res and cap high | −40 | 11.43 | −0.05025 |
+| ff_rc_high | ff, res and cap high | 27 | 12.66 | −0.04122 |
+| ff_rc_high | ff, res and cap high | 125 | 14.21 | −0.03379 |
+| sf_rc_high | sf, res and cap high | −40 | 11.05 | −0.1056 |
+| sf_rc_high | sf, res and cap high | 27 | 12.13 | −0.08842 |
+| sf_rc_high | sf, res and cap high | 125 | 13.35 | −0.09365 |
+| fs_rc_low | fs, res and cap low | −40 | 10.94 | 0.01997 |
+| fs_rc_low | fs, res and cap low | 27 | 12.10 | 0.002413 |
+| fs_rc_low | fs, res and cap low | 125 | 13.42 | 0.005770 |
 
 ```
-row iq, met on the schematic: 14.11473 uA (at most 15) at ff_rc_high temp=125; 18 values from 10.495 to 14.115
+row iq, met on the schematic: 14.20884 uA (at most 15) at ff_rc_high temp=125; 18 values from 10.546 to 14.209
 ```
 
 | Crossing | Process | Temperature (°C) | VCM (V) | gain_db (dB) | ugf_mhz (MHz) | pm_deg (deg) | gm_db (dB) |
 |---|---|---|---|---|---|---|---|
-| tt_rc_low | tt, res and cap low | −40 | 0.1 | 76.03 | 1.350 | 65.21 | 13.55 |
-| tt_rc_low | tt, res and cap low | −40 | 0.9 | 90.63 | 1.728 | 64.18 | 11.13 |
-| tt_rc_low | tt, res and cap low | −40 | 1.7 | 81.38 | 2.045 | 61.83 | 10.20 |
-| tt_rc_low | tt, res and cap low | 27 | 0.1 | 75.63 | 1.336 | 65.45 | 13.21 |
-| tt_rc_low | tt, res and cap low | 27 | 0.9 | 92.57 | 1.622 | 66.38 | 11.56 |
-| tt_rc_low | tt, res and cap low | 27 | 1.7 | 80.11 | 1.892 | 63.51 | 10.85 |
-| tt_rc_low | tt, res and cap low | 125 | 0.1 | 70.57 | 1.353 | 63.78 | 12.24 |
-| tt_rc_low | tt, res and cap low | 125 | 0.9 | 89.71 | 1.405 | 68.88 | 12.25 |
-| tt_rc_low | tt, res and cap low | 125 | 1.7 | 72.62 | 1.602 | 65.99 | 11.85 |
-| tt_rc_high | tt, res and cap high | −40 | 0.1 | 76.03 | 1.085 | 73.16 | 14.71 |
-| tt_rc_high | tt, res and cap high | −40 | 0.9 | 90.63 | 1.373 | 73.58 | 12.76 |
-| tt_rc_high | tt, res and cap high | −40 | 1.7 | 81.38 | 1.617 | 72.53 | 11.69 |
-| tt_rc_high | tt, res and cap high | 27 | 0.1 | 75.63 | 1.071 | 73.36 | 14.35 |
-| tt_rc_high | tt, res and cap high | 27 | 0.9 | 92.56 | 1.284 | 75.26 | 13.16 |
-| tt_rc_high | tt, res and cap high | 27 | 1.7 | 80.11 | 1.491 | 73.92 | 12.27 |
-| tt_rc_high | tt, res and cap high | 125 | 0.1 | 70.57 | 1.088 | 72.09 | 13.36 |
-| tt_rc_high | tt, res and cap high | 125 | 0.9 | 89.71 | 1.109 | 76.99 | 13.88 |
-| tt_rc_high | tt, res and cap high | 125 | 1.7 | 72.62 | 1.259 | 75.62 | 13.29 |
-| ss_rc_low | ss, res and cap low | −40 | 0.1 | 73.98 | 1.307 | 65.10 | 13.59 |
-| ss_rc_low | ss, res and cap low | −40 | 0.9 | 87.67 | 1.544 | 65.15 | 11.58 |
-| ss_rc_low | ss, res and cap low | −40 | 1.7 | 77.85 | 1.821 | 63.21 | 10.61 |
-| ss_rc_low | ss, res and cap low | 27 | 0.1 | 75.80 | 1.300 | 64.54 | 13.24 |
-| ss_rc_low | ss, res and cap low | 27 | 0.9 | 92.42 | 1.544 | 65.67 | 11.62 |
-| ss_rc_low | ss, res and cap low | 27 | 1.7 | 79.52 | 1.797 | 63.06 | 10.91 |
-| ss_rc_low | ss, res and cap low | 125 | 0.1 | 71.46 | 1.319 | 62.22 | 12.26 |
-| ss_rc_low | ss, res and cap low | 125 | 0.9 | 90.53 | 1.360 | 67.54 | 12.18 |
-| ss_rc_low | ss, res and cap low | 125 | 1.7 | 73.26 | 1.550 | 64.79 | 11.80 |
-| ff_rc_high | ff, res and cap high | −40 | 0.1 | 76.89 | 1.119 | 73.85 | 14.68 |
-| ff_rc_high | ff, res and cap high | −40 | 0.9 | 92.28 | 1.486 | 74.06 | 12.56 |
-| ff_rc_high | ff, res and cap high | −40 | 1.7 | 83.60 | 1.752 | 72.93 | 11.45 |
-| ff_rc_high | ff, res and cap high | 27 | 0.1 | 74.86 | 1.097 | 74.58 | 14.40 |
-| ff_rc_high | ff, res and cap high | 27 | 0.9 | 92.27 | 1.344 | 76.31 | 13.21 |
-| ff_rc_high | ff, res and cap high | 27 | 1.7 | 80.13 | 1.562 | 74.89 | 12.24 |
-| ff_rc_high | ff, res and cap high | 125 | 0.1 | 69.67 | 1.112 | 74.11 | 13.40 |
-| ff_rc_high | ff, res and cap high | 125 | 0.9 | 89.08 | 1.144 | 78.60 | 14.08 |
-| ff_rc_high | ff, res and cap high | 125 | 1.7 | 71.78 | 1.298 | 77.23 | 13.35 |
-| sf_rc_high | sf, res and cap high | −40 | 0.1 | 75.81 | 1.117 | 71.88 | 14.45 |
-| sf_rc_high | sf, res and cap high | −40 | 0.9 | 91.41 | 1.475 | 72.32 | 12.19 |
-| sf_rc_high | sf, res and cap high | −40 | 1.7 | 82.65 | 1.742 | 71.10 | 11.10 |
-| sf_rc_high | sf, res and cap high | 27 | 0.1 | 75.00 | 1.095 | 72.41 | 14.14 |
-| sf_rc_high | sf, res and cap high | 27 | 0.9 | 92.93 | 1.358 | 74.35 | 12.70 |
-| sf_rc_high | sf, res and cap high | 27 | 1.7 | 80.97 | 1.580 | 72.80 | 11.78 |
-| sf_rc_high | sf, res and cap high | 125 | 0.1 | 71.51 | 1.111 | 71.43 | 13.13 |
-| sf_rc_high | sf, res and cap high | 125 | 0.9 | 91.57 | 1.159 | 76.51 | 13.50 |
-| sf_rc_high | sf, res and cap high | 125 | 1.7 | 74.74 | 1.318 | 75.03 | 12.83 |
-| fs_rc_low | fs, res and cap low | −40 | 0.1 | 75.69 | 1.315 | 67.10 | 13.85 |
-| fs_rc_low | fs, res and cap low | −40 | 0.9 | 89.45 | 1.612 | 65.96 | 11.70 |
-| fs_rc_low | fs, res and cap low | −40 | 1.7 | 79.70 | 1.901 | 63.93 | 10.80 |
-| fs_rc_low | fs, res and cap low | 27 | 0.1 | 75.04 | 1.307 | 66.88 | 13.48 |
-| fs_rc_low | fs, res and cap low | 27 | 0.9 | 91.22 | 1.540 | 67.67 | 12.00 |
-| fs_rc_low | fs, res and cap low | 27 | 1.7 | 78.27 | 1.789 | 65.20 | 11.34 |
-| fs_rc_low | fs, res and cap low | 125 | 0.1 | 59.76 | 1.279 | 64.41 | 13.01 |
-| fs_rc_low | fs, res and cap low | 125 | 0.9 | 78.81 | 1.315 | 68.93 | 12.94 |
-| fs_rc_low | fs, res and cap low | 125 | 1.7 | 62.35 | 1.498 | 66.43 | 12.68 |
+| tt_rc_low | tt, res and cap low | −40 | 0.1 | 75.52 | 1.350 | 66.21 | 14.04 |
+| tt_rc_low | tt, res and cap low | −40 | 0.9 | 90.58 | 1.717 | 68.49 | 12.91 |
+| tt_rc_low | tt, res and cap low | −40 | 1.7 | 81.10 | 1.989 | 66.96 | 11.89 |
+| tt_rc_low | tt, res and cap low | 27 | 0.1 | 75.07 | 1.335 | 66.52 | 13.74 |
+| tt_rc_low | tt, res and cap low | 27 | 0.9 | 93.15 | 1.733 | 69.20 | 12.88 |
+| tt_rc_low | tt, res and cap low | 27 | 1.7 | 80.48 | 2.003 | 66.30 | 11.96 |
+| tt_rc_low | tt, res and cap low | 125 | 0.1 | 70.05 | 1.353 | 65.00 | 12.78 |
+| tt_rc_low | tt, res and cap low | 125 | 0.9 | 90.73 | 1.566 | 70.93 | 13.36 |
+| tt_rc_low | tt, res and cap low | 125 | 1.7 | 73.44 | 1.790 | 67.27 | 12.64 |
+| tt_rc_high | tt, res and cap high | −40 | 0.1 | 75.52 | 1.085 | 73.95 | 15.11 |
+| tt_rc_high | tt, res and cap high | −40 | 0.9 | 90.58 | 1.362 | 76.95 | 14.33 |
+| tt_rc_high | tt, res and cap high | −40 | 1.7 | 81.10 | 1.566 | 76.48 | 13.16 |
+| tt_rc_high | tt, res and cap high | 27 | 0.1 | 75.07 | 1.071 | 74.19 | 14.79 |
+| tt_rc_high | tt, res and cap high | 27 | 0.9 | 93.14 | 1.371 | 77.74 | 14.24 |
+| tt_rc_high | tt, res and cap high | 27 | 1.7 | 80.48 | 1.574 | 76.53 | 13.13 |
+| tt_rc_high | tt, res and cap high | 125 | 0.1 | 70.05 | 1.087 | 73.05 | 13.80 |
+| tt_rc_high | tt, res and cap high | 125 | 0.9 | 90.73 | 1.235 | 79.03 | 14.74 |
+| tt_rc_high | tt, res and cap high | 125 | 1.7 | 73.44 | 1.405 | 77.39 | 13.83 |
+| ss_rc_low | ss, res and cap low | −40 | 0.1 | 73.52 | 1.307 | 66.06 | 14.00 |
+| ss_rc_low | ss, res and cap low | −40 | 0.9 | 87.65 | 1.538 | 69.08 | 13.27 |
+| ss_rc_low | ss, res and cap low | −40 | 1.7 | 77.60 | 1.773 | 67.96 | 12.24 |
+| ss_rc_low | ss, res and cap low | 27 | 0.1 | 75.24 | 1.300 | 65.58 | 13.75 |
+| ss_rc_low | ss, res and cap low | 27 | 0.9 | 93.01 | 1.654 | 68.31 | 12.91 |
+| ss_rc_low | ss, res and cap low | 27 | 1.7 | 79.91 | 1.907 | 65.75 | 11.99 |
+| ss_rc_low | ss, res and cap low | 125 | 0.1 | 71.00 | 1.320 | 63.42 | 12.78 |
+| ss_rc_low | ss, res and cap low | 125 | 0.9 | 91.59 | 1.519 | 69.41 | 13.30 |
+| ss_rc_low | ss, res and cap low | 125 | 1.7 | 74.12 | 1.735 | 65.94 | 12.59 |
+| ff_rc_high | ff, res and cap high | −40 | 0.1 | 76.35 | 1.118 | 74.67 | 15.12 |
+| ff_rc_high | ff, res and cap high | −40 | 0.9 | 92.20 | 1.469 | 77.60 | 14.18 |
+| ff_rc_high | ff, res and cap high | −40 | 1.7 | 83.29 | 1.693 | 77.02 | 12.94 |
+| ff_rc_high | ff, res and cap high | 27 | 0.1 | 74.27 | 1.097 | 75.43 | 14.85 |
+| ff_rc_high | ff, res and cap high | 27 | 0.9 | 92.83 | 1.431 | 78.92 | 14.30 |
+| ff_rc_high | ff, res and cap high | 27 | 1.7 | 80.48 | 1.645 | 77.59 | 13.11 |
+| ff_rc_high | ff, res and cap high | 125 | 0.1 | 69.09 | 1.111 | 75.08 | 13.86 |
+| ff_rc_high | ff, res and cap high | 125 | 0.9 | 90.05 | 1.271 | 80.81 | 14.89 |
+| ff_rc_high | ff, res and cap high | 125 | 1.7 | 72.56 | 1.444 | 79.16 | 13.86 |
+| sf_rc_high | sf, res and cap high | −40 | 0.1 | 75.24 | 1.117 | 72.69 | 14.88 |
+| sf_rc_high | sf, res and cap high | −40 | 0.9 | 91.29 | 1.455 | 75.92 | 13.72 |
+| sf_rc_high | sf, res and cap high | −40 | 1.7 | 82.30 | 1.679 | 75.29 | 12.52 |
+| sf_rc_high | sf, res and cap high | 27 | 0.1 | 74.36 | 1.094 | 73.24 | 14.60 |
+| sf_rc_high | sf, res and cap high | 27 | 0.9 | 93.46 | 1.444 | 76.89 | 13.70 |
+| sf_rc_high | sf, res and cap high | 27 | 1.7 | 81.29 | 1.663 | 75.42 | 12.57 |
+| sf_rc_high | sf, res and cap high | 125 | 0.1 | 70.87 | 1.109 | 72.39 | 13.61 |
+| sf_rc_high | sf, res and cap high | 125 | 0.9 | 92.50 | 1.288 | 78.53 | 14.23 |
+| sf_rc_high | sf, res and cap high | 125 | 1.7 | 75.48 | 1.468 | 76.71 | 13.27 |
+| fs_rc_low | fs, res and cap low | −40 | 0.1 | 75.22 | 1.315 | 68.09 | 14.31 |
+| fs_rc_low | fs, res and cap low | −40 | 0.9 | 89.48 | 1.612 | 69.93 | 13.51 |
+| fs_rc_low | fs, res and cap low | −40 | 1.7 | 79.49 | 1.858 | 68.75 | 12.54 |
+| fs_rc_low | fs, res and cap low | 27 | 0.1 | 74.52 | 1.307 | 67.95 | 14.00 |
+| fs_rc_low | fs, res and cap low | 27 | 0.9 | 91.86 | 1.651 | 70.42 | 13.41 |
+| fs_rc_low | fs, res and cap low | 27 | 1.7 | 78.71 | 1.901 | 68.01 | 12.52 |
+| fs_rc_low | fs, res and cap low | 125 | 0.1 | 59.46 | 1.280 | 65.80 | 13.55 |
+| fs_rc_low | fs, res and cap low | 125 | 0.9 | 80.14 | 1.470 | 71.08 | 14.25 |
+| fs_rc_low | fs, res and cap low | 125 | 1.7 | 63.47 | 1.681 | 67.98 | 13.62 |
 
 ```
-row gain, met on the schematic: 78.81318 dB (at least 75) at fs_rc_low temp=125 vcm=0.9; 18 values from 78.813 to 92.931
-row ugf, met on the schematic: 1.071064 MHz (at least 1) at tt_rc_high temp=27 vcm=0.1; 54 values from 1.0711 to 2.0446
-row pm, met on the schematic: 61.83 deg (at least 55) at tt_rc_low temp=-40 vcm=1.7; 54 values from 61.83 to 78.595
-row ugf_range, met on the schematic: 1.07693 MHz (at least 1) at tt_rc_high temp=27 vcm=0.4; 252 values from 1.0769 to 2.0046
-row pm_range, met on the schematic: 62.51948 deg (at least 55) at tt_rc_low temp=-40 vcm=1.6; 252 values from 62.519 to 78.6
-row gain_margin, met on the schematic: 10.19703 dB (at least 10) at tt_rc_low temp=-40 vcm=1.7; 306 values from 10.197 to 14.707
+row gain, met on the schematic: 80.13572 dB (at least 75) at fs_rc_low temp=125 vcm=0.9; 18 values from 80.136 to 93.457
+row ugf, met on the schematic: 1.070546 MHz (at least 1) at tt_rc_high temp=27 vcm=0.1; 54 values from 1.0705 to 2.0028
+row pm, met on the schematic: 63.41781 deg (at least 55) at ss_rc_low temp=125 vcm=0.1; 54 values from 63.418 to 80.808
+row ugf_range, met on the schematic: 1.076447 MHz (at least 1) at tt_rc_high temp=27 vcm=0.4; 252 values from 1.0764 to 1.9701
+row pm_range, met on the schematic: 64.07228 deg (at least 55) at ss_rc_low temp=125 vcm=0.2; 252 values from 64.072 to 80.828
+row gain_margin, met on the schematic: 11.88723 dB (at least 10) at tt_rc_low temp=-40 vcm=1.7; 306 values from 11.887 to 15.124
 ```
 
 The block still works at every crossing, in that v(out) lies within 10 mV of v(inp) in the quiescent bench and the loop reader reads the loop at every common mode run.
