@@ -8,14 +8,16 @@ export LC_ALL := C.UTF-8
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS := pair drv rr_opamp
-# Blocks with a layout; rr_opamp is signed off on its schematic until its layout exists.
-LAID := pair drv
+# The sign-off runs of make and make test
+RUNS := $(BLOCKS) rr_opamp-placed
+# Blocks with a layout
+LAID := pair drv rr_opamp
 
-.PHONY: all tools test unit charz bench-charz schematics layouts signoff $(BLOCKS:%=signoff-%) \
-        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size rr_opamp-tail rr_opamp-gmvar-plot rr_opamp-mismatch rr_opamp-sensitivity crossings pending clean
+.PHONY: all tools test unit charz bench-charz schematics layouts signoff $(RUNS:%=signoff-%) \
+        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size rr_opamp-tail rr_opamp-gmvar-plot rr_opamp-guardcheck rr_opamp-picture rr_opamp-mismatch rr_opamp-sensitivity crossings pending clean
 
 all: tools
-	@tclsh bin/run main $(BLOCKS)
+	@tclsh bin/run main $(RUNS)
 
 # The tools both commands use; one line names any that is missing.
 tools:
@@ -47,11 +49,16 @@ build/gds/%.gds: FORCE
 FORCE:
 
 # The sign-off command is the project's; only SIGNOFF PASS is signed off.
-signoff: $(BLOCKS:%=signoff-%)
-$(LAID:%=signoff-%): signoff-%: charz schematics build/gds/%.gds
+signoff: $(RUNS:%=signoff-%)
+signoff-pair signoff-drv: signoff-%: charz schematics build/gds/%.gds
 	signoff run signoff/$*.toml
 signoff-rr_opamp: charz schematics
 	signoff run signoff/rr_opamp.toml
+
+# rr_opamp's layout is placed, not routed: signoff judges its DRC and LVS
+# alone (signoff/rr_opamp.placed.toml), and the rows stay on the schematic.
+signoff-rr_opamp-placed: build/gds/rr_opamp.gds
+	signoff run signoff/rr_opamp.toml -D layout=placed --only drc,lvs
 
 # Every device of every block against its op, at its sizing condition and
 # through the tables at its simulated voltages. It reads build/charz but
@@ -92,6 +99,14 @@ rr_opamp-size: charz
 
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 
+# rr_opamp's input pairs, each in its guard ring, on the built layout
+rr_opamp-guardcheck: build/gds/rr_opamp.gds
+	tclsh layout/guardcheck.tcl rr_opamp build/gds/rr_opamp.gds
+
+# The picture of rr_opamp's layout in its design note, with its bands named
+rr_opamp-picture: build/gds/rr_opamp.gds
+	$$PYTHON_EXE layout/picture.py build/gds/rr_opamp.gds blocks/rr_opamp/layout.png
+
 # rr_opamp's tail ratio in its window, from loop runs over the ratio (about
 # 7 minutes on 8 cores); fails unless currents.tcl sets the window's choice.
 rr_opamp-tail: charz
@@ -131,7 +146,7 @@ unit: charz layouts
 # the count, pass or fail.
 test:
 	@sh bin/check-tools || { echo "tests: 0 passed, 1 failed"; exit 1; }
-	@tclsh bin/run test $(BLOCKS)
+	@tclsh bin/run test $(RUNS)
 
 clean:
 	rm -rf build

@@ -31,7 +31,12 @@ proc lay::finger {model w l gate} {
 
 # Bounding box (um) of `types` in the edit cell, or {} if there are none.
 proc lay::bbox_of {types} {
-    magic::box values -100um -100um 100um 100um
+    return [bbox_of_in $types -100 -100 100 100]
+}
+
+# The same inside a rectangle (um).
+proc lay::bbox_of_in {types x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
     select clear
     select area $types
     set b [select bbox]
@@ -126,4 +131,19 @@ proc lay::dummy {cell x y} {
     lassign [geom $cell m1] x0 y0 x1 y1
     rect m1 [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
     return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+}
+
+# A cell named `name` holding one instance of the finger cell `cell`, its
+# origin on the finger's: a check that reads the layout finds a device's
+# fingers by the cell's name.
+proc lay::named {name cell} {
+    variable geom
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        cellname create $name
+        pushstack $name
+        place $cell 0 0
+        popstack
+    }
+    dict set geom $name [dict merge [dict get $geom $cell] {ox 0 oy 0}]
+    return $name
 }

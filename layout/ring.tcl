@@ -3,11 +3,16 @@
 # also sets the cell's FIXED_BBOX.
 #   ptap: p+ substrate tap ring, for NMOS on the substrate.
 #   ntap: n+ ring whose n-well covers all it encloses, for PMOS.
+#   nband: n+ ring with its n-well on the ring alone, to tie an n-well ring
+#     round an isolated p-well.
 namespace eval lay::ring {
     variable kinds {
         ptap {plus_diff_type psd plus_contact_type psc sub_type pwell}
         ntap {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+        nband {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
     }
+    # n-well past an n+ tap (kit: 0.18)
+    variable well_over_tap 0.18
 }
 
 # A ring cell whose contact centre lines make a gw x gh rectangle on the
@@ -21,6 +26,7 @@ proc lay::ring::make {kind gw gh} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} { return $name }
     set p [dict merge $sky130::ruleset [dict get $kinds $kind] \
                {full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0}]
+    variable well_over_tap
     cellname create $name
     pushstack $name
     lay::internal {
@@ -44,6 +50,11 @@ proc lay::ring::make {kind gw gh} {
         lay::internal { sky130::mcon_draw horz }
         lay::area [expr {$s * $hw - $hc}] [expr {-$hh + $e}] [expr {$s * $hw + $hc}] [expr {$hh - $e}]
         lay::internal { sky130::mcon_draw vert }
+    }
+    if {$kind eq "nband"} {
+        set k [expr {$hc + $well_over_tap}]
+        lay::area [expr {-$hw + $k}] [expr {-$hh + $k}] [expr {$hw - $k}] [expr {$hh - $k}]
+        erase nwell
     }
     popstack
     return $name

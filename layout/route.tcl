@@ -80,3 +80,19 @@ proc lay::pin {name layer x y} {
     label $name c $layer
     port make
 }
+
+# The top cell to a GDS file.
+proc lay::write {gds} {
+    select top cell
+    file mkdir [file dirname $gds]
+    gds write $gds
+}
+
+# Runs a layout script's build and leaves Magic; a failed build exits 1.
+proc lay::run {build} {
+    if {[catch {uplevel #0 $build} err]} {
+        puts stderr "layout: $err\n$::errorInfo"
+        exit 1
+    }
+    quit -noprompt
+}

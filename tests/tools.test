@@ -53,6 +53,12 @@ test tools-1.6 {a kit that is not there fails and names where it looked} -body {
     list [catch {exec env PDK=nokit /bin/sh bin/check-tools 2>@1} out] [quiet $out]
 } -match glob -result {1 {missing: the SKY130 kit (*/nokit/libs.tech; set PDK_ROOT and PDK)}}
 
+test tools-1.7 {no PYTHON_EXE, one that exits 0 without python, or one that fails, fails} -body {
+    list [catch {exec env PYTHON_EXE= /bin/sh bin/check-tools 2>@1} a] [quiet $a] \
+        [catch {exec env PYTHON_EXE=[auto_execok true] /bin/sh bin/check-tools 2>@1} b] [quiet $b] \
+        [catch {exec env PYTHON_EXE=/bin/false /bin/sh bin/check-tools 2>@1} c] [quiet $c]
+} -result {1 {missing: a python3 with the klayout module (set PYTHON_EXE to it)} 1 {missing: a python3 with the klayout module (set PYTHON_EXE to it)} 1 {missing: a python3 with the klayout module (set PYTHON_EXE to it)}}
+
 test tools-2.1 {make test on a machine without parallel ends with the count line, and fails} -body {
     set d [machine maketest parallel]
     # A make test that got past the check would run the tests again inside this one.

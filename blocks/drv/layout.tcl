@@ -142,13 +142,7 @@ proc drv::build {root} {
         if {$net ni [dict get $blk ports]} { error "drv: net $net is not a port" }
     }
 
-    select top cell
-    file mkdir [file dirname $gds]
-    gds write $gds
+    lay::write $gds
 }
 
-if {[catch {drv::build $root} err]} {
-    puts stderr "layout: $err\n$::errorInfo"
-    exit 1
-}
-quit -noprompt
+lay::run [list drv::build $root]

@@ -179,13 +179,7 @@ proc pair::build {root} {
         lay::pin $port $layer $x $y
     }
 
-    select top cell
-    file mkdir [file dirname $gds]
-    gds write $gds
+    lay::write $gds
 }
 
-if {[catch {pair::build $root} err]} {
-    puts stderr "layout: $err\n$::errorInfo"
-    exit 1
-}
-quit -noprompt
+lay::run [list pair::build $root]

@@ -1,0 +1,6 @@
+# The PMOS pair's sizes, two fingers each.
+set sizes {
+    ptail     {model sky130_fd_pr__pfet_01v8 wf 4.000 l 1 nf 1 role tail}
+    pin_plus  {model sky130_fd_pr__pfet_01v8 wf 2.000 l 0.5 nf 2 role input}
+    pin_minus {model sky130_fd_pr__pfet_01v8 wf 2.000 l 0.5 nf 2 role input}
+}

@@ -24,7 +24,7 @@ then the prediction check, and print the pending list. A failed step
 does not stop the ones after it, though a step that needs the tables
 fails with them. The run ends with each block's verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
-failed is on signoff/pending, as rr_opamp's is until its layout exists.
+failed is on signoff/pending, as rr_opamp's is until its layout is routed.
 `make test` runs the unit tests first and closes with their count, one
 more for each block whose sign-off ended PASS or OPEN and one for the
 prediction check. It fails when anything failed. `.ci/run` installs what
@@ -161,7 +161,7 @@ signoff/pending lists exactly `sizer:prediction:B.DEVICE`.
 |---|---|---|
 | pair | the 20 µA NMOS pair of "Steer the current", M1 and M2 on the tail M5 | blocks/pair/datasheet.md |
 | drv | the push-pull stage, one NMOS pulling down and one PMOS pulling up at L 0.15 µm, each 300 µA at 1.2 V of drive | blocks/drv/datasheet.md |
-| rr_opamp | the rail-to-rail-input class-AB amplifier on 1.8 V into 20 pF, signed off on its schematic until its layout exists | blocks/rr_opamp/design.md |
+| rr_opamp | the rail-to-rail-input class-AB amplifier on 1.8 V into 20 pF, placed but not yet routed | blocks/rr_opamp/design.md |
 
 Each block's size.tcl states its intent and lets the engine write
 sizes.tcl, from which `bin/brs schematic` writes the cell's netlist and
@@ -178,17 +178,23 @@ The loop reader takes ugf at the lowest 0 dB crossing, pm as the least
 margin over every crossing of the unwrapped phase, and the gain margin
 at every -180° crossing up to 1 GHz. The follower reader takes the
 largest |v(out) - v(in)| and fails on a sweep that stops short of 0.1 to
-1.7 V or steps by more than 10 mV. rr_opamp has no layout yet, so
-`make signoff-rr_opamp` ends SIGNOFF OPEN with its rows on
-signoff/pending.
+1.7 V or steps by more than 10 mV. rr_opamp's layout is placed and clean
+in DRC but not routed, so LVS and every row judged on its extracted
+netlist fail, and `make signoff-rr_opamp` ends SIGNOFF OPEN with them on
+signoff/pending. `make rr_opamp-guardcheck` runs the guard-ring check,
+layout/guardcheck.tcl, on the built layout: each input device's fingers,
+found by the name of their cell, must lie inside a closed ring of the
+right type. `make rr_opamp-picture` draws the layout's picture in the
+design note with KLayout.
 
 ## Tools it needs
 
 On PATH: tclsh 8.6 with tcllib, make, patch, ngspice 45, magic 8.3,
 netgen, klayout, GNU parallel (for its test), and `signoff`, the sign-off
 command of this project (`signoff help`). The SKY130 kit is read from
-$PDK_ROOT (default /opt/pdk) and $PDK (sky130A). `make tools` runs the
-check that both commands make first.
+$PDK_ROOT (default /opt/pdk) and $PDK (sky130A). $PYTHON_EXE names a
+python3 with KLayout's module, which the guard-ring check and the layout
+picture use. `make tools` runs the check that both commands make first.
 
 `signoff run signoff/B.toml` judges block B: DRC, LVS, extraction, every
 row of the specification after extraction, the lock on the specification
@@ -205,7 +211,7 @@ not compared.
 |---|---|
 | bin/brs, tcl/brs/ | the tool: characteriser and table reader, sizing engine, prediction check, block reader, the kit's transistor limits, schematic writer, ngspice runner, limits reader, window chooser, mismatch and sensitivity benches |
 | bin/run, bin/check-tools | the steps of `make` and `make test`, and the check of the tools they use |
-| layout/ | Magic Tcl procedures shared by the blocks: devices, matched arrays, guard rings, routing |
+| layout/ | Magic Tcl procedures shared by the blocks: devices, matched arrays, guard rings, routing; the guard-ring check and the layout picture (KLayout Python) |
 | blocks/B/ | one block: topology.tcl, size.tcl (its intent in gm/ID terms), sizes.tcl (generated), B.spice (generated), layout.tcl, benches/, datasheet.md (generated) |
 | signoff/ | B.toml (the project's), B.limits.toml and pending (copies of the locked specification) |
 | tests/ | tcltest files run by tests/all.tcl; tests/cases/ own inputs, tests/fixtures/ taken from elsewhere, tests/faults/ planted patches |

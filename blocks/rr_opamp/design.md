@@ -190,6 +190,28 @@ Against 400 samples (`--samples 400`, 3 min 9 s) the root sum lies within 6 % an
 
 The loop gain of the follower is swept from 10 Hz to at least ten times its highest 0 dB crossing with the phase unwrapped, ugf is its lowest 0 dB crossing and pm the least margin over every 0 dB crossing (betweenrails-sizer: architecture, section 6.3, "How the loop rows are read"). The gain margin is the least of -20·log10|L| at every -180° crossing up to 1 GHz, because a margin read over every 0 dB crossing still passes a follower that rings.
 
+## Layout
+
+blocks/rr_opamp/layout.tcl draws the cell rr_opamp in Magic Tcl from sizes.tcl alone, on the procedures under layout/ (`make layouts` writes build/gds/rr_opamp.gds). This part places every device and draws the rings. The block is not routed yet, so its ports are labels on third metal down the west edge, where part 2b's routing will meet them.
+
+![rr_opamp's layout, placed](layout.png)
+
+| Band | What it holds |
+|---|---|
+| PMOS | the p-pair, the switch, the p sources, the p cascodes, ptail, the p bias and reference devices, float_p, classab_p and out_p |
+| NMOS | the n-pair, ntail, switch_diode, the n sinks, the n cascodes, the n bias and reference devices, float_n, classab_n, out_n, and the two followers on isolated p-wells |
+| MIM capacitors | the Miller capacitor and the four bypass capacitors, each as the kit draws it |
+
+The p-pair is a common-centroid quad, A B B A over B A A B, with a shorted dummy at each end of each row, in one n-well that its n+ ring ties to the pair's source. The n-pair is likewise a quad of A B over B A inside a p+ ring. The p sources share one row as A B B A A B B A and the n sinks as A B B A, each row with its dummies and in a ring of its own. Every other device is one cell as the kit's generator draws it, all its fingers in its own guard ring. follower and vbp_ref_follower have their bulk on their source, so each sits in its p+ ring on an isolated p-well, inside a deep n-well whose edge an n-well ring with an n+ tap covers. The fingers of each input device are instances of a cell named after it (rr_opamp__pin_plus and so on), which the guard-ring check reads.
+
+Where a kit cell has L 0.18 µm, the gate contacts' pads are under first metal's least area, so the layout joins each row of them with a first-metal strap 0.1 µm past the outer ones. The gates of one device are one net, so the strap changes no connection.
+
+The layout is judged by `signoff run signoff/rr_opamp.toml -D layout=placed --only drc,lvs` (`make signoff-rr_opamp-placed`, part of `make test`), the variant rr_opamp-placed, which sets the layout in signoff/rr_opamp.placed.toml. Its run of 2026-12-25 finds no DRC error in the kit's KLayout deck or in Magic's full rules. Its extraction gives 57 nfets, 64 pfets and 5 MIM capacitors, the schematic's 109 transistors, the 12 dummies and the 5 capacitors, against the stand-in of 129 transistors in "Benchmarks". The area is 16,353 µm², over the stretch row's 15,000 µm². LVS fails, because no device is wired to another yet, and stays on signoff/pending until part 2b routes the block.
+
+The block's own sign-off, `signoff run signoff/rr_opamp.toml`, stays on the schematic until then. signoff judges a layout only with every row simulated on its extraction, and on the placed block, whose every node floats, one ngspice run of the loop bench takes about 30 s, the follower's sweep 80 s and one offset sample 3 s, against 2 to 3 s for a loop point on the schematic (`signoff sim signoff/rr_opamp.toml -D layout=placed BENCH --corner tt --at temp=27 -j 1`). We estimate the whole specification there at about 40 min on eight cores and 155 min on CI's two, for rows that are bound to fail. So CI runs the placed layout's DRC and LVS alone, and the pending row rr_opamp-placed:spec says so.
+
+The guard-ring check, `tclsh layout/guardcheck.tcl rr_opamp build/gds/rr_opamp.gds` (`make rr_opamp-guardcheck`), reads the input devices from sizes.tcl by their role and finds their fingers in the GDS by their cells' names. Each finger's diffusion must lie in a hole of one closed ring of the right type, n+ tap in n-well round a pfet pair and p+ tap round an nfet pair, and each device must have as many fingers there as sizes.tcl gives it. On this layout it finds all four input devices enclosed. The planted fault rr_opamp_ring_removed draws the p-pair without its ring, and the check then reports both of its devices. The check's tests draw their own small layouts in Magic (tests/cases/guardcheck/draw.tcl).
+
 ## What is still missed
 
 One binding row of the specification misses on the schematic in the sign-off run under Budget. Every other binding row holds at every point.
