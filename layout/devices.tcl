@@ -147,3 +147,87 @@ proc lay::named {name cell} {
     dict set geom $name [dict merge [dict get $geom $cell] {ox 0 oy 0}]
     return $name
 }
+
+# A cell holding one device as the kit draws it, every finger in its own
+# guard ring: n+ in an n-well for a pfet, p+ for an nfet.
+proc lay::kitcell {d} {
+    set model [dict get $d model]
+    set p [dict merge [sky130::${model}_defaults] \
+               [dict create w [dict get $d wf] l [dict get $d l] nf [dict get $d nf] m 1 guard 1 topc 1 botc 1 full_metal 1]]
+    set p [sky130::${model}_check $p]
+    foreach k {w l nf} v [list [dict get $d wf] [dict get $d l] [dict get $d nf]] {
+        if {abs([dict get $p $k] - $v) > 1e-6} { error "rr_opamp: the kit draws $model $k=[dict get $p $k], not $v" }
+    }
+    set cell [lay::internal { magic::gencell_makecell sky130::$model {*}$p }]
+    if {[dict get $d l] < 0.25} { lay::straps $cell }
+    return $cell
+}
+
+# First metal along each row of gate contacts of a short-channel kit cell,
+# 0.1 um past its outer contacts: there each pad alone is under first
+# metal's least area (met1.6).
+proc lay::straps {cell} {
+    pushstack $cell
+    set u [units]
+    units microns
+    lassign [lay::bbox_of pc] x0 y0 x1 y1
+    set ym [expr {($y0 + $y1) / 2.0}]
+    foreach {lo hi} [list $ym $y1 $y0 $ym] {
+        lassign [lay::bbox_of_in pc $x0 $lo $x1 $hi] px0 py0 px1 py1
+        set x [expr {$px0 + 0.05}]
+        lassign [lay::bbox_of_in m1 $x [expr {$py0 - 0.5}] [expr {$x + 0.01}] [expr {$py1 + 0.5}]] - my0 - my1
+        lay::rect m1 [expr {$px0 - 0.1}] $my0 [expr {$px1 + 0.1}] $my1
+    }
+    units {*}$u
+    popstack
+}
+
+# A matched array in the cell `cell`: devices (keys of devs) in a common
+# centroid over `rows` rows, each row's fingers sharing diffusion, and a
+# shorted dummy at each end of each row. With `named`, each device's
+# fingers are instances of a cell named prefix + device, which the
+# guard-ring check reads.
+proc lay::array {cell how devs prefix} {
+    dict with how {}
+    set a [dict get $devs [lindex $devices 0]]
+    foreach n $devices {
+        foreach k {model wf l nf} {
+            if {[dict get $devs $n $k] ne [dict get $a $k]} { error "rr_opamp: $devices differ in $k" }
+        }
+    }
+    set model [lindex [split [dict get $a model] _] end-1]
+    set cells {}
+    foreach n $devices side {bottom top} {
+        set f [lay::finger [dict get $a model] [dict get $a wf] [dict get $a l] $side]
+        dict set cells $n [expr {$named ? [lay::named $prefix$n $f] : $f}]
+    }
+    set dcell [lay::finger [dict get $a model] [dict get $a wf] [dict get $a l] both]
+
+    cellname create $cell
+    pushstack $cell
+    set order [lay::match::centroid $devices [dict get $a nf] $rows]
+    set h [tcl::mathfunc::max {*}[lmap c [concat [dict values $cells] $dcell] {
+        lassign [lay::geom $c poly] - y0 - y1
+        expr {$y1 - $y0} }]]
+    set dy [expr {$h + 0.5}]
+    set plates {}
+    set y 0
+    foreach row $order {
+        set r [lay::row $row $cells 0 $y]
+        set p [dict get $r pitch]
+        set cs [dict get $r contacts]
+        set gap [lay::diffgap $dcell]
+        lappend plates [lay::dummy $dcell [expr {[lindex $cs 0] - $gap - $p / 2.0}] $y]
+        lappend plates [lay::dummy $dcell [expr {[lindex $cs end] + $gap + $p / 2.0}] $y]
+        set y [expr {$y - $dy}]
+    }
+    popstack
+    return $cell
+}
+
+# A MIM capacitor as the kit draws it.
+proc lay::mim {c} {
+    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w [dict get $c w] l [dict get $c l]]]
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_check $p]
+    return [lay::internal { magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$p }]
+}

@@ -72,3 +72,40 @@ proc lay::ring::draw {kind x0 y0 x1 y1} {
     set e [lay::half m1]
     return [list [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x1 + $e}] [expr {$y1 + $e}]]
 }
+
+# A device on an isolated p-well, in the cell `cell`: the kit's device in
+# its p+ ring, inside deep n-well, whose edge an n-well ring with an n+ tap
+# covers.
+proc lay::island {cell d} {
+    set inner [lay::kitcell $d]
+    lassign [lay::cellbox $inner] x0 y0 x1 y1
+    cellname create $cell
+    pushstack $cell
+    lay::place $inner 0 0
+    set e 1.5    ;# p+ ring to deep n-well edge
+    set n 1.5    ;# n-well ring inside the deep n-well's edge (kit: hole 1.03 inside)
+    set o 0.5    ;# and outside it (kit: 0.4)
+    lassign [list [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x1 + $e}] [expr {$y1 + $e}]] dx0 dy0 dx1 dy1
+    lay::rect dnwell $dx0 $dy0 $dx1 $dy1
+    lay::rect nwell [expr {$dx0 - $o}] [expr {$dy0 - $o}] [expr {$dx1 + $o}] [expr {$dy0 + $n}]
+    lay::rect nwell [expr {$dx0 - $o}] [expr {$dy1 - $n}] [expr {$dx1 + $o}] [expr {$dy1 + $o}]
+    lay::rect nwell [expr {$dx0 - $o}] [expr {$dy0 - $o}] [expr {$dx0 + $n}] [expr {$dy1 + $o}]
+    lay::rect nwell [expr {$dx1 - $n}] [expr {$dy0 - $o}] [expr {$dx1 + $o}] [expr {$dy1 + $o}]
+    set c [expr {($n - $o) / 2.0}]
+    lay::ring::draw nband [expr {$dx0 + $c}] [expr {$dy0 + $c}] [expr {$dx1 - $c}] [expr {$dy1 - $c}]
+    popstack
+    return $cell
+}
+
+# The cell `name`: `cell` and a ring of `kind` round all of it, its tap
+# `clear` from what it encloses.
+proc lay::ring::around {name cell kind clear} {
+    lassign [lay::cellbox $cell] x0 y0 x1 y1
+    cellname create $name
+    pushstack $name
+    lay::place $cell 0 0
+    set m [expr {$clear + [half]}]
+    draw $kind [expr {$x0 - $m}] [expr {$y0 - $m}] [expr {$x1 + $m}] [expr {$y1 + $m}]
+    popstack
+    return $name
+}

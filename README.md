@@ -211,7 +211,7 @@ not compared.
 |---|---|
 | bin/brs, tcl/brs/ | the tool: characteriser and table reader, sizing engine, prediction check, block reader, the kit's transistor limits, schematic writer, ngspice runner, limits reader, window chooser, mismatch and sensitivity benches |
 | bin/run, bin/check-tools | the steps of `make` and `make test`, and the check of the tools they use |
-| layout/ | Magic Tcl procedures shared by the blocks: devices, matched arrays, guard rings, routing; the guard-ring check and the layout picture (KLayout Python) |
+| layout/ | Magic Tcl procedures shared by the blocks: devices and kit cells, matched arrays, guard rings and isolated p-wells, placing in bands, routing; the guard-ring check and the layout picture (KLayout Python) |
 | blocks/B/ | one block: topology.tcl, size.tcl (its intent in gm/ID terms), sizes.tcl (generated), B.spice (generated), layout.tcl, benches/, datasheet.md (generated) |
 | signoff/ | B.toml (the project's), B.limits.toml and pending (copies of the locked specification) |
 | tests/ | tcltest files run by tests/all.tcl; tests/cases/ own inputs, tests/fixtures/ taken from elsewhere, tests/faults/ planted patches |
