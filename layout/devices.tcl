@@ -156,7 +156,7 @@ proc lay::kitcell {d} {
                [dict create w [dict get $d wf] l [dict get $d l] nf [dict get $d nf] m 1 guard 1 topc 1 botc 1 full_metal 1]]
     set p [sky130::${model}_check $p]
     foreach k {w l nf} v [list [dict get $d wf] [dict get $d l] [dict get $d nf]] {
-        if {abs([dict get $p $k] - $v) > 1e-6} { error "rr_opamp: the kit draws $model $k=[dict get $p $k], not $v" }
+        if {abs([dict get $p $k] - $v) > 1e-6} { error "kitcell: the kit draws $model $k=[dict get $p $k], not $v" }
     }
     set cell [lay::internal { magic::gencell_makecell sky130::$model {*}$p }]
     if {[dict get $d l] < 0.25} { lay::straps $cell }
@@ -192,10 +192,9 @@ proc lay::array {cell how devs prefix} {
     set a [dict get $devs [lindex $devices 0]]
     foreach n $devices {
         foreach k {model wf l nf} {
-            if {[dict get $devs $n $k] ne [dict get $a $k]} { error "rr_opamp: $devices differ in $k" }
+            if {[dict get $devs $n $k] ne [dict get $a $k]} { error "array: $devices differ in $k" }
         }
     }
-    set model [lindex [split [dict get $a model] _] end-1]
     set cells {}
     foreach n $devices side {bottom top} {
         set f [lay::finger [dict get $a model] [dict get $a wf] [dict get $a l] $side]
@@ -210,15 +209,14 @@ proc lay::array {cell how devs prefix} {
         lassign [lay::geom $c poly] - y0 - y1
         expr {$y1 - $y0} }]]
     set dy [expr {$h + 0.5}]
-    set plates {}
     set y 0
     foreach row $order {
         set r [lay::row $row $cells 0 $y]
         set p [dict get $r pitch]
         set cs [dict get $r contacts]
         set gap [lay::diffgap $dcell]
-        lappend plates [lay::dummy $dcell [expr {[lindex $cs 0] - $gap - $p / 2.0}] $y]
-        lappend plates [lay::dummy $dcell [expr {[lindex $cs end] + $gap + $p / 2.0}] $y]
+        lay::dummy $dcell [expr {[lindex $cs 0] - $gap - $p / 2.0}] $y
+        lay::dummy $dcell [expr {[lindex $cs end] + $gap + $p / 2.0}] $y
         set y [expr {$y - $dy}]
     }
     popstack
