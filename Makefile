@@ -9,12 +9,12 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS := pair drv rr_opamp
 # The sign-off runs of make and make test
-RUNS := $(BLOCKS) rr_opamp-placed
+RUNS := $(BLOCKS)
 # Blocks with a layout
 LAID := pair drv rr_opamp
 
 .PHONY: all tools test unit charz bench-charz schematics layouts signoff $(RUNS:%=signoff-%) \
-        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size rr_opamp-tail rr_opamp-gmvar-plot rr_opamp-guardcheck rr_opamp-picture rr_opamp-mismatch rr_opamp-sensitivity crossings pending clean
+        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size rr_opamp-tail rr_opamp-gmvar-plot rr_opamp-guardcheck rr_opamp-parasitics rr_opamp-picture rr_opamp-mismatch rr_opamp-sensitivity crossings pending clean
 
 all: tools
 	@tclsh bin/run main $(RUNS)
@@ -50,15 +50,8 @@ FORCE:
 
 # The sign-off command is the project's; only SIGNOFF PASS is signed off.
 signoff: $(RUNS:%=signoff-%)
-signoff-pair signoff-drv: signoff-%: charz schematics build/gds/%.gds
+signoff-pair signoff-drv signoff-rr_opamp: signoff-%: charz schematics build/gds/%.gds
 	signoff run signoff/$*.toml
-signoff-rr_opamp: charz schematics
-	signoff run signoff/rr_opamp.toml
-
-# rr_opamp's layout is placed, not routed: signoff judges its DRC and LVS
-# alone (signoff/rr_opamp.placed.toml), and the rows stay on the schematic.
-signoff-rr_opamp-placed: build/gds/rr_opamp.gds
-	signoff run signoff/rr_opamp.toml -D layout=placed --only drc,lvs
 
 # Every device of every block against its op, at its sizing condition and
 # through the tables at its simulated voltages. It reads build/charz but
@@ -102,6 +95,11 @@ JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 # rr_opamp's input pairs, each in its guard ring, on the built layout
 rr_opamp-guardcheck: build/gds/rr_opamp.gds
 	tclsh layout/guardcheck.tcl rr_opamp build/gds/rr_opamp.gds
+
+# The nets of rr_opamp's extraction with the most capacitance and wire
+# resistance, from the netlist its last sign-off left
+rr_opamp-parasitics:
+	tclsh bin/brs parasitics build/signoff/rr_opamp/netlists/rr_opamp.spice --top 8
 
 # The picture of rr_opamp's layout in its design note, with its bands named
 rr_opamp-picture: build/gds/rr_opamp.gds

@@ -2,7 +2,11 @@
 # cell for each kind of finger. A row is instances of them placed at the
 # generator's own pitch, so that neighbours share a diffusion contact.
 namespace eval lay {
-    variable geom {}   ;# finger cell -> what was measured in it
+    variable geom {}     ;# finger cell -> what was measured in it
+    variable taps {}     ;# cell -> where its nets may be reached, {net kind y x0 x1 ...}
+    variable dummies {}  ;# array cell -> its dummies' centres
+    # A ring's vias sit this far outside it, clear of the gate straps'.
+    variable lift 0.4
 }
 
 # One finger of `model`, W w and L l (um), its gate contacted at the top,
@@ -79,7 +83,7 @@ proc lay::measure {cell gate} {
     set ny [expr {-$oy}]
     dict set geom $cell [dict create ox $ox oy $oy cx $cx pitch [expr {2 * $cx}] \
         gt $gt gb $gb act [shift $act $nx $ny] m1 [shift $m1 $nx $ny] \
-        poly [shift $poly $nx $ny]]
+        poly [shift $poly $nx $ny] dc [shift $dc $nx $ny] pc [shift $pc $nx $ny]]
 }
 
 proc lay::geom {cell key} {
@@ -209,18 +213,75 @@ proc lay::array {cell how devs prefix} {
         lassign [lay::geom $c poly] - y0 - y1
         expr {$y1 - $y0} }]]
     set dy [expr {$h + 0.5}]
+    set terms [dict map {n d} $devs { list [dict get $d d] [dict get $d s] }]
     set y 0
     foreach row $order {
         set r [lay::row $row $cells 0 $y]
         set p [dict get $r pitch]
         set cs [dict get $r contacts]
         set gap [lay::diffgap $dcell]
-        lay::dummy $dcell [expr {[lindex $cs 0] - $gap - $p / 2.0}] $y
-        lay::dummy $dcell [expr {[lindex $cs end] + $gap + $p / 2.0}] $y
+        foreach x [list [expr {[lindex $cs 0] - $gap - $p / 2.0}] [expr {[lindex $cs end] + $gap + $p / 2.0}]] {
+            lay::dummy $dcell $x $y
+            dict lappend lay::dummies $cell [list $x $y]
+        }
+
+        # Diffusion straps, one net a slot
+        set nets [lay::match::contacts $row $terms]
+        set f [dict get $cells [lindex $row 0]]
+        lassign [lay::geom $f dc] - cy0 - cy1
+        if {![lay::sdstraps $cell $cs $nets [expr {$y + $cy0}] [expr {$y + $cy1}]]} {
+            error "array: $cell has contacts too short for a strap a net"
+        }
+
+        # Gate straps, one a device
+        foreach n $devices side {gb gt} {
+            set xs {}
+            foreach k $row gx [dict get $r gates] { if {$k eq $n} { lappend xs $gx } }
+            if {![llength $xs]} continue
+            set c [dict get $cells $n]
+            lassign [lay::geom $c pc] px0 - px1 -
+            set gy [expr {$y + [lay::geom $c $side]}]
+            lay::gatestrap $cell [dict get $devs $n g] $gy \
+                [expr {[lindex $xs 0] + $px0}] [expr {[lindex $xs end] + $px1}]
+        }
         set y [expr {$y - $dy}]
     }
     popstack
     return $cell
+}
+
+# First metal along a row of gate contacts from x0 to x1 (the contacts'
+# own edges) at y, a tap of `net`.
+proc lay::gatestrap {cell net y x0 x1} {
+    set x0 [expr {$x0 - 0.06}]
+    set x1 [expr {$x1 + 0.06}]
+    hwire m1 $y $x0 $x1 0.26
+    set m [expr {min(0.18, ($x1 - $x0) / 2.0)}]
+    tap $cell $net m1 $y [expr {$x0 + $m}] [expr {$x1 - $m}]
+}
+
+# Second metal straps over a row's diffusion contacts at xs, whose nets
+# are `nets`, between the contacts' ends cy0 and cy1: each net gets a
+# slot, in the order the row first meets it, and a first via on each of
+# its contacts. Returns 0 where the contacts are too short for a slot a
+# net, and draws nothing.
+proc lay::sdstraps {cell xs nets cy0 cy1} {
+    set order {}
+    foreach n $nets { if {$n ni $order} { lappend order $n } }
+    set k [llength $order]
+    set e 0.35
+    set step [expr {$k > 1 ? ($cy1 - $cy0 - 2 * $e) / ($k - 1) : 0}]
+    if {$k > 1 && $step < 0.6} { return 0 }
+    set i -1
+    foreach n $order {
+        incr i
+        set y [expr {$k > 1 ? $cy1 - $e - $i * $step : ($cy0 + $cy1) / 2.0}]
+        set at [lmap x $xs m $nets { if {$m eq $n} { set x } else continue }]
+        foreach x $at { via 1 $x $y }
+        if {[llength $at] > 1} { hwire m2 $y [lindex $at 0] [lindex $at end] 0.38 }
+        tap $cell $n m2 $y [lindex $at 0] [lindex $at end]
+    }
+    return 1
 }
 
 # A MIM capacitor as the kit draws it.
@@ -228,4 +289,102 @@ proc lay::mim {c} {
     set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w [dict get $c w] l [dict get $c l]]]
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_check $p]
     return [lay::internal { magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$p }]
+}
+
+# A tap of `net` in `cell`: a horizontal piece of `kind` (li, m1, m2, or
+# the plates' m3 and m4) at y whose vias may sit from x0 to x1, the span
+# vx0 to vx1 (default: the cell's own) where its vertical may run, and for
+# a ring, `lift`: how far out its first metal carries it to the second.
+proc lay::tap {cell net kind y x0 x1 {vx0 ""} {vx1 ""} {lift 0}} {
+    variable taps
+    dict lappend taps $cell [list $net $kind $y $x0 $x1 $vx0 $vx1 $lift]
+}
+
+proc lay::taps_of {cell} {
+    variable taps
+    if {![dict exists $taps $cell]} { return {} }
+    return [dict get $taps $cell]
+}
+
+# The taps of `child`, placed at dx dy in `parent`, become the parent's.
+proc lay::inherit {parent child dx dy} {
+    foreach t [taps_of $child] {
+        lassign $t net kind y x0 x1 vx0 vx1 lift
+        set sh [lmap v [list $x0 $x1 $vx0 $vx1] { expr {$v eq "" ? "" : $v + $dx} }]
+        tap $parent $net $kind [expr {$y + $dy}] {*}$sh $lift
+    }
+}
+
+# A device as the kit draws it (lay::kitcell) in the cell `name`, wired
+# inside its ring: each diffusion net on a second-metal strap, each row of
+# gate contacts on a first-metal one, and taps for all four terminals.
+proc lay::device {name d} {
+    set kit [kitcell $d]
+    set u [units]
+    units microns
+    pushstack $kit
+    lassign [bbox_of ndc,pdc] cx0 cy0 cx1 cy1
+    lassign [bbox_of nsc,psc] tx0 ty0 tx1 ty1
+    lassign [bbox_of pc] px0 py0 px1 py1
+    set ym [expr {($py0 + $py1) / 2.0}]
+    set rows [list [bbox_of_in pc $px0 $ym $px1 $py1] [bbox_of_in pc $px0 $py0 $px1 $ym]]
+    popstack
+
+    cellname create $name
+    pushstack $name
+    place $kit 0 0
+    set hc [expr {[dict get $sky130::ruleset contact_size] / 2.0}]
+    set nf [dict get $d nf]
+    set step [expr {($cx1 - $cx0 - 2 * $hc) / $nf}]
+    set xs {}
+    set nets {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend xs [expr {$cx0 + $hc + $i * $step}]
+        lappend nets [dict get $d [expr {$i % 2 ? "d" : "s"}]]
+    }
+
+    # Diffusion straps, or one via a contact on a narrow single finger
+    if {![sdstraps $name $xs $nets $cy0 $cy1]} {
+        if {$nf != 1} { error "device: $name has $nf fingers too short for its straps" }
+        set y [expr {($cy0 + $cy1) / 2.0}]
+        lassign $xs xs0 xs1
+        via 1 $xs0 $y
+        via 1 $xs1 $y
+        tap $name [dict get $d s] m2 $y $xs0 $xs0 -1e9 $xs0
+        tap $name [dict get $d d] m2 $y $xs1 $xs1 $xs1 1e9
+    }
+
+    # Gate straps, both rows
+    foreach r $rows {
+        lassign $r rx0 ry0 rx1 ry1
+        gatestrap $name [dict get $d g] [expr {($ry0 + $ry1) / 2.0}] $rx0 $rx1
+    }
+
+    # The kit's ring, on local interconnect
+    foreach y [list [expr {$ty1 - $hc}] [expr {$ty0 + $hc}]] s {1 -1} {
+        tap $name [dict get $d b] li $y [expr {$tx0 + 0.6}] [expr {$tx1 - 0.6}] "" "" [expr {$s * $lay::lift}]
+    }
+    popstack
+    units {*}$u
+    return $name
+}
+
+# A MIM capacitor in the cell `name`, its plates as taps: the top plate
+# (c0) on fourth metal, the bottom (c1) on third, both reached from above.
+proc lay::capacitor {name c} {
+    set kit [mim $c]
+    set u [units]
+    units microns
+    pushstack $kit
+    lassign [bbox_of capm] kx0 ky0 kx1 ky1
+    lassign [bbox_of m3] mx0 my0 mx1 my1
+    popstack
+    cellname create $name
+    pushstack $name
+    place $kit 0 0
+    tap $name [dict get $c c0] m4 [expr {$ky1 - 0.6}] [expr {$kx0 + 0.5}] [expr {$kx1 - 0.8}] [expr {$kx0 + 0.5}] [expr {$kx1 - 0.8}]
+    tap $name [dict get $c c1] m3 [expr {$my1 - 0.1}] [expr {$mx0 + 0.3}] [expr {$mx1 - 0.3}] [expr {$mx0 + 0.3}] [expr {$mx1 - 0.3}]
+    popstack
+    units {*}$u
+    return $name
 }

@@ -4,24 +4,36 @@ import klayout.db as db
 import klayout.lay as lay
 
 
+def kind_of(cell):
+    """PMOS, NMOS or MIM, from the kit cells under a placed cell."""
+    names = [cell.name] + [cell.layout().cell(i).name for i in cell.called_cells()]
+    for word, kind in (("pfet", "PMOS"), ("nfet", "NMOS"), ("cap_mim", "MIM")):
+        if any(word in n for n in names):
+            return kind
+    return None
+
+
 def bands(top):
-    """The bands' boxes, from the kinds of cell the top cell places."""
+    """The bands' boxes, from the kinds of cell the top cell places; a
+    capacitor level with the NMOS band belongs to it."""
     boxes = {}
+    caps = []
     for inst in top.each_inst():
-        name = inst.cell.name
-        if "cap_mim" in name:
-            kind = "MIM capacitors"
-        elif "pfet" in name or name.endswith(("_p_pair", "_p_sources")):
-            kind = "PMOS"
-        elif "nfet" in name or "_island_" in name or name.endswith(("_n_pair", "_n_sinks")):
-            kind = "NMOS"
-        else:
+        kind = kind_of(inst.cell)
+        if kind is None:
             continue
         box = inst.dbbox()
+        if kind == "MIM":
+            caps.append(box)
+            continue
         boxes[kind] = boxes[kind] + box if kind in boxes else box
         for pair in ("p_pair", "n_pair"):
-            if name.endswith("_" + pair):
+            if inst.cell.name.endswith("_" + pair):
                 boxes[pair.replace("_", "-")] = box
+    for box in caps:
+        nmos = boxes.get("NMOS")
+        kind = "NMOS" if nmos and box.bottom >= nmos.bottom and box.top <= nmos.top else "MIM capacitors"
+        boxes[kind] = boxes[kind] + box if kind in boxes else box
     return boxes
 
 

@@ -76,12 +76,13 @@ proc lay::ring::draw {kind x0 y0 x1 y1} {
 # A device on an isolated p-well, in the cell `cell`: the kit's device in
 # its p+ ring, inside deep n-well, whose edge an n-well ring with an n+ tap
 # covers.
-proc lay::island {cell d} {
-    set inner [lay::kitcell $d]
+proc lay::island {cell d well} {
+    set inner [lay::device ${cell}_device $d]
     lassign [lay::cellbox $inner] x0 y0 x1 y1
     cellname create $cell
     pushstack $cell
     lay::place $inner 0 0
+    lay::inherit $cell $inner 0 0
     set e 1.5    ;# p+ ring to deep n-well edge
     set n 1.5    ;# n-well ring inside the deep n-well's edge (kit: hole 1.03 inside)
     set o 0.5    ;# and outside it (kit: 0.4)
@@ -92,20 +93,42 @@ proc lay::island {cell d} {
     lay::rect nwell [expr {$dx0 - $o}] [expr {$dy0 - $o}] [expr {$dx0 + $n}] [expr {$dy1 + $o}]
     lay::rect nwell [expr {$dx1 - $n}] [expr {$dy0 - $o}] [expr {$dx1 + $o}] [expr {$dy1 + $o}]
     set c [expr {($n - $o) / 2.0}]
-    lay::ring::draw nband [expr {$dx0 + $c}] [expr {$dy0 + $c}] [expr {$dx1 - $c}] [expr {$dy1 - $c}]
+    set r [list [expr {$dx0 + $c}] [expr {$dy0 + $c}] [expr {$dx1 - $c}] [expr {$dy1 - $c}]]
+    lay::ring::draw nband {*}$r
+    lay::ring::taps $cell $well {*}$r
     popstack
     return $cell
 }
 
+# Taps of `net` on the first metal of a ring whose contact centre lines
+# are x0 y0 x1 y1: its top and bottom sides, clear of the corners.
+proc lay::ring::taps {cell net x0 y0 x1 y1} {
+    foreach y [list $y1 $y0] s {1 -1} {
+        lay::tap $cell $net m1 $y [expr {$x0 + 0.6}] [expr {$x1 - 0.6}] "" "" [expr {$s * $lay::lift}]
+    }
+}
+
 # The cell `name`: `cell` and a ring of `kind` round all of it, its tap
 # `clear` from what it encloses.
-proc lay::ring::around {name cell kind clear} {
+proc lay::ring::around {name cell kind clear net} {
     lassign [lay::cellbox $cell] x0 y0 x1 y1
     cellname create $name
     pushstack $name
     lay::place $cell 0 0
+    lay::inherit $name $cell 0 0
     set m [expr {$clear + [half]}]
-    draw $kind [expr {$x0 - $m}] [expr {$y0 - $m}] [expr {$x1 + $m}] [expr {$y1 + $m}]
+    set r [list [expr {$x0 - $m}] [expr {$y0 - $m}] [expr {$x1 + $m}] [expr {$y1 + $m}]]
+    draw $kind {*}$r
+    taps $name $net {*}$r
+
+    # Dummies tied to the ring on first metal
+    if {[dict exists $lay::dummies $cell]} {
+        foreach at [dict get $lay::dummies $cell] {
+            lassign $at x y
+            set rx [expr {$x < 0 ? [lindex $r 0] : [lindex $r 2]}]
+            lay::rect m1 $x [expr {$y - 0.3}] $rx [expr {$y + 0.3}]
+        }
+    }
     popstack
     return $name
 }

@@ -18,6 +18,20 @@ proc write_sweep {name vins error} {
     return $path
 }
 
+# The same as a ramp in time, as the bench's tran writes it: t in 20 us.
+proc write_ramp {name vins error} {
+    set path [file join $::run $name.dat]
+    set fh [open $path w]
+    puts $fh " time            v(in)           v(out)         "
+    set i 0
+    foreach v $vins {
+        puts $fh [format "% .10e % .10e % .10e " [expr {$i * 20e-6}] $v [expr {$v + [{*}$error $v]}]]
+        incr i
+    }
+    close $fh
+    return $path
+}
+
 # 0.1 to 1.7 V in 5 mV, as dc Vin 0.1 1.7 0.005.
 proc sweep {{from 0.1} {to 1.7} {step 0.005}} {
     set out {}
@@ -45,6 +59,16 @@ test follower-1.1 {ngspice's follower.dat in the bench's data lines: 2 mV - 5 mV
     set r [brs::follower::read $dir/follower.dat]
     list [expr {abs([dict get $r err_mv] - 5.2) < 1e-3}] [dict get $r at_v] [dict get $r points]
 } -result {1 1.7 321}
+
+test follower-1.2 {a ramp in time, its first column time, reads as the sweep does, at 1.6 mV a step} -body {
+    set r [brs::follower::read [write_ramp ramp [sweep 0.1 1.7 0.0016] {ends 0.003 -0.004}]]
+    list [format %.6f [dict get $r err_mv]] [dict get $r at_v]
+} -result {4.000000 1.7}
+
+test follower-1.3 {a ramp whose input falls, or steps 20 mV, fails} -body {
+    list [catch {brs::follower::read [write_ramp fall [lreverse [sweep]] {ends 0.001 0.001}]} a] \
+        [catch {brs::follower::read [write_ramp coarse [sweep 0.1 1.7 0.02] {ends 0.001 0.001}]} b] $b
+} -match glob -result {1 1 {*steps 20 mV*}}
 
 # The largest error, wherever it lies
 

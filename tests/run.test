@@ -24,8 +24,7 @@ for target in "$@"; do
         open) echo '{"verdict": "OPEN", "name": "open"}' > build/signoff/$block/report.json ;;
         fail) echo '{"verdict": "FAIL", "name": "fail"}' > build/signoff/$block/report.json; exit 1 ;;
         garbled) echo '{"verdict": }' > build/signoff/$block/report.json ;;
-        partial|ok-placed) echo '{"verdict": "PARTIAL"}' > build/signoff/$block/report.json ;;
-        open-placed) echo '{"verdict": "OPEN"}' > build/signoff/$block/report.json ;;
+        partial) echo '{"verdict": "PARTIAL"}' > build/signoff/$block/report.json ;;
         bad) exit 1 ;;
         esac ;;
     esac
@@ -81,9 +80,9 @@ test run-2.2 {the main job fails when a block fails and passes when each is PASS
     list [lindex [run mainfail main {pass fail}] 0] [lindex [run mainpass main {pass open}] 0]
 } -result {1 0}
 
-test run-2.3 {a placed layout passes as PARTIAL alone, and a block's PARTIAL or a placed layout's OPEN fails} -body {
-    list [run placed test {pass ok-placed}] [run partial test {partial open-placed}]
-} -result {{0 {tests: 8 passed, 0 failed}} {1 {tests: 6 passed, 2 failed}}}
+test run-2.3 {a block's PARTIAL fails} -body {
+    run partial test {pass partial}
+} -result {1 {tests: 7 passed, 1 failed}}
 
 test run-3.1 {no mode or no block is a usage error} -body {
     list [catch {exec [info nameofexecutable] bin/run test 2>@1} out] [string match "usage: *" $out]

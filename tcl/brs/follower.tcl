@@ -1,6 +1,7 @@
 # The follower bench's figure: the largest |v(out) - v(in)| over the input sweep.
 namespace eval brs::follower {
-    variable header {v-sweep v(in) v(out)}
+    # A dc sweep, or a slow ramp in time
+    variable headers {{v-sweep v(in) v(out)} {time v(in) v(out)}}
     variable from 0.1
     variable to 1.7
     variable step 0.010
@@ -11,11 +12,14 @@ namespace eval brs::follower {
 
 # Reads the follower bench's follower.dat. Returns {err_mv ERR at_v VIN points N}.
 proc brs::follower::read {path} {
-    variable header
+    variable headers
     variable from
     variable to
     variable step
     variable rounding
+    set first ""
+    if {![catch {open $path} fh]} { set first [gets $fh]; close $fh }
+    set header [lindex $headers [expr {[lindex $first 0] eq "time"}]]
     set rows [brs::wrdata $path $header follower]
 
     set worst -1

@@ -3,6 +3,9 @@
 * inn is driven through 1 mF, not the usual 1 F, which made ngspice's ac
 * solution noise in 25 of the stand-in's 255 runs.
 * signoff writes its own .param vcm after this default, and the later one wins.
+* 100 points a decade read the ugf, pm and gain margin as 400 did, within
+* 0.01 % and 0.01 dB or degree (doc/runs/loop_resolution.tcl), at a quarter
+* of the time on the extracted netlist.
 .param vcm=0.9
 Vdd vdd 0 {vdd}
 Vin inp 0 dc {vcm}
@@ -13,7 +16,7 @@ Cdrive drive inn 1m
 Vac drive 0 dc 0 ac 1
 Xdut inp inn out ibias vdd 0 rr_opamp
 .control
-ac dec 400 1 1e9
+ac dec 100 1 1e9
 let lr = real(-v(out)/v(inn))
 let li = imag(-v(out)/v(inn))
 set wr_singlescale

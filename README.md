@@ -24,7 +24,7 @@ then the prediction check, and print the pending list. A failed step
 does not stop the ones after it, though a step that needs the tables
 fails with them. The run ends with each block's verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
-failed is on signoff/pending, as rr_opamp's is until its layout is routed.
+failed is on signoff/pending, as rr_opamp's is until its rows hold after extraction.
 `make test` runs the unit tests first and closes with their count, one
 more for each block whose sign-off ended PASS or OPEN and one for the
 prediction check. It fails when anything failed. `.ci/run` installs what
@@ -161,7 +161,7 @@ signoff/pending lists exactly `sizer:prediction:B.DEVICE`.
 |---|---|---|
 | pair | the 20 µA NMOS pair of "Steer the current", M1 and M2 on the tail M5 | blocks/pair/datasheet.md |
 | drv | the push-pull stage, one NMOS pulling down and one PMOS pulling up at L 0.15 µm, each 300 µA at 1.2 V of drive | blocks/drv/datasheet.md |
-| rr_opamp | the rail-to-rail-input class-AB amplifier on 1.8 V into 20 pF, placed but not yet routed | blocks/rr_opamp/design.md |
+| rr_opamp | the rail-to-rail-input class-AB amplifier on 1.8 V into 20 pF, routed, with its loop and offset rows still missed after extraction | blocks/rr_opamp/design.md |
 
 Each block's size.tcl states its intent and lets the engine write
 sizes.tcl, from which `bin/brs schematic` writes the cell's netlist and
@@ -177,11 +177,14 @@ and signoff's post step reads it with `bin/brs loop` or `bin/brs follower`.
 The loop reader takes ugf at the lowest 0 dB crossing, pm as the least
 margin over every crossing of the unwrapped phase, and the gain margin
 at every -180° crossing up to 1 GHz. The follower reader takes the
-largest |v(out) - v(in)| and fails on a sweep that stops short of 0.1 to
-1.7 V or steps by more than 10 mV. rr_opamp's layout is placed and clean
-in DRC but not routed, so LVS and every row judged on its extracted
-netlist fail, and `make signoff-rr_opamp` ends SIGNOFF OPEN with them on
-signoff/pending. `make rr_opamp-guardcheck` runs the guard-ring check,
+largest |v(out) - v(in)| over a dc sweep or a slow ramp in time, and
+fails on one that stops short of 0.1 to 1.7 V or steps by more than 10
+mV. rr_opamp's layout is routed on the procedures under layout/, clean in
+DRC and LVS, and extracted with wire resistance. Its loop and offset rows
+miss on the extracted netlist, so `make signoff-rr_opamp` ends SIGNOFF
+OPEN with them on signoff/pending. `make rr_opamp-parasitics` lists the
+nets of its last extraction with the most capacitance and wire
+resistance (`bin/brs parasitics`). `make rr_opamp-guardcheck` runs the guard-ring check,
 layout/guardcheck.tcl, on the built layout: each input device's fingers,
 found by the name of their cell, must lie inside a closed ring of the
 right type. `make rr_opamp-picture` draws the layout's picture in the

@@ -192,35 +192,91 @@ The loop gain of the follower is swept from 10 Hz to at least ten times its high
 
 ## Layout
 
-blocks/rr_opamp/layout.tcl draws the cell rr_opamp in Magic Tcl from sizes.tcl alone, on the procedures under layout/ (`make layouts` writes build/gds/rr_opamp.gds). This part places every device and draws the rings. The block is not routed yet, so its ports are labels on third metal down the west edge, where part 2b's routing will meet them.
+blocks/rr_opamp/layout.tcl draws the cell rr_opamp in Magic Tcl from sizes.tcl alone, on the procedures under layout/ (`make layouts` writes build/gds/rr_opamp.gds). Three bands run west to east. The PMOS band sits over a routing channel, the NMOS band under it, and the bypass capacitors under that. In both transistor bands the signal path comes first, from the input pairs through the summing stage and the class-AB cell to the output devices, and the bias devices follow, so that the high-impedance nets stay short.
 
-![rr_opamp's layout, placed](layout.png)
+![rr_opamp's layout, routed](layout.png)
 
-| Band | What it holds |
+| Band | What it holds, west to east |
 |---|---|
-| PMOS | the p-pair, the switch, the p sources, the p cascodes, ptail, the p bias and reference devices, float_p, classab_p and out_p |
-| NMOS | the n-pair, ntail, switch_diode, the n sinks, the n cascodes, the n bias and reference devices, float_n, classab_n, out_n, and the two followers on isolated p-wells |
-| MIM capacitors | the Miller capacitor and the four bypass capacitors, each as the kit draws it |
+| PMOS | the p-pair, the switch, the p sources, the p cascodes, float_p, classab_p, out_p, then ptail and the p bias and reference devices |
+| NMOS | the n-pair, ntail, switch_diode, the n sinks, the n cascodes, the Miller capacitor, float_n, classab_n, follower, follower_sink, out_n, then the n bias and reference devices and vbp_ref_follower |
+| MIM capacitors | the four bypass capacitors |
 
-The p-pair is a common-centroid quad, A B B A over B A A B, with a shorted dummy at each end of each row, in one n-well that its n+ ring ties to the pair's source. The n-pair is likewise a quad of A B over B A inside a p+ ring. The p sources share one row as A B B A A B B A and the n sinks as A B B A, each row with its dummies and in a ring of its own. Every other device is one cell as the kit's generator draws it, all its fingers in its own guard ring. follower and vbp_ref_follower have their bulk on their source, so each sits in its p+ ring on an isolated p-well, inside a deep n-well whose edge an n-well ring with an n+ tap covers. The fingers of each input device are instances of a cell named after it (rr_opamp__pin_plus and so on), which the guard-ring check reads.
+The p-pair is a common-centroid quad, A B B A over B A A B, with a shorted dummy at each end of each row, in one n-well that its n+ ring ties to the pair's source. The n-pair is likewise a quad of A B over B A inside a p+ ring. The p sources share one row as A B B A A B B A and the n sinks as A B B A, each row with its dummies and in a ring of its own. Each dummy is tied to its ring on first metal. Every other device is one cell as the kit's generator draws it, all its fingers in its own guard ring. follower and vbp_ref_follower have their bulk on their source, so each sits in its p+ ring on an isolated p-well, inside a deep n-well whose edge an n-well ring with an n+ tap covers, 8 µm from its neighbours. The fingers of each input device are instances of a cell named after it (rr_opamp__pin_plus and so on), which the guard-ring check reads.
 
-Where a kit cell has L 0.18 µm, the gate contacts' pads are under first metal's least area, so the layout joins each row of them with a first-metal strap 0.1 µm past the outer ones. The gates of one device are one net, so the strap changes no connection.
+### Routing
 
-The layout is judged by `signoff run signoff/rr_opamp.toml -D layout=placed --only drc,lvs` (`make signoff-rr_opamp-placed`, part of `make test`), the variant rr_opamp-placed, which sets the layout in signoff/rr_opamp.placed.toml. Its run of 2026-12-25 finds no DRC error in the kit's KLayout deck or in Magic's full rules. Its extraction gives 57 nfets, 64 pfets and 5 MIM capacitors, the schematic's 109 transistors, the 12 dummies and the 5 capacitors, against the stand-in of 129 transistors in "Benchmarks". The area is 16,353 µm², over the stretch row's 15,000 µm². LVS fails, because no device is wired to another yet, and stays on signoff/pending until part 2b routes the block.
+Each device cell is wired inside first. Its diffusion contacts of one net share a strap on second metal, each net at its own height, and each row of gate contacts a strap on first metal. The router (layout/channel.tcl) then gives every net of a cell one vertical on third metal, which lands on that net's straps and on the ring where the net is the body. A vertical leaves the PMOS band downwards and the NMOS band upwards into the channel, where each net has one track on second metal. vdd's verticals in the PMOS band go up to a strap of vdd over the band, and vss's in the NMOS band down to a strap of vss under it. The capacitors' plates reach up through the NMOS band, the top plates on fourth metal. Two verticals of different nets keep 0.7 µm apart wherever they cross the same band or the channel, and the tracks are packed from the top, each row's spans a track apart.
 
-The block's own sign-off, `signoff run signoff/rr_opamp.toml`, stays on the schematic until then. signoff judges a layout only with every row simulated on its extraction, and on the placed block, whose every node floats, one ngspice run of the loop bench takes about 30 s, the follower's sweep 80 s and one offset sample 3 s, against 2 to 3 s for a loop point on the schematic (`signoff sim signoff/rr_opamp.toml -D layout=placed BENCH --corner tt --at temp=27 -j 1`). We estimate the whole specification there at about 40 min on eight cores and 155 min on CI's two, for rows that are bound to fail. So CI runs the placed layout's DRC and LVS alone, and the pending row rr_opamp-placed:spec says so.
+The verticals of the pairs and of the summing stage's arrays are fixed, mirrored about each array's centre. In the pairs, foldn1 and foldn2 sit 2.1 µm either side of the tail, inn and inp 1.4 µm. The n-pair's columns fall between the p-pair's, with inp and inn on the same columns as the p-pair's, and its foldp1 and foldp2 at 2.8 µm. The p sources have foldp1 and foldp2 at 0.7 µm either side of pbias, and the n sinks foldn1 and foldn2 either side of lower. No wire crosses either input pair but its own verticals. The capacitors' verticals keep out of the n-pair and of the Miller capacitor, and the channel and the supply straps run clear of both pairs. The Miller capacitor sits in the NMOS band beside ncascode_plus, whose source is foldn2, four cells from out_n. The ports are pins on second metal at the west end of their tracks (inp, inn, out, ibias) and of the supply straps.
 
-The guard-ring check, `tclsh layout/guardcheck.tcl rr_opamp build/gds/rr_opamp.gds` (`make rr_opamp-guardcheck`), reads the input devices from sizes.tcl by their role and finds their fingers in the GDS by their cells' names. Each finger's diffusion must lie in a hole of one closed ring of the right type, n+ tap in n-well round a pfet pair and p+ tap round an nfet pair, and each device must have as many fingers there as sizes.tcl gives it. On this layout it finds all four input devices enclosed. The planted fault rr_opamp_ring_removed draws the p-pair without its ring, and the check then reports both of its devices. The check's tests draw their own small layouts in Magic (tests/cases/guardcheck/draw.tcl).
+### Sign-off on the layout
+
+signoff judges the layout by default (signoff/rr_opamp.layout.toml), with `parasitics = "rc"`, and simulates every row on the extracted netlist. `signoff run signoff/rr_opamp.toml -D layout=schematic` runs the same rows on the schematic alone, as rr_opamp-schematic. In the sign-off run of 2026-12-26 DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches the schematic with its ports and device sizes. The extraction holds 121 transistors, the schematic's 109 and the 12 dummies, 5 MIM capacitors, 894 wiring capacitors and 3,303 resistors on 708 nodes. The area is 24,042 µm², over the stretch row's 15,000 µm².
+
+That netlist made the rows slow, and three changes keep CI inside its hour. signoff/rr_opamp.toml sets ngspice's KLU solver. On the first routing's extraction, `ngspice -b` on the loop bench's deck at tt, 27 °C took 0.59 s for the operating point with KLU against 1.87 s with the default solver (`rusage time`), and `signoff sim signoff/rr_opamp.toml loop --corner tt,ss --schematic --at vcm=0.1 --at temp=-40` gave the ugf, phase margin and gain margin of the last schematic run to five digits. The noise bench alone takes the default solver back, since ngspice's noise analysis refuses KLU. The loop and gmvar benches sweep 100 points a decade in place of 400. `tclsh doc/runs/loop_resolution.tcl` reran eight points of the loop rows' extremes at both and found the ugf within 0.0012 %, the phase margin within 0.002° and the gain margin within 0.0015 dB. The follower bench ramps its input over 20 ms in place of a dc sweep. With signoff's HSPICE compatibility ngspice solves each point of a dc sweep from scratch, with gmin stepping on the extracted netlist, and a corner took about 3 minutes. `signoff sim signoff/rr_opamp.toml follower --corner tt,ss,fs --schematic --samples 0 --at temp=-40,125` ran both decks. The ramp read 0.0075 to 0.0098 mV above the sweep at five of the six points and the same at fs, 125 °C, about the lag of 6 to 13 µV that the ramp's 80 V/s over 2π times a ugf of 1 to 2 MHz gives.
+
+### Parasitics
+
+`make rr_opamp-parasitics` reads the netlist that the last sign-off left (`tclsh bin/brs parasitics`). It sums each net's capacitors, and it gives each net's wire resistance as the resistance from its port, or its first piece, to its farthest piece through the whole network. The sum of a net's resistors ranks nothing, because the extraction adds a mesh of resistors of megohms beside each wire. On the netlist of the sign-off run of 2026-12-26, the supplies carry the most capacitance, and after them pbias, tailp, foldn2 and the bypassed bias nets.
+
+| Net | Capacitance (fF) |
+|---|---|
+| vss | 690.3 |
+| vdd | 470.1 |
+| pbias | 127.4 |
+| tailp | 117.4 |
+| foldn2 | 107.7 |
+| ncas | 106.1 |
+| pcas | 93.1 |
+| vbp | 90.7 |
+
+The most resistance lies in the gates. vbp, ncas and vbn reach 1.2 to 2.3 kΩ inside the polysilicon of the long fingers they drive, and inp and inn 0.87 kΩ inside the pairs' fingers, each contacted at one end. vss reaches 2.1 kΩ in the local interconnect of a kit guard ring, which carries no current.
+
+| Net | To its farthest piece (Ω) |
+|---|---|
+| vbp | 2,251 |
+| vss | 2,128 |
+| ncas | 1,769 |
+| vbn | 1,230 |
+| pcas | 968 |
+| inn | 869 |
+| inp | 869 |
+| vswitch | 853 |
+
+### Rows after extraction
+
+In the sign-off run of 2026-12-26 iq, gain and follower_error hold at every point on the extracted netlist. The loop rows miss, and they stay on signoff/pending for part 3.
+
+| Row | Limit | Worst after extraction | Point | Points outside |
+|---|---|---|---|---|
+| ugf | at least 1 MHz | 0.983 MHz | fs, 125 °C, VCM 0.1 V | 4 of 45 |
+| pm | at least 55° | 52.6° | sf, 27 °C, VCM 1.7 V | 4 of 45 |
+| ugf_range | at least 1 MHz | 0.999 MHz | fs, 125 °C, VCM 0.2 V | 2 of 210 |
+| pm_range | at least 55° | 53.3° | sf, 27 °C, VCM 1.6 V | 9 of 210 |
+| gain_margin | at least 10 dB | 8.63 dB | sf, 27 °C, VCM 1.7 V | 41 of 255 |
+| offset_sigma | at most 3 mV | 6.65 mV, 40 samples | ss, -40 °C, VCM 0.1 V | 45 of 45 |
+
+`tclsh doc/runs/rr_opamp_wiring.tcl` runs the loop at the phase margin's worst point on the extraction with one net's wiring capacitors taken out at a time.
+
+| Netlist | ugf (MHz) | pm (°) | Gain margin (dB) |
+|---|---|---|---|
+| extracted | 1.907 | 52.56 | 8.63 |
+| without any wiring capacitor | 2.087 | 59.83 | 10.84 |
+| without gatea's | 1.964 | 58.14 | 8.47 |
+| without gaten's | 1.953 | 54.84 | 8.59 |
+| without gatep's | 1.885 | 53.31 | 10.05 |
+| without foldn2's | 1.967 | 49.71 | 8.49 |
+| without out's | 1.975 | 49.90 | 8.42 |
+| schematic | 2.115 | 64.27 | 11.40 |
+
+The 4.4° between the schematic and the extraction without wiring is the drain and source junctions, which the schematic leaves at zero area. Of the wiring, gatea's 45 fF costs the most phase margin and gatep's the most gain margin. The capacitance between out and foldn2 acts with the Miller capacitor, so taking it out lowers the margin. The first routing, with the follower at the far east of the NMOS band, gave 50.2° there, and the order above won back 2.4°. The two faults that fail pm and ugf, rr_opamp_miller_open and rr_opamp_ntail_half, cannot fail rows that miss without them, so they stay on signoff/pending with the rows. The other three, rr_opamp_classab_wide, rr_opamp_ring_removed and rr_opamp_output_shorted, are caught on the redrawn and extracted layout.
+
+The planted fault rr_opamp_output_shorted joins out to inp on first metal at the west end of their tracks (tests/faults/rr_opamp_output_shorted.patch), and LVS finds the two ports on one net. The guard-ring check, `tclsh layout/guardcheck.tcl rr_opamp build/gds/rr_opamp.gds` (`make rr_opamp-guardcheck`), reads the input devices from sizes.tcl by their role and finds their fingers in the GDS by their cells' names. Each finger's diffusion must lie in a hole of one closed ring of the right type, n+ tap in n-well round a pfet pair and p+ tap round an nfet pair, and each device must have as many fingers there as sizes.tcl gives it. On this layout it finds all four input devices enclosed. The planted fault rr_opamp_ring_removed draws the p-pair without its ring, and the check then reports both of its devices. The check's tests draw their own small layouts in Magic (tests/cases/guardcheck/draw.tcl).
 
 ## What is still missed
 
-One binding row of the specification misses on the schematic in the sign-off run under Budget. Every other binding row holds at every point.
-
-| Row | Limit | Worst on the schematic | Point | Points outside |
-|---|---|---|---|---|
-| offset_sigma | at most 3 mV | 6.69 mV, 40 samples | ss, -40 °C, VCM 0.1 V | 45 of 45 |
-
-The gain margin, which missed at sf, -40 °C, VCM 1.4 to 1.7 V on the sizing before, holds at all 255 points with the tail ratio in its window (see "The two pairs' gm"). The sign-off run also misses the stretch rows gm_variation and noise_1k, which gate nothing.
+On the extracted layout the loop rows and offset_sigma miss, as under "Rows after extraction", and part 3 of the block mends them. On the schematic, in the sign-off run under Budget, only offset_sigma missed, at 6.69 mV at ss, -40 °C, VCM 0.1 V in 40 samples, at all 45 points. The gain margin, which missed at sf, -40 °C, VCM 1.4 to 1.7 V on the sizing before, held there at all 255 points with the tail ratio in its window (see "The two pairs' gm"). Both runs also miss the stretch rows gm_variation and noise_1k, which gate nothing.
 
 offset_sigma is out of reach with this folded stage at 1.8 V as sized. The offset budget above shows why. At VCM 0.1 V the n sinks carry about 3.0 µA at gm/ID 22, so their gm is about eight times the p-pair's, and their term alone is 4.9 to 6.7 mV. The p sources add 2.6 to 3.5 mV. On the sizing before the tail ratio was set we tried three sizings of the summing stage from the budget, and three more around them, listed with the others under "Changes tried on the sizing before". The budget's lever for the sinks is their length, and out of weak inversion a long sink needs the least area and so puts the least capacitance on lower for the same term. So sinks_l8 runs them at L 8 and gm/ID 15, with 0.15 V across them from an ncas diode at L 16. It lowered the offset at tt, 27 °C, VCM 0.1 V from 6.40 to 4.47 mV and cleared the gain margin, but the phase margin at sf, -40 °C, VCM 1.7 V fell from 59.4° to 52.7°. sinks_l12 took them to L 12 for 4.27 mV, and the ugf at fs, 125 °C then fell under 1 MHz with the phase margin at 47.2°. sinks_l8_sources_l4 added p sources at L 4 and twice the width, for the lowest offset of the sizings that kept the sources saturated, 4.06 mV, at 45.6° and 8.75 dB. The sources alone at L 4 (sources_l4) left the offset where it was while the sinks dominate, and cost 1.3 dB of gain margin. sources_l8 gave 3.35 mV only because the sources, at L 8 and their old width, ran at gm/ID 15.7 with 0.1 V across them, short of saturation, and then the gain and every loop row missed. In each, the sinks' capacitance on lower moved the mirror's pole towards the loop's highest ugf, at sf, -40 °C, VCM 1.7 V.
 
@@ -232,7 +288,7 @@ The tail ratio in its window frees phase margin there, and the sinks at L 8 now 
 | committed_sinks_l8 | the n sinks at L 8 and gm/ID 15 with 0.15 V across them, ncas_ref at L 16 | 56.1° at sf, 27 °C, VCM 1.7 V | none | 3.78, 3.12 and 2.94 mV |
 | committed_sinks_l12 | the same at L 12 | 49.4° at sf, 27 °C, VCM 1.7 V | ugf 0.981 MHz at fs, 125 °C, pm, ugf_range and pm_range | 3.51, 3.07 and 2.91 mV |
 
-committed_sinks_l8 lowers the 40-sample σ by a third at VCM 0.1 V, and the two runs draw the same numbers, since their netlists hold the same devices. It leaves 1.1° of phase margin before extraction and still misses 3 mV at tt, 27 °C. We keep the sinks at L 2 until the layout's parasitics are known, and the offset row stays open.
+committed_sinks_l8 lowers the 40-sample σ by a third at VCM 0.1 V, and the two runs draw the same numbers, since their netlists hold the same devices. It leaves 1.1° of phase margin before extraction and still misses 3 mV at tt, 27 °C. After extraction the phase margin of this sizing is already 2.4° short, so the sinks stay at L 2 and the offset row stays open.
 
 ### Changes tried on the sizing before
 
