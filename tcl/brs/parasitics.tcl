@@ -12,23 +12,11 @@ proc brs::parasitics::net {node} {
     return $node
 }
 
-# The netlist's statements as {LINE TEXT}: comments dropped, '+' lines joined.
+# The netlist's statements as {LINE TEXT}, as the gate-area reader takes
+# them, its errors under this reader's name.
 proc brs::parasitics::statements {path} {
-    if {![file isfile $path] || [catch {open $path} fh]} { error "parasitics: cannot read the netlist $path" }
-    set text [::read $fh]
-    close $fh
-    set out {}
-    set n 0
-    foreach raw [split $text \n] {
-        incr n
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            if {![llength $out]} { error "parasitics: $path:$n: a '+' line continues nothing" }
-            lset out end 1 "[lindex $out end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend out [list $n $line]
+    if {[catch {brs::gatearea::statements $path} out]} {
+        error [regsub {^gatearea:} $out parasitics:]
     }
     return $out
 }
