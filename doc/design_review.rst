@@ -113,7 +113,7 @@ Case R2.2 held by reasoning and is now covered by predict-2.2.
      - minor
      - few extracted instances; CI measured on 2 cores
      - ``taskset -c 0,1 make test`` on a clean clone, and rr_opamp's sign-off again on a stand-in of its planned extracted instance count (doc/runs/ci_standin.tcl), both in the benchmark page's section "CI time on two cores"
-     - done on the schematic; measured again with the placed layout (c65c2dc): 25 min 26 s on two cores, and its extraction holds 121 FETs and 5 MIM capacitors against the stand-in's 129; the rows run on the extraction once part 2b routes the block
+     - done: with every row on the routed layout's extraction (d911ad6, 121 FETs, 5 MIM capacitors, 894 capacitors and 3,303 resistors), 41 min 27 s on two cores, after the benches took ngspice's KLU solver, 100 points a decade and a ramp for the follower; the stand-in had put it at 26 minutes
    * - B5
      - Dummies in drv would break its 1.5 µm² gate area
      - major

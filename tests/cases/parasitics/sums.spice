@@ -1,4 +1,4 @@
-* Four nets by hand: out in three pieces, bias in two, tail with no piece of its own name, in and vss whole
+* Five nets for sums by hand (tests/parasitics.test): out in three pieces, bias in two, tail with no piece of its own name, in and vss whole
 .subckt amp in out bias vss
 X0 out__label1xt0 in tail__a_5_5t0 vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=4 as=0.5 ps=4 w=1 l=0.15
 X1 bias__label2xt0 bias__label2xt0 tail__a_5_5t1 vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=4 as=0.5 ps=4 w=1 l=0.15

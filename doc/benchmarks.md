@@ -24,24 +24,24 @@ A job's deck writes the corner's section of the kit's combined library, its incl
 
 ## CI time on two cores
 
-We measured `taskset -c 0,1 make test` on a clean clone with an empty HOME, after the commit that placed rr_opamp's layout (c65c2dc, part 2a). It took 25 min 26 s of wall time, by the shell's `time`, and ended "tests: 622 passed, 0 failed" with SIGNOFF OPEN for rr_opamp and SIGNOFF PARTIAL for its placed layout. Beside it on the other six cores (`taskset -c 2-7`) ran `.ci/run` of the same commit for its first 13 minutes and `.ci/run` of the next commit (43a3dc5) after that, so the runs shared the machine's memory and disk. The clean clone made its tables itself, so the time holds the characterisation too.
+We measured `taskset -c 0,1 make test` on a clean clone with an empty HOME, after the commit that routed rr_opamp (d911ad6, part 2b). It took 41 min 27 s of wall time, by the shell's `time`, and ended "tests: 654 passed, 0 failed" with SIGNOFF OPEN for rr_opamp. Beside it on the other six cores (`taskset -c 2-7`) ran `.ci/run` of the same commit, in 20 min 10 s, so the runs shared the machine's memory and disk. The clean clone made its tables itself, so the time holds the characterisation too.
 
-rr_opamp's sign-off is most of it, with 1009 s for the specification on the schematic and 64 s for its four faults. The placed layout's DRC and LVS add seconds. Its rows are not simulated on the layout's extraction yet, because the block is not routed (rr_opamp's design note, "Layout").
+rr_opamp's sign-off is most of it, with 1852 s for the specification on the extracted netlist and 160 s for its five faults. The faults rr_opamp_miller_open and rr_opamp_ntail_half are not run while the rows they fail miss without them, and they will add their loop runs once part 3 meets those rows. Every row now runs on the extraction, which holds 121 FETs, 5 MIM capacitors, 894 capacitors and 3,303 resistors on 708 nodes (design review B4).
 
-The layout's extraction holds the count that the earlier stand-in was built for (design review B4). On the previous part's commit (6267ff0), `tclsh doc/runs/ci_standin.tcl 16 200` added 16 shorted dummy FETs and 200 wiring capacitors of 1 fF to the schematic's 113 FETs and 5 MIM capacitors, and `taskset -c 2,3 signoff run signoff/rr_opamp.toml` then took 864 s for the specification against 807 s on the schematic, 57 s more. The drawn layout gives 121 FETs (109 and 12 shorted dummies) and 5 MIM capacitors, and 1,068 capacitors before it is routed, in the extraction of `signoff run signoff/rr_opamp.toml -D layout=placed`. The stand-in was not run again on this commit.
+The stand-in of the earlier parts (`tclsh doc/runs/ci_standin.tcl`) added only shorted FETs and capacitors to the schematic, and it put the routed block at about 26 minutes. The routed extraction's resistors and nodes made the first run of the specification on it take 22 min 20 s on eight cores (`signoff run signoff/rr_opamp.toml` of 2026-12-26, before the changes below), about two hours of processor time. Three changes to the benches brought it to the time above: ngspice's KLU solver for every bench but noise, 100 points a decade in the loop and gmvar benches, and a ramp in place of the follower's dc sweep, which signoff's HSPICE compatibility solved point by point from scratch (rr_opamp's design note, "Sign-off on the layout").
 
 | Run | Cores | Wall time |
 |---|---|---|
-| `make test`, clean clone, c65c2dc | 2 | 25 min 26 s |
-| rr_opamp's specification, schematic, c65c2dc | 2 | 1009 s |
-| rr_opamp's specification, schematic, 6267ff0 | 2 | 807 s |
-| rr_opamp's specification, stand-in of 129 FETs, 5 MIMs and 200 capacitors, 6267ff0 | 2 | 864 s |
-| `.ci/run`, clean clone, c65c2dc | 6 (`taskset -c 2-7`) | 12 min 58 s |
+| `make test`, clean clone, d911ad6 | 2 | 41 min 27 s |
+| rr_opamp's specification, extracted, d911ad6 | 2 | 1852 s |
+| rr_opamp's faults, d911ad6 | 2 | 160 s |
+| `.ci/run`, clean clone, d911ad6 | 6 (`taskset -c 2-7`) | 20 min 10 s |
+| `make test`, clean clone, c65c2dc, placed layout, rows on the schematic | 2 | 25 min 26 s |
 
-| Netlist | FETs | MIM capacitors | Other capacitors |
-|---|---|---|---|
-| schematic | 109 | 5 | 0 |
-| stand-in of 6267ff0 | 129 | 5 | 200 |
-| placed layout, extracted, c65c2dc | 121 | 5 | 1,068 |
+| Netlist | FETs | MIM capacitors | Other capacitors | Resistors |
+|---|---|---|---|---|
+| schematic | 109 | 5 | 0 | 0 |
+| stand-in of 6267ff0 | 129 | 5 | 200 | 0 |
+| routed layout, extracted with "rc", d911ad6 | 121 | 5 | 894 | 3,303 |
 
-On the routed layout the specification will run on its extraction. With the stand-in's 57 s more, `make test` on two cores would come to about 26 minutes, against the aim of 45 minutes and CI's limit of 60. The placed layout's 1,068 capacitors sit on unconnected pieces, and the routed count is not known yet.
+`make test` on two cores stays inside CI's limit of 60 minutes, with 18 minutes to spare, against the earlier aim of 45 minutes.
