@@ -14,7 +14,7 @@ RUNS := $(BLOCKS)
 LAID := pair drv rr_opamp
 
 .PHONY: all tools test unit charz bench-charz schematics layouts signoff $(RUNS:%=signoff-%) \
-        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size rr_opamp-tail rr_opamp-gmvar-plot rr_opamp-guardcheck rr_opamp-parasitics rr_opamp-picture rr_opamp-mismatch rr_opamp-sensitivity crossings pending clean
+        check-prediction pair-size pair-sweep pair-reference drv-size drv-reference rr_opamp-size rr_opamp-tail rr_opamp-gmvar-plot rr_opamp-guardcheck rr_opamp-parasitics rr_opamp-rows mc500 rr_opamp-picture rr_opamp-mismatch rr_opamp-sensitivity crossings pending clean
 
 all: tools
 	@tclsh bin/run main $(RUNS)
@@ -96,6 +96,26 @@ JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 rr_opamp-guardcheck: build/gds/rr_opamp.gds
 	tclsh layout/guardcheck.tcl rr_opamp build/gds/rr_opamp.gds
 
+# rr_opamp's rows on the schematic alone beside the last sign-off's
+# extracted run, into the design note's table and blocks/rr_opamp/datasheet.md
+# (outside CI; run make signoff-rr_opamp first).
+# signoff fails a schematic run for its want of a layout, so the run passes
+# here if it wrote its values.
+rr_opamp-rows: charz schematics
+	signoff run signoff/rr_opamp.toml -D layout=schematic --only spec \
+	  || test -s build/signoff/rr_opamp-schematic/spec/values.csv
+	tclsh doc/runs/rr_opamp_rows.tcl
+
+# The offset row's 500-sample Monte Carlo on the extracted netlist at its
+# worst point and at tt, 27 C, VCM 0.1 V (outside CI, about 3 minutes on 8
+# cores). signoff sim exits 1 where the row misses, so each run passes only
+# if it wrote its figure.
+mc500: charz schematics build/gds/rr_opamp.gds
+	signoff sim signoff/rr_opamp.toml offset --corner ss --samples 500 --at vcm=0.1 --at temp=-40 -j $(JOBS) --out build/runs/mc500_ss \
+	  || grep -q '^offset_sigma,' build/runs/mc500_ss/spec/values.csv
+	signoff sim signoff/rr_opamp.toml offset --corner tt --samples 500 --at vcm=0.1 --at temp=27 -j $(JOBS) --out build/runs/mc500_tt \
+	  || grep -q '^offset_sigma,' build/runs/mc500_tt/spec/values.csv
+
 # The nets of rr_opamp's extraction with the most capacitance and wire
 # resistance, from the netlist its last sign-off left
 rr_opamp-parasitics:
@@ -106,7 +126,7 @@ rr_opamp-picture: build/gds/rr_opamp.gds
 	$$PYTHON_EXE layout/picture.py build/gds/rr_opamp.gds blocks/rr_opamp/layout.png
 
 # rr_opamp's tail ratio in its window, from loop runs over the ratio (about
-# 7 minutes on 8 cores); fails unless currents.tcl sets the window's choice.
+# 7 minutes on 8 cores), printed beside the ratio that currents.tcl sets.
 rr_opamp-tail: charz
 	tclsh blocks/rr_opamp/tail.tcl --jobs=$(JOBS)
 

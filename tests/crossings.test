@@ -37,7 +37,7 @@ test crossings-1.1 {the pair's page holds each crossing's figures and signoff's 
 test crossings-1.2 {rr_opamp's page shows the loop at three common modes of each crossing and temperature, and says why offset_sigma is not run} -body {
     set p [rr_page $quiescent $loop]
     list [llength [regexp -all -inline {(?n)^\| \S+_rc_\S+ \| [^|]+ \| \S+ \| (?:0\.1|0\.9|1\.7) \|} $p]] \
-        [regexp {(?n)^\| fs_rc_low \| fs, res and cap low \| 125 \| 0\.1 \| 59\.76 \| 1\.279 \| 64\.41 \| 13\.01 \|$} $p] \
+        [regexp {(?n)^\| fs_rc_low \| fs, res and cap low \| 125 \| 0\.1 \| 56\.00 \| 1\.167 \| 56\.91 \| 12\.47 \|$} $p] \
         [string match "*The row offset_sigma names the corners tt, ss, ff, sf and fs and needs 40 mismatch samples, so it is not run at a crossing.*" $p] \
         [string match "*The block still works at every crossing*" $p]
 } -result {54 1 1 1}

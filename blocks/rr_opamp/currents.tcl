@@ -4,9 +4,10 @@ set ipbias 0.25e-6
 set iaux 0.1e-6
 set iloop 0.2e-6
 set itail_p 0.87e-6
-# The n-pair's tail over the p-pair's, the switch's mirror ratio, chosen in
-# its window by tail.tcl.
-set ntail_ratio 1.175
+# The n-pair's tail over the p-pair's, the switch's mirror ratio, chosen on
+# the extracted layout (design note, "Rows after extraction"); tail.tcl
+# prints the schematic's window beside it.
+set ntail_ratio 1.075
 set isource 2.6e-6
 set follower_fingers 6
 set out_fingers 14
@@ -18,7 +19,7 @@ set lcascode_ref 8
 set wcascode_ref 0.5
 set lswitch 8
 set wswitch 0.5
-set miller_side 23
+set miller_side 22.75
 set lpin 0.5
 set lnin 1
 set nin_gmid 24
@@ -26,7 +27,7 @@ set nin_fingers 2
 set lpcascode 0.5
 set lncascode 0.5
 set classab_fingers 4
-set follower_finger 9
+set follower_finger 6.75
 set out_p_finger 1.5
 set classab_n_finger 2.87
 set classab_p_finger 6.6

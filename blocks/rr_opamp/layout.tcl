@@ -146,7 +146,7 @@ proc rr::build {root} {
         dict set ys $net $y
         lay::hwire m2 $y [expr {$a - 0.3}] [expr {$b + 0.3}] $lay::ch::width
     }
-    lay::ch::draw [lsearch -all -inline -not -index 3 $vs connector] $ys $supply_y
+    lay::ch::draw [lmap v $vs { expr {[dict get $v cell] eq "connector" ? [continue] : $v} }] $ys $supply_y
     foreach v $vs {
         if {[dict get $v cell] ne "connector"} continue
         set x [dict get $v x]

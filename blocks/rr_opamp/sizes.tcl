@@ -11,23 +11,23 @@ set sizes {
     pin_plus {model sky130_fd_pr__pfet_01v8 wf 13.680 l 0.5 nf 4 role input id 4.35e-07 gm 8.2648e-06 gmid 19.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.1}}}
     switch {model sky130_fd_pr__pfet_01v8 wf 13.680 l 0.5 nf 8 role switch id 8.7e-07 gm 1.655e-05 gmid 19.023 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
     switch_diode {model sky130_fd_pr__nfet_01v8 wf 8.220 l 2 nf 1 role switch id 8.7e-07 gm 1.9141e-05 gmid 22.001 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
-    ntail {model sky130_fd_pr__nfet_01v8 wf 8.790 l 2 nf 1 role tail id 1.0222e-06 gm 2.2116e-05 gmid 21.636 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
-    nin_minus {model sky130_fd_pr__nfet_01v8 wf 3.030 l 1 nf 2 role input id 5.1113e-07 gm 1.2268e-05 gmid 24.003 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
-    nin_plus {model sky130_fd_pr__nfet_01v8 wf 3.030 l 1 nf 2 role input id 5.1113e-07 gm 1.2268e-05 gmid 24.003 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
+    ntail {model sky130_fd_pr__nfet_01v8 wf 8.120 l 2 nf 1 role tail id 9.3553e-07 gm 2.0253e-05 gmid 21.649 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
+    nin_minus {model sky130_fd_pr__nfet_01v8 wf 2.870 l 1 nf 2 role input id 4.6762e-07 gm 1.1223e-05 gmid 24.001 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
+    nin_plus {model sky130_fd_pr__nfet_01v8 wf 2.870 l 1 nf 2 role input id 4.6762e-07 gm 1.1223e-05 gmid 24.001 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 1.7}}}
     switch_source {model sky130_fd_pr__pfet_01v8 wf 2.280 l 2 nf 1 role bias id 1.0002e-07 gm 1.7001e-06 gmid 16.998 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     switch_ref {model sky130_fd_pr__nfet_01v8 wf 0.500 l 8 nf 1 role bias id 1e-07 gm 1.3789e-06 gmid 13.789 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     psource_minus {model sky130_fd_pr__pfet_01v8 wf 29.150 l 2 nf 4 role source id 2.5997e-06 gm 4.5198e-05 gmid 17.386 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     psource_plus {model sky130_fd_pr__pfet_01v8 wf 29.150 l 2 nf 4 role source id 2.5997e-06 gm 4.5198e-05 gmid 17.386 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    pcascode_minus {model sky130_fd_pr__pfet_01v8 wf 7.260 l 0.5 nf 1 role cascode id 2.0889e-06 gm 3.4465e-05 gmid 16.499 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    pcascode_plus {model sky130_fd_pr__pfet_01v8 wf 7.260 l 0.5 nf 1 role cascode id 2.0889e-06 gm 3.4465e-05 gmid 16.499 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    ncascode_minus {model sky130_fd_pr__nfet_01v8 wf 32.390 l 0.5 nf 1 role cascode id 2.0889e-06 gm 5.0133e-05 gmid 24.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    ncascode_plus {model sky130_fd_pr__nfet_01v8 wf 32.390 l 0.5 nf 1 role cascode id 2.0889e-06 gm 5.0133e-05 gmid 24.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    nsink_minus {model sky130_fd_pr__nfet_01v8 wf 10.660 l 2 nf 2 role mirror id 2.0889e-06 gm 4.5956e-05 gmid 22.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    nsink_plus {model sky130_fd_pr__nfet_01v8 wf 10.660 l 2 nf 2 role mirror id 2.0889e-06 gm 4.5956e-05 gmid 22.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    float_n {model sky130_fd_pr__nfet_01v8 wf 2.870 l 0.18 nf 4 role classab id 8.7192e-07 gm 2.211e-05 gmid 25.358 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    float_p {model sky130_fd_pr__pfet_01v8 wf 6.600 l 0.18 nf 4 role classab id 1.217e-06 gm 1.916e-05 gmid 15.744 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    classab_n {model sky130_fd_pr__nfet_01v8 wf 2.870 l 0.18 nf 4 role classab id 1.1678e-06 gm 2.9162e-05 gmid 24.971 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    classab_p {model sky130_fd_pr__pfet_01v8 wf 6.600 l 0.18 nf 4 role classab id 9.2106e-07 gm 1.4485e-05 gmid 15.727 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    pcascode_minus {model sky130_fd_pr__pfet_01v8 wf 7.400 l 0.5 nf 1 role cascode id 2.1324e-06 gm 3.5183e-05 gmid 16.499 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    pcascode_plus {model sky130_fd_pr__pfet_01v8 wf 7.400 l 0.5 nf 1 role cascode id 2.1324e-06 gm 3.5183e-05 gmid 16.499 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    ncascode_minus {model sky130_fd_pr__nfet_01v8 wf 33.070 l 0.5 nf 1 role cascode id 2.1324e-06 gm 5.1177e-05 gmid 24.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    ncascode_plus {model sky130_fd_pr__nfet_01v8 wf 33.070 l 0.5 nf 1 role cascode id 2.1324e-06 gm 5.1177e-05 gmid 24.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    nsink_minus {model sky130_fd_pr__nfet_01v8 wf 10.880 l 2 nf 2 role mirror id 2.1324e-06 gm 4.6913e-05 gmid 22.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    nsink_plus {model sky130_fd_pr__nfet_01v8 wf 10.880 l 2 nf 2 role mirror id 2.1324e-06 gm 4.6913e-05 gmid 22.000 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    float_n {model sky130_fd_pr__nfet_01v8 wf 2.870 l 0.18 nf 4 role classab id 8.8281e-07 gm 2.2373e-05 gmid 25.343 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    float_p {model sky130_fd_pr__pfet_01v8 wf 6.600 l 0.18 nf 4 role classab id 1.2496e-06 gm 1.9653e-05 gmid 15.728 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    classab_n {model sky130_fd_pr__nfet_01v8 wf 2.870 l 0.18 nf 4 role classab id 1.1896e-06 gm 2.9677e-05 gmid 24.947 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    classab_p {model sky130_fd_pr__pfet_01v8 wf 6.600 l 0.18 nf 4 role classab id 9.428e-07 gm 1.4809e-05 gmid 15.707 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     pcas_sink {model sky130_fd_pr__nfet_01v8 wf 2.310 l 2 nf 1 role bias id 9.9927e-08 gm 2.2905e-06 gmid 22.922 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     pcas_ref {model sky130_fd_pr__pfet_01v8 wf 0.500 l 8 nf 1 role bias id 1e-07 gm 8.5411e-07 gmid 8.541 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     ncas_source {model sky130_fd_pr__pfet_01v8 wf 2.280 l 2 nf 1 role bias id 1.0002e-07 gm 1.7001e-06 gmid 16.998 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
@@ -37,15 +37,15 @@ set sizes {
     vbn_ref_lower {model sky130_fd_pr__nfet_01v8 wf 2.000 l 0.5 nf 1 role classab id 2e-07 gm 4.5356e-06 gmid 22.678 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     vbp_ref_out {model sky130_fd_pr__pfet_01v8 wf 1.500 l 0.5 nf 1 role classab id 2e-07 gm 3.371e-06 gmid 16.855 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     vbp_sink_a {model sky130_fd_pr__nfet_01v8 wf 7.830 l 2 nf 1 role bias id 3.9979e-07 gm 9.133e-06 gmid 22.844 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    vbp_ref_follower {model sky130_fd_pr__nfet_01v8 wf 9.000 l 0.5 nf 1 role classab id 2e-07 gm 4.8816e-06 gmid 24.408 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    vbp_ref_follower {model sky130_fd_pr__nfet_01v8 wf 6.750 l 0.5 nf 1 role classab id 2e-07 gm 4.8329e-06 gmid 24.164 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     vbp_source_b {model sky130_fd_pr__pfet_01v8 wf 17.030 l 2 nf 1 role bias id 3.9999e-07 gm 7.0101e-06 gmid 17.526 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     vbp_ref_upper {model sky130_fd_pr__pfet_01v8 wf 6.600 l 0.18 nf 1 role classab id 2e-07 gm 3.1144e-06 gmid 15.572 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     vbp_sink {model sky130_fd_pr__nfet_01v8 wf 4.460 l 2 nf 1 role bias id 2.0016e-07 gm 4.6106e-06 gmid 23.034 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    follower {model sky130_fd_pr__nfet_01v8 wf 9.000 l 0.5 nf 6 role follower id 1.2e-06 gm 2.9333e-05 gmid 24.444 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    follower {model sky130_fd_pr__nfet_01v8 wf 6.750 l 0.5 nf 6 role follower id 1.2e-06 gm 2.9032e-05 gmid 24.193 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
     follower_sink {model sky130_fd_pr__nfet_01v8 wf 22.590 l 2 nf 1 role bias id 1.1999e-06 gm 2.7377e-05 gmid 22.816 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    out_p {model sky130_fd_pr__pfet_01v8 wf 1.500 l 0.5 nf 14 role output id 2.5597e-06 gm 4.3233e-05 gmid 16.890 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    out_n {model sky130_fd_pr__nfet_01v8 wf 2.000 l 0.5 nf 14 role output id 2.5597e-06 gm 5.8262e-05 gmid 22.761 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
-    miller {model sky130_fd_pr__cap_mim_m3_1 w 23 l 23}
+    out_p {model sky130_fd_pr__pfet_01v8 wf 1.500 l 0.5 nf 14 role output id 2.5469e-06 gm 4.3022e-05 gmid 16.892 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    out_n {model sky130_fd_pr__nfet_01v8 wf 2.000 l 0.5 nf 14 role output id 2.5469e-06 gm 5.7984e-05 gmid 22.766 at {bench quiescent corner tt temp 27 vdd 1.8 sources {Vin 0.9}}}
+    miller {model sky130_fd_pr__cap_mim_m3_1 w 22.75 l 22.75}
     ncas_bypass {model sky130_fd_pr__cap_mim_m3_1 w 22 l 22}
     pcas_bypass {model sky130_fd_pr__cap_mim_m3_1 w 22 l 22}
     vbn_bypass {model sky130_fd_pr__cap_mim_m3_1 w 22 l 22}

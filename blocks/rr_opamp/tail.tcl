@@ -160,10 +160,13 @@ proc tail::main {argv} {
     $i eval [list source [file join $root blocks rr_opamp currents.tcl]]
     set committed [$i eval {set ntail_ratio}]
     interp delete $i
+    # Since part 3 the committed ratio is chosen on the extracted layout, so
+    # the schematic's window only informs it.
     if {abs($committed - [dict get $w choice]) > 1e-9} {
-        error "currents.tcl sets ntail_ratio $committed, not the window's choice [dict get $w choice]"
+        puts "currents.tcl sets ntail_ratio $committed, chosen after extraction, and the schematic's window chooses [dict get $w choice]"
+    } else {
+        puts "currents.tcl sets the window's choice"
     }
-    puts "currents.tcl sets the window's choice"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

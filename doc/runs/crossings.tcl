@@ -13,7 +13,7 @@ namespace eval crossings {
             benches {steer {itail_ua uA gain V/V v90_mv mV}}}
         drv {view extracted corners {tt_cold tt_hot ss_cold ff_hot sf_cold sf_hot fs_cold fs_hot}
             benches {drive {in_ua uA ip_ua uA}}}
-        rr_opamp {view schematic corners {tt_rc_low tt_rc_high ss_rc_low ff_rc_high sf_rc_high fs_rc_low}
+        rr_opamp {view extracted corners {tt_rc_low tt_rc_high ss_rc_low ff_rc_high sf_rc_high fs_rc_low}
             benches {quiescent {iq_ua uA out_mv mV} loop {gain_db dB ugf_mhz MHz pm_deg deg gm_db dB}}}
     }
 

@@ -12,7 +12,7 @@ namespace eval variant {
     # netlist back. The others are sized from before_tail, the settings of
     # the sizing before the n-pair's tail was set in its window, on which
     # they were run, unless marked committed.
-    variable before_tail {ntail_ratio 0.94253 nin_gmid 28 nin_fingers 4}
+    variable before_tail {ntail_ratio 0.94253 nin_gmid 28 nin_fingers 4 follower_finger 9 miller_side 23}
     variable variants {
         resized {currents {}}
         before_tail {currents {}}

@@ -39,8 +39,8 @@ finger width as a second simulation of the engine's choice,
 `make pair-reference` re-measures the seed's reference points and rewrites
 blocks/pair/datasheet.md, `make drv-size` and `make drv-reference` do the
 same for drv, `make rr_opamp-tail` sweeps rr_opamp's n-pair tail ratio
-on the loop bench and fails unless blocks/rr_opamp/currents.tcl sets the
-window's choice, `make rr_opamp-gmvar-plot` draws the ugf over the common
+on the loop bench of the schematic and prints the window's choice beside
+the ratio that blocks/rr_opamp/currents.tcl sets after extraction, `make rr_opamp-gmvar-plot` draws the ugf over the common
 mode into blocks/rr_opamp/gmvar.png, `make rr_opamp-mismatch` prints rr_opamp's offset budget
 from the kit's mismatch models (`SAMPLES=400` for the long form),
 `make rr_opamp-sensitivity` measures the budget's gm ratios on the
@@ -161,7 +161,7 @@ signoff/pending lists exactly `sizer:prediction:B.DEVICE`.
 |---|---|---|
 | pair | the 20 µA NMOS pair of "Steer the current", M1 and M2 on the tail M5 | blocks/pair/datasheet.md |
 | drv | the push-pull stage, one NMOS pulling down and one PMOS pulling up at L 0.15 µm, each 300 µA at 1.2 V of drive | blocks/drv/datasheet.md |
-| rr_opamp | the rail-to-rail-input class-AB amplifier on 1.8 V into 20 pF, routed, with its loop and offset rows still missed after extraction | blocks/rr_opamp/design.md |
+| rr_opamp | the rail-to-rail-input class-AB amplifier on 1.8 V into 20 pF, routed, with its loop and offset rows still missed after extraction | blocks/rr_opamp/datasheet.md |
 
 Each block's size.tcl states its intent and lets the engine write
 sizes.tcl, from which `bin/brs schematic` writes the cell's netlist and
@@ -184,7 +184,12 @@ DRC and LVS, and extracted with wire resistance. Its loop and offset rows
 miss on the extracted netlist, so `make signoff-rr_opamp` ends SIGNOFF
 OPEN with them on signoff/pending. `make rr_opamp-parasitics` lists the
 nets of its last extraction with the most capacitance and wire
-resistance (`bin/brs parasitics`). `make rr_opamp-guardcheck` runs the guard-ring check,
+resistance (`bin/brs parasitics`). `make rr_opamp-rows`, run after it
+and outside CI, signs the rows off on the schematic alone and writes each
+row's worst point, extracted beside schematic, into the design note and
+blocks/rr_opamp/datasheet.md (`bin/brs rows`). `make mc500` runs the
+offset row's 500-sample Monte Carlo on the extracted netlist, outside CI.
+`make rr_opamp-guardcheck` runs the guard-ring check,
 layout/guardcheck.tcl, on the built layout: each input device's fingers,
 found by the name of their cell, must lie inside a closed ring of the
 right type. `make rr_opamp-picture` draws the layout's picture in the

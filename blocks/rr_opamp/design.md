@@ -22,7 +22,7 @@ The cascode gates hang on diodes at 0.1 µA and the class-AB gates on diodes at 
 | compensation | miller | cap_mim_m3_1 from out to foldn2 |
 | bypass | ncas_bypass, pcas_bypass, vbn_bypass, vbp_bypass | cap_mim_m3_1 from ncas, vbn and vbp to vss and from pcas to vdd |
 
-Each device's finger width, fingers, length, current and gm/ID, and each capacitor's sides, are in sizes.tcl, which blocks/rr_opamp/size.tcl writes from its intent and currents.tcl (`make rr_opamp-size`). The figures below were made from the sizing with a p tail of 0.87 µA and an n tail of 1.02 µA (ntail_ratio 1.175). A new sizing changes them, and the commands below make them again.
+Each device's finger width, fingers, length, current and gm/ID, and each capacitor's sides, are in sizes.tcl, which blocks/rr_opamp/size.tcl writes from its intent and currents.tcl (`make rr_opamp-size`). The figures from Headroom to "How the loop rows are read", and under "What is still missed", were made on the sizing before part 3, with a p tail of 0.87 µA, an n tail of 1.02 µA (ntail_ratio 1.175), follower fingers of 9 µm and a Miller capacitor of 23 µm. Part 3 changed those three after extraction (see "Rows after extraction"). We have not run those sections' commands again on the new sizing, and they make the figures anew.
 
 ## Headroom
 
@@ -64,7 +64,7 @@ Five rows miss, and this sizing keeps them. When the switch steers in the cold, 
 
 ## The two pairs' gm
 
-The n-pair's tail is the switch's share of the p tail times ntail_ratio, the mirror ratio of ntail to switch_diode, which currents.tcl sets. The ratio is chosen in a window (betweenrails-sizer: architecture, section 6.3, "gm of the two pairs"). Its least value keeps the ugf at 1 MHz or more where the n-pair carries the input, its greatest keeps the gain margin at 10 dB or more, and the ratio sits where the lesser relative margin of the two is greatest. blocks/rr_opamp/tail.tcl sizes the block again at each ratio, runs the sign-off's loop bench at both ends' points and fails unless currents.tcl sets its choice (`make rr_opamp-tail`, 6 min 22 s here with JOBS=6). The ugf end is read at ss and fs, 125 °C, VCM 0.7 to 1.7 V, and the gain margin end at sf and ff, −40 °C, at every common mode.
+The n-pair's tail is the switch's share of the p tail times ntail_ratio, the mirror ratio of ntail to switch_diode, which currents.tcl sets. The ratio is chosen in a window (betweenrails-sizer: architecture, section 6.3, "gm of the two pairs"). Its least value keeps the ugf at 1 MHz or more where the n-pair carries the input, its greatest keeps the gain margin at 10 dB or more, and the ratio sits where the lesser relative margin of the two is greatest. blocks/rr_opamp/tail.tcl sizes the block again at each ratio, runs the sign-off's loop bench at both ends' points and, before part 3, failed unless currents.tcl set its choice (`make rr_opamp-tail`, 6 min 22 s here with JOBS=6). Since part 3 it prints its choice beside the ratio of currents.tcl, which the extracted layout sets. The ugf end is read at ss and fs, 125 °C, VCM 0.7 to 1.7 V, and the gain margin end at sf and ff, −40 °C, at every common mode.
 
 | ntail_ratio | Least ugf where the n-pair carries | Least gain margin | Window |
 |---|---|---|---|
@@ -212,52 +212,67 @@ The verticals of the pairs and of the summing stage's arrays are fixed, mirrored
 
 ### Sign-off on the layout
 
-signoff judges the layout by default (signoff/rr_opamp.layout.toml), with `parasitics = "rc"`, and simulates every row on the extracted netlist. `signoff run signoff/rr_opamp.toml -D layout=schematic` runs the same rows on the schematic alone, as rr_opamp-schematic. In the sign-off run of 2026-12-26 DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches the schematic with its ports and device sizes. The extraction holds 121 transistors, the schematic's 109 and the 12 dummies, 5 MIM capacitors, 894 wiring capacitors and 3,303 resistors on 708 nodes. The area is 24,042 µm², over the stretch row's 15,000 µm².
+signoff judges the layout by default (signoff/rr_opamp.layout.toml), with `parasitics = "rc"`, and simulates every row on the extracted netlist. `signoff run signoff/rr_opamp.toml -D layout=schematic` runs the same rows on the schematic alone, as rr_opamp-schematic. In the sign-off run of the kept sizing (a3 below, `signoff run signoff/rr_opamp.toml` of 2026-12-26 at 03:46) DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches the schematic with its ports and device sizes. The extraction holds 121 transistors, the schematic's 109 and the 12 dummies, 5 MIM capacitors, 898 wiring capacitors and 3,010 resistors on 697 nodes. The area is 24,150 µm², over the stretch row's 15,000 µm². The part 2b sizing before it gave 894 capacitors, 3,303 resistors and 24,042 µm².
 
 That netlist made the rows slow, and three changes keep CI inside its hour. signoff/rr_opamp.toml sets ngspice's KLU solver. On the first routing's extraction, `ngspice -b` on the loop bench's deck at tt, 27 °C took 0.59 s for the operating point with KLU against 1.87 s with the default solver (`rusage time`), and `signoff sim signoff/rr_opamp.toml loop --corner tt,ss --schematic --at vcm=0.1 --at temp=-40` gave the ugf, phase margin and gain margin of the last schematic run to five digits. The noise bench alone takes the default solver back, since ngspice's noise analysis refuses KLU. The loop and gmvar benches sweep 100 points a decade in place of 400. `tclsh doc/runs/loop_resolution.tcl` reran eight points of the loop rows' extremes at both and found the ugf within 0.0012 %, the phase margin within 0.002° and the gain margin within 0.0015 dB. The follower bench ramps its input over 20 ms in place of a dc sweep. With signoff's HSPICE compatibility ngspice solves each point of a dc sweep from scratch, with gmin stepping on the extracted netlist, and a corner took about 3 minutes. `signoff sim signoff/rr_opamp.toml follower --corner tt,ss,fs --schematic --samples 0 --at temp=-40,125` ran both decks. The ramp read 0.0075 to 0.0098 mV above the sweep at five of the six points and the same at fs, 125 °C, about the lag of 6 to 13 µV that the ramp's 80 V/s over 2π times a ugf of 1 to 2 MHz gives.
 
 ### Parasitics
 
-`make rr_opamp-parasitics` reads the netlist that the last sign-off left (`tclsh bin/brs parasitics`). It sums each net's capacitors, and it gives each net's wire resistance as the resistance from its port, or its first piece, to its farthest piece through the whole network. The sum of a net's resistors ranks nothing, because the extraction adds a mesh of resistors of megohms beside each wire. On the netlist of the sign-off run of 2026-12-26, the supplies carry the most capacitance, and after them pbias, tailp, foldn2 and the bypassed bias nets.
+`make rr_opamp-parasitics` reads the netlist that the last sign-off left (`tclsh bin/brs parasitics`). It sums each net's capacitors, and it gives each net's wire resistance as the resistance from its port, or its first piece, to its farthest piece through the whole network. The sum of a net's resistors ranks nothing, because the extraction adds a mesh of resistors of megohms beside each wire. On the netlist of the kept sizing's sign-off run, the supplies carry the most capacitance, and after them pbias, tailp, foldn2 and the bypassed bias nets.
 
 | Net | Capacitance (fF) |
 |---|---|
-| vss | 690.3 |
-| vdd | 470.1 |
-| pbias | 127.4 |
+| vss | 686.7 |
+| vdd | 460.6 |
+| pbias | 126.0 |
 | tailp | 117.4 |
-| foldn2 | 107.7 |
-| ncas | 106.1 |
-| pcas | 93.1 |
-| vbp | 90.7 |
+| foldn2 | 106.9 |
+| ncas | 106.5 |
+| pcas | 93.2 |
+| vbp | 91.1 |
 
-The most resistance lies in the gates. vbp, ncas and vbn reach 1.2 to 2.3 kΩ inside the polysilicon of the long fingers they drive, and inp and inn 0.87 kΩ inside the pairs' fingers, each contacted at one end. vss reaches 2.1 kΩ in the local interconnect of a kit guard ring, which carries no current.
+The most resistance lies in the gates. vbp, ncas and vbn reach 1.2 to 2.3 kΩ inside the polysilicon of the long fingers they drive, and inp and inn 0.87 kΩ inside the pairs' fingers, each contacted at one end. vss reaches 2.1 kΩ in the local interconnect of a kit guard ring, which carries no current. The high-impedance nets stay lower, gatea at 514 Ω, gatep at 427 Ω and gaten at 287 Ω, with 43.7, 53.8 and 57.0 fF.
 
 | Net | To its farthest piece (Ω) |
 |---|---|
 | vbp | 2,251 |
-| vss | 2,128 |
-| ncas | 1,769 |
+| vss | 2,132 |
+| ncas | 1,802 |
 | vbn | 1,230 |
-| pcas | 968 |
+| pcas | 972 |
 | inn | 869 |
 | inp | 869 |
 | vswitch | 853 |
 
 ### Rows after extraction
 
-In the sign-off run of 2026-12-26 iq, gain and follower_error hold at every point on the extracted netlist. The loop rows miss, and they stay on signoff/pending for part 3.
+The table puts each row's worst point on the extracted layout beside its worst on the schematic, from the two runs it names, with the points outside the limit. A change marked "more than its margin" moved the row further than the schematic's distance from its limit. It is written by `make rr_opamp-rows` after `make signoff-rr_opamp`.
 
-| Row | Limit | Worst after extraction | Point | Points outside |
+<!-- rows: generated by doc/runs/rr_opamp_rows.tcl (make rr_opamp-rows); do not edit -->
+
+Extracted: `signoff run signoff/rr_opamp.toml` (make signoff-rr_opamp), build/signoff/rr_opamp/spec/values.csv, verdict OPEN.
+Schematic: `signoff run signoff/rr_opamp.toml -D layout=schematic --only spec`, build/signoff/rr_opamp-schematic/spec/values.csv, verdict FAIL, which signoff gives any run without a layout, so only its figures are read here.
+
+| Row | Limit | Schematic | Extracted | Change |
 |---|---|---|---|---|
-| ugf | at least 1 MHz | 0.983 MHz | fs, 125 °C, VCM 0.1 V | 4 of 45 |
-| pm | at least 55° | 52.6° | sf, 27 °C, VCM 1.7 V | 4 of 45 |
-| ugf_range | at least 1 MHz | 0.999 MHz | fs, 125 °C, VCM 0.2 V | 2 of 210 |
-| pm_range | at least 55° | 53.3° | sf, 27 °C, VCM 1.6 V | 9 of 210 |
-| gain_margin | at least 10 dB | 8.63 dB | sf, 27 °C, VCM 1.7 V | 41 of 255 |
-| offset_sigma | at most 3 mV | 6.65 mV, 40 samples | ss, -40 °C, VCM 0.1 V | 45 of 45 |
+| iq | at most 15 uA | 14.23 at ff temp=125 | 14.24 at ff temp=125 | +0.01688 uA |
+| gain | at least 75 dB | 75.67 at fs temp=125 vcm=0.9 | 75.62 at fs temp=125 vcm=0.9 | -0.05503 dB |
+| ugf | at least 1 MHz | 1.036 at fs temp=125 vcm=0.1 | 0.98 at fs temp=125 vcm=0.1, 1 of 45 outside | -0.05614 MHz, more than its margin |
+| pm | at least 55 deg | 63.94 at sf temp=125 vcm=0.1 | 54.4 at sf temp=125 vcm=0.1, 1 of 45 outside | -9.532 deg, more than its margin |
+| ugf_range | at least 1 MHz | 1.05 at fs temp=125 vcm=0.2 | 0.9966 at fs temp=125 vcm=0.2, 2 of 210 outside | -0.05314 MHz, more than its margin |
+| pm_range | at least 55 deg | 64.65 at sf temp=125 vcm=0.2 | 54.85 at sf temp=125 vcm=0.2, 1 of 210 outside | -9.803 deg, more than its margin |
+| gain_margin | at least 10 dB | 12.31 at sf temp=-40 vcm=1.7 | 9.666 at sf temp=27 vcm=1.7, 4 of 255 outside | -2.644 dB, more than its margin |
+| follower_error | at most 5 mV | 1.067 at fs temp=125 | 1.023 at fs temp=125 | -0.04346 mV |
+| offset_sigma | at most 3 mV | 6.617 at ss temp=-40 vcm=0.1, 45 of 45 outside | 6.71 at ss temp=-40 vcm=0.1, 45 of 45 outside | +0.09312 mV |
+| gm_variation (stretch) | at most 15 % | 43.01 at sf temp=27, 15 of 15 outside | 41.88 at ff temp=-40, 15 of 15 outside | -1.128 % |
+| noise_1k (stretch) | at most 100 nV/rtHz | 1271 at fs temp=125, 15 of 15 outside | 1272 at fs temp=125, 15 of 15 outside | +1.257 nV/rtHz |
+| psrr_10k (stretch) | at least 60 dB | 60.65 at fs temp=125 | 60.41 at fs temp=125 | -0.2345 dB |
+| slew (stretch) | at least 0.5 V/us | 0.5356 at ss temp=-40 | 0.5021 at ss temp=-40 | -0.03352 V/us |
+| area (stretch) | at most 15000 um2 | no value | 24150 at the bounding box of rr_opamp, 1 of 1 outside | — |
 
-`tclsh doc/runs/rr_opamp_wiring.tcl` runs the loop at the phase margin's worst point on the extraction with one net's wiring capacitors taken out at a time.
+<!-- end of rows -->
+
+The loop rows lose most where the NMOS devices are slow. `tclsh doc/runs/rr_opamp_wiring.tcl` ran the loop at sf, 27 °C, VCM 1.7 V on the extraction of the part 2b sizing with one net's wiring capacitors taken out at a time.
 
 | Netlist | ugf (MHz) | pm (°) | Gain margin (dB) |
 |---|---|---|---|
@@ -270,13 +285,31 @@ In the sign-off run of 2026-12-26 iq, gain and follower_error hold at every poin
 | without out's | 1.975 | 49.90 | 8.42 |
 | schematic | 2.115 | 64.27 | 11.40 |
 
-The 4.4° between the schematic and the extraction without wiring is the drain and source junctions, which the schematic leaves at zero area. Of the wiring, gatea's 45 fF costs the most phase margin and gatep's the most gain margin. The capacitance between out and foldn2 acts with the Miller capacitor, so taking it out lowers the margin. The first routing, with the follower at the far east of the NMOS band, gave 50.2° there, and the order above won back 2.4°. The two faults that fail pm and ugf, rr_opamp_miller_open and rr_opamp_ntail_half, cannot fail rows that miss without them, so they stay on signoff/pending with the rows. The other three, rr_opamp_classab_wide, rr_opamp_ring_removed and rr_opamp_output_shorted, are caught on the redrawn and extracted layout.
+The 4.4° between the schematic and the extraction without wiring is the drain and source junctions, which the schematic leaves at zero area. Of the wiring, gatea's 45 fF costs the most phase margin and gatep's the most gain margin. The capacitance between out and foldn2 acts with the Miller capacitor, so taking it out lowers the margin. The first routing, with the follower at the far east of the NMOS band, gave 50.2° there, and the band order above won back 2.4°. The ugf's worst point on the kept sizing, fs, 125 °C, VCM 0.1 V, gives 0.980 MHz on the extraction, 1.030 MHz without any wiring capacitor and 1.036 MHz on the schematic (`tclsh doc/runs/rr_opamp_wiring.tcl fs 125 0.1 gatea gatep foldn1 foldn2 out tailp`). Without foldn2's or out's wiring it reads 1.009 and 1.017 MHz, so the wiring between out and foldn2 adds about 3 % to the Miller capacitor there.
+
+We then changed the sizing on the extraction. `tclsh doc/runs/rr_opamp_layout_variant.tcl NAME SETTING=VALUE ... --jobs=4` sizes the committed sources again with the settings of currents.tcl changed, draws and extracts the block and runs the loop and quiescent benches at every point. The four attempts ran on the sources of commit 61ab112, whose sizing the first line gives.
+
+| Attempt | Settings | ugf | pm | ugf_range | pm_range | gain_margin | Other |
+|---|---|---|---|---|---|---|---|
+| part 2b sizing | ntail_ratio 1.175, miller_side 23, follower_finger 9 | 0.983 MHz, 4 of 45 out | 52.6°, 4 out | 0.999 MHz, 2 of 210 out | 53.3°, 9 out | 8.63 dB, 41 of 255 out | |
+| a1 | ntail_ratio 1.075, miller_side 22.5 | 1.018 MHz | 52.3°, 6 out | 1.035 MHz | 52.7°, 25 out | 9.16 dB, 19 out | |
+| a2 | a1 with follower_fingers 8 of 6.75 µm | 0.997 MHz, 1 out | 52.8°, 5 out | 1.014 MHz | 53.2°, 17 out | 9.55 dB, 7 out | iq 14.64 µA |
+| a3, kept | ntail_ratio 1.075, miller_side 22.75, follower_finger 6.75 | 0.980 MHz, 1 out | 54.4°, 1 out | 0.997 MHz, 2 out | 54.8°, 1 out | 9.67 dB, 4 out | |
+| a4 | a3 with follower_finger 5.5 | 0.963 MHz, 1 out | 54.96°, 1 out | 0.979 MHz, 5 out | 55.4° | 9.91 dB, 1 out | gain 73.0 dB at fs, 125 °C |
+
+The ratio acts above the hand-over. At 1.075 the n-pair's gm at VCM 1.7 V falls, which brings the gain margin there from 8.63 to 9.67 dB. Below the hand-over the p-pair alone sets the loop, and two rows pull apart there. The phase margin is least at sf, 125 °C, where the NMOS follower and output devices are slow, and the ugf at fs, 125 °C. A smaller Miller capacitor raises the ugf by its area and costs the phase margin (a1). A narrower follower puts less capacitance on gatea and raises the phase margin (a3, a4), but its larger VGS lifts gatea. At fs, 125 °C, VCM 0.1 V gatea then sits at 1.58 V and pcascode_plus has 0.10 V across it, short of saturation, so the gain and with it the ugf fall (a4). More follower current on more fingers (a2) adds as much capacitance as it takes away. We kept a3, which leaves each loop row at most 3.3 % short (the gain margin), at 9 of the 765 points of the five rows. The rows stay on signoff/pending with these figures. What would close them is a change of topology or bias, such as a follower whose level shift tracks the p source's headroom, or a cascode bias for pcascode_plus that follows gatea, which this part did not try.
+
+The two faults that fail pm and ugf, rr_opamp_miller_open and rr_opamp_ntail_half, cannot fail rows that miss without them, so they stay on signoff/pending with the rows. The other three, rr_opamp_classab_wide, rr_opamp_ring_removed and rr_opamp_output_shorted, are caught on the redrawn and extracted layout.
 
 The planted fault rr_opamp_output_shorted joins out to inp on first metal at the west end of their tracks (tests/faults/rr_opamp_output_shorted.patch), and LVS finds the two ports on one net. The guard-ring check, `tclsh layout/guardcheck.tcl rr_opamp build/gds/rr_opamp.gds` (`make rr_opamp-guardcheck`), reads the input devices from sizes.tcl by their role and finds their fingers in the GDS by their cells' names. Each finger's diffusion must lie in a hole of one closed ring of the right type, n+ tap in n-well round a pfet pair and p+ tap round an nfet pair, and each device must have as many fingers there as sizes.tcl gives it. On this layout it finds all four input devices enclosed. The planted fault rr_opamp_ring_removed draws the p-pair without its ring, and the check then reports both of its devices. The check's tests draw their own small layouts in Magic (tests/cases/guardcheck/draw.tcl).
 
+### The offset row's long run
+
+`make mc500` runs the offset bench with 500 mismatch samples on the extracted netlist at the row's worst point and at tt, 27 °C, both at VCM 0.1 V. It gave σ = 7.55 mV at ss, -40 °C and 6.58 mV at tt, 27 °C, on the kept sizing, against 6.71 mV and 5.70 mV from the sign-off's 40 samples there. The 40 fixed samples read 11 and 13 % low, as they read low on the schematic, and the row misses by more than twice its limit either way.
+
 ## What is still missed
 
-On the extracted layout the loop rows and offset_sigma miss, as under "Rows after extraction", and part 3 of the block mends them. On the schematic, in the sign-off run under Budget, only offset_sigma missed, at 6.69 mV at ss, -40 °C, VCM 0.1 V in 40 samples, at all 45 points. The gain margin, which missed at sf, -40 °C, VCM 1.4 to 1.7 V on the sizing before, held there at all 255 points with the tail ratio in its window (see "The two pairs' gm"). Both runs also miss the stretch rows gm_variation and noise_1k, which gate nothing.
+On the extracted layout the loop rows and offset_sigma miss, as under "Rows after extraction", after three attempts and a fourth. On the schematic, in the sign-off run under Budget, only offset_sigma missed, at 6.69 mV at ss, -40 °C, VCM 0.1 V in 40 samples, at all 45 points. The gain margin, which missed at sf, -40 °C, VCM 1.4 to 1.7 V on the sizing before, held there at all 255 points with the tail ratio in its window (see "The two pairs' gm"). Both runs also miss the stretch rows gm_variation and noise_1k, which gate nothing.
 
 offset_sigma is out of reach with this folded stage at 1.8 V as sized. The offset budget above shows why. At VCM 0.1 V the n sinks carry about 3.0 µA at gm/ID 22, so their gm is about eight times the p-pair's, and their term alone is 4.9 to 6.7 mV. The p sources add 2.6 to 3.5 mV. On the sizing before the tail ratio was set we tried three sizings of the summing stage from the budget, and three more around them, listed with the others under "Changes tried on the sizing before". The budget's lever for the sinks is their length, and out of weak inversion a long sink needs the least area and so puts the least capacitance on lower for the same term. So sinks_l8 runs them at L 8 and gm/ID 15, with 0.15 V across them from an ncas diode at L 16. It lowered the offset at tt, 27 °C, VCM 0.1 V from 6.40 to 4.47 mV and cleared the gain margin, but the phase margin at sf, -40 °C, VCM 1.7 V fell from 59.4° to 52.7°. sinks_l12 took them to L 12 for 4.27 mV, and the ugf at fs, 125 °C then fell under 1 MHz with the phase margin at 47.2°. sinks_l8_sources_l4 added p sources at L 4 and twice the width, for the lowest offset of the sizings that kept the sources saturated, 4.06 mV, at 45.6° and 8.75 dB. The sources alone at L 4 (sources_l4) left the offset where it was while the sinks dominate, and cost 1.3 dB of gain margin. sources_l8 gave 3.35 mV only because the sources, at L 8 and their old width, ran at gm/ID 15.7 with 0.1 V across them, short of saturation, and then the gain and every loop row missed. In each, the sinks' capacitance on lower moved the mirror's pole towards the loop's highest ugf, at sf, -40 °C, VCM 1.7 V.
 
@@ -312,4 +345,4 @@ The n sinks at L 1 come closest to the gain_margin row, but they miss offset_sig
 
 ## Crossings
 
-The crossings page, which the variant rr_opamp-crossings of the sign-off configuration makes (`make crossings`, run outside CI), holds each process at the resistor and capacitor end that its sign-off corner leaves out, with every row of the quiescent and loop benches at its own temperatures and common modes. signoff judged every row it ran there as met on the schematic, and the amplifier works at all six crossings. The least gain margin there is 11.89 dB, at tt with both ends low, −40 °C and VCM 1.7 V (`tclsh doc/runs/crossings.tcl rr_opamp`, the rr_opamp part of `make crossings`, on 2026-12-25).
+The crossings page, which the variant rr_opamp-crossings of the sign-off configuration makes (`make crossings`, run outside CI), holds each process at the resistor and capacitor end that its sign-off corner leaves out, with every row of the quiescent and loop benches at its own temperatures and common modes, now on the extracted layout of the kept sizing. The amplifier works at all six crossings. iq, gain, ugf, ugf_range and gain_margin hold there. pm and pm_range miss at ss with both ends low, 125 °C, VCM 0.1 and 0.2 V, with 53.4° at least, one of the slow-corner misses that "Rows after extraction" describes (`tclsh doc/runs/crossings.tcl rr_opamp`, the rr_opamp part of `make crossings`, on 2026-12-26).
