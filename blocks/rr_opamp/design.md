@@ -208,13 +208,13 @@ The p-pair is a common-centroid quad, A B B A over B A A B, with a shorted dummy
 
 Each device cell is wired inside first. Its diffusion contacts of one net share a strap on second metal, each net at its own height, and each row of gate contacts a strap on first metal. The router (layout/channel.tcl) then gives every net of a cell one vertical on third metal, which lands on that net's straps and on the ring where the net is the body. A vertical leaves the PMOS band downwards and the NMOS band upwards into the channel, where each net has one track on second metal. vdd's verticals in the PMOS band go up to a strap of vdd over the band, and vss's in the NMOS band down to a strap of vss under it. The capacitors' plates reach up through the NMOS band, the top plates on fourth metal. Two verticals of different nets keep 0.7 µm apart wherever they cross the same band or the channel, and the tracks are packed from the top, each row's spans a track apart.
 
-The verticals of the pairs and of the summing stage's arrays are fixed, mirrored about each array's centre. In the pairs, foldn1 and foldn2 sit 2.1 µm either side of the tail, inn and inp 1.4 µm. The n-pair's columns fall between the p-pair's, with inp and inn on the same columns as the p-pair's, and its foldp1 and foldp2 at 2.8 µm. The p sources have foldp1 and foldp2 at 0.7 µm either side of pbias, and the n sinks foldn1 and foldn2 either side of lower. No wire crosses either input pair but its own verticals. The capacitors' verticals keep out of the n-pair and of the Miller capacitor, and the channel and the supply straps run clear of both pairs. The Miller capacitor sits in the NMOS band beside ncascode_plus, whose source is foldn2, four cells from out_n. The ports are pins on second metal at the west end of their tracks (inp, inn, out, ibias) and of the supply straps.
+The verticals of the pairs and of the summing stage's arrays are fixed, mirrored about each array's centre. In the pairs, foldn1 and foldn2 sit 2.1 µm either side of the tail, inn and inp 1.4 µm. The n-pair's columns fall between the p-pair's, with inp and inn on the same columns as the p-pair's, and its foldp1 and foldp2 at 2.8 µm. The p sources have foldp1 and foldp2 at 0.7 µm either side of pbias, and the n sinks foldn1 and foldn2 either side of lower. No wire crosses either input pair but its own verticals. The capacitors' verticals keep out of the n-pair and of the Miller capacitor, and the channel and the supply straps run clear of both pairs. The Miller capacitor sits in the NMOS band beside ncascode_plus, whose source is foldn2, with four cells between it and out_n. The ports are pins on second metal at the west end of their tracks (inp, inn, out, ibias) and of the supply straps.
 
 ### Sign-off on the layout
 
 signoff judges the layout by default (signoff/rr_opamp.layout.toml), with `parasitics = "rc"`, and simulates every row on the extracted netlist. `signoff run signoff/rr_opamp.toml -D layout=schematic` runs the same rows on the schematic alone, as rr_opamp-schematic. In the sign-off run of the kept sizing (a3 below, `signoff run signoff/rr_opamp.toml` of 2026-12-26 at 03:46) DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches the schematic with its ports and device sizes. The extraction holds 121 transistors, the schematic's 109 and the 12 dummies, 5 MIM capacitors, 898 wiring capacitors and 3,010 resistors on 697 nodes. The area is 24,150 µm², over the stretch row's 15,000 µm². The part 2b sizing before it gave 894 capacitors, 3,303 resistors and 24,042 µm².
 
-That netlist made the rows slow, and three changes keep CI inside its hour. signoff/rr_opamp.toml sets ngspice's KLU solver. On the first routing's extraction, `ngspice -b` on the loop bench's deck at tt, 27 °C took 0.59 s for the operating point with KLU against 1.87 s with the default solver (`rusage time`), and `signoff sim signoff/rr_opamp.toml loop --corner tt,ss --schematic --at vcm=0.1 --at temp=-40` gave the ugf, phase margin and gain margin of the last schematic run to five digits. The noise bench alone takes the default solver back, since ngspice's noise analysis refuses KLU. The loop and gmvar benches sweep 100 points a decade in place of 400. `tclsh doc/runs/loop_resolution.tcl` reran eight points of the loop rows' extremes at both and found the ugf within 0.0012 %, the phase margin within 0.002° and the gain margin within 0.0015 dB. The follower bench ramps its input over 20 ms in place of a dc sweep. With signoff's HSPICE compatibility ngspice solves each point of a dc sweep from scratch, with gmin stepping on the extracted netlist, and a corner took about 3 minutes. `signoff sim signoff/rr_opamp.toml follower --corner tt,ss,fs --schematic --samples 0 --at temp=-40,125` ran both decks. The ramp read 0.0075 to 0.0098 mV above the sweep at five of the six points and the same at fs, 125 °C, about the lag of 6 to 13 µV that the ramp's 80 V/s over 2π times a ugf of 1 to 2 MHz gives.
+That netlist made the rows slow, and three changes keep CI inside its hour. signoff/rr_opamp.toml sets ngspice's KLU solver. On the first routing's extraction, `ngspice -b` on the loop bench's deck at tt, 27 °C took 0.59 s for the operating point with KLU against 1.87 s with the default solver (`rusage time`), and `signoff sim signoff/rr_opamp.toml loop --corner tt,ss --schematic --at vcm=0.1 --at temp=-40` gave the ugf, phase margin and gain margin of the last schematic run to five digits. The noise bench alone takes the default solver back, since ngspice's noise analysis refuses KLU. The loop and gmvar benches sweep 100 points a decade in place of 400. `tclsh doc/runs/loop_resolution.tcl` reran eight points of the loop rows' extremes at both on the part 2b sizing and found the ugf within 0.0012 %, the phase margin within 0.002° and the gain margin within 0.0015 dB. The follower bench ramps its input over 20 ms in place of a dc sweep. With signoff's HSPICE compatibility ngspice solves each point of a dc sweep from scratch, with gmin stepping on the extracted netlist, and a corner took about 3 minutes. `signoff sim signoff/rr_opamp.toml follower --corner tt,ss,fs --schematic --samples 0 --at temp=-40,125` ran both decks. The ramp read 0.0075 to 0.0098 mV above the sweep at five of the six points and the same at fs, 125 °C, about the lag of 6 to 13 µV that the ramp's 80 V/s over 2π times a ugf of 1 to 2 MHz gives.
 
 ### Parasitics
 
